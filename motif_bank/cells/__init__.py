@@ -1,12 +1,13 @@
 """The project's cells: each module gives layout() (a klayout.db cell) and schematic() (SPICE text)."""
 from pathlib import Path
 
-from motif_bank.cells import bit8t, tap
+from motif_bank.cells import bit8t, bit8t_tile, tap
 
 # name: module; python -m motif_bank build writes each of these.
 REGISTRY = {
     "mb_bit8t": bit8t,
     "mb_tap": tap,
+    "mb_bit8t_2x2": bit8t_tile,
 }
 
 

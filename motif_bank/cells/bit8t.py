@@ -110,8 +110,12 @@ def layout(sizes=SIZES):
         (_, c3a, c3b, _), (_, qb0, qb1, _), (_, c4a, c4b, _), (_, wblb0, wblb1, wblb_lic) = n
     step = R("poly.7")  # the wider part keeps the source/drain length from the pull-down gates
     pd1_w, pd2_w = sizes["pd1"]["w"], sizes["pd2"]["w"]
-    if pd1_w > g["w_pg"] or pd2_w > g["w_pg"]:
-        d.rect("diff", r(c2a - step), y_n, r(c3b + step), r(y_n + g["w_pd"]))
+    # each pull-down's own width, from its gate out to the middle of the shared VSS contact
+    vss_mid = tech.on_grid((vss0 + vss1) / 2)
+    if pd1_w > g["w_pg"]:
+        d.rect("diff", r(c2a - step), y_n, vss_mid, r(y_n + pd1_w))
+    if pd2_w > g["w_pg"]:
+        d.rect("diff", vss_mid, y_n, r(c3b + step), r(y_n + pd2_w))
     # contacts in the wide part sit in its middle: move the VSS licon
     vss_lic_y = r(y_n + dv.licon_rows(g["w_pd"])[0])
     # chain() centred the VSS licon on the narrow width; redraw it for the wide one
