@@ -1,0 +1,37 @@
+# motif-bank flow (architecture, sections 7 and 10): build every view, test, sign off.
+#   make          build, then signoff run signoff/rf16x16.toml, whole
+#   make test     build, then pytest (tests/)
+PYTHON ?= python3
+CONFIG := signoff/rf16x16.toml
+
+# signoff workers: one ngspice run of the whole macro peaks near 2.9 GB (architecture, section 8),
+# so JOBS = min(cores, available memory / 3.5 GiB), at least 1.
+ifndef JOBS
+JOBS := $(shell awk -v cores="$$(nproc)" '/^MemAvailable:/ { w = int($$2 / (3.5 * 1048576)); \
+	if (w > cores) w = cores; if (w < 1) w = 1; print w }' /proc/meminfo)
+endif
+
+.PHONY: all build test signoff clean venv
+
+all: signoff
+
+build:
+	$(PYTHON) -m motif_bank build
+
+# pytest's exit 5 (no test collected) is a failure, not a pass.
+test: build
+	@$(PYTHON) -m pytest tests/; rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; exit $$rc
+
+# The whole run: only a last line SIGNOFF PASS is signed off.
+signoff: build
+	signoff run $(CONFIG) -j $(JOBS)
+
+# The Python packages, in .venv; then `. .venv/bin/activate`, so that benches' python3 is the venv's too.
+venv:
+	python3 -m venv .venv
+	.venv/bin/python -m pip install -r requirements.txt
+
+clean:
+	rm -rf build .pytest_cache
+	find motif_bank tests benches -type d -name __pycache__ -prune -exec rm -rf {} +

@@ -1,0 +1,79 @@
+"""The tap tie check (motif_bank/checks/taps.py) on the tap cell, and on damaged copies of it."""
+import subprocess
+import sys
+
+import gdstk
+import pytest
+
+from motif_bank.checks import taps
+
+CHECK = [sys.executable, "-m", "motif_bank.checks.taps"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    subprocess.run([sys.executable, "-m", "motif_bank", "build", "--out", str(out), "mb_tap", "mb_bit8t_2x2"],
+                   check=True, capture_output=True)
+    return out / "gds"
+
+
+def damaged(src, dst, drop=None, relabel=None):
+    """Copy mb_tap's GDS, dropping polygons that DROP(polygon) selects or renaming labels by RELABEL."""
+    library = gdstk.read_gds(str(src))
+    cell = [c for c in library.cells if c.name == "mb_tap"][0]
+    if drop:
+        for polygon in [p for p in cell.polygons if drop(p)]:
+            cell.remove(polygon)
+    if relabel:
+        for label in cell.labels:
+            label.text = relabel.get(label.text, label.text)
+    library.write_gds(str(dst))
+    return dst
+
+
+def in_upper_half(polygon):
+    return polygon.bounding_box()[0][1] > 1.2
+
+
+def test_tap_cell_and_array_sample_are_tied(built):
+    assert taps.check(built / "mb_tap.gds", "mb_tap") == []
+    assert taps.check(built / "mb_bit8t_2x2.gds", "mb_bit8t_2x2") == []
+
+
+def test_ntap_without_licon_fails(built, tmp_path):
+    gds = damaged(built / "mb_tap.gds", tmp_path / "t.gds",
+                  drop=lambda p: (p.layer, p.datatype) == (66, 44) and in_upper_half(p))
+    problems = taps.check(gds, "mb_tap")
+    assert len(problems) == 1 and "no licon" in problems[0]
+
+
+def test_ptap_without_li_fails(built, tmp_path):
+    gds = damaged(built / "mb_tap.gds", tmp_path / "t.gds",
+                  drop=lambda p: (p.layer, p.datatype) == (67, 20) and not in_upper_half(p))
+    problems = taps.check(gds, "mb_tap")
+    assert len(problems) == 1 and "does not reach a met1 label VSS" in problems[0]
+
+
+@pytest.mark.parametrize("swap, wrong", [({"VDD": "VSS", "VSS": "VDD"}, 2), ({"VDD": "X"}, 1), ({"VSS": "X"}, 1)])
+def test_taps_on_the_wrong_rail_fail(built, tmp_path, swap, wrong):
+    gds = damaged(built / "mb_tap.gds", tmp_path / "t.gds", relabel=swap)
+    assert len(taps.check(gds, "mb_tap")) == wrong
+
+
+def test_ntap_outside_the_well_fails(built, tmp_path):
+    gds = damaged(built / "mb_tap.gds", tmp_path / "t.gds", drop=lambda p: (p.layer, p.datatype) == (64, 20))
+    problems = taps.check(gds, "mb_tap")
+    # without the n-well the n+ tap reads as a p+ tap: outside p+ implant and on the VDD rail
+    assert any("not inside its implant" in p for p in problems)
+
+
+def test_missing_and_garbled_gds_cannot_pass(built, tmp_path):
+    missing = subprocess.run(CHECK + [str(tmp_path / "none.gds"), "mb_tap"], capture_output=True, text=True)
+    assert missing.returncode == 2 and "cannot check" in missing.stdout
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
+    result = subprocess.run(CHECK + [str(garbled), "mb_tap"], capture_output=True, text=True)
+    assert result.returncode == 2, result.stdout
+    wrong_cell = subprocess.run(CHECK + [str(built / "mb_tap.gds"), "nocell"], capture_output=True, text=True)
+    assert wrong_cell.returncode == 2

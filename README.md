@@ -1,0 +1,54 @@
+# motif-bank
+
+motif-bank is a Python library of SKY130 layout primitives (matched pair, current mirror,
+transmission-gate switch, tap strap, guard ring, tiler) and a dual-port 16 x 16 configuration
+register file, mb_rf16x16, drawn from them for 1.8 V sensor-interface chips with self-x
+calibration. An on-chip optimiser writes tuning-knob words; the analog front end reads the live
+word (word 0) continuously; words 1 to 15 keep earlier global bests. Each generator returns a
+klayout.db cell with labelled pins, and a SPICE subcircuit rendered from the same parameters by a
+separate path (jinja2 templates): the schematic is never extracted from the layout.
+
+It uses the sky130A kit's sky130_fd_pr__nfet_01v8 and pfet_01v8 only (W >= 0.42 um), logic rules
+only, and no kit bitcell, standard cell or PCell. The specification is the locked
+signoff/rf16x16.limits.toml (bitcell area, hold SNM, write trip, read access, cycle and workload
+errors, leakage, at 21 corners on extracted netlists). What is not built or not met yet is listed
+in signoff/pending.
+
+## Commands
+
+    make          # build every layout, netlist and view (default 16x16), then sign off
+    make test     # build, then pytest (tests/)
+
+`make build`, `make signoff` and `make clean` do one step each; `make venv` makes .venv with the
+packages of requirements.txt (then `. .venv/bin/activate`, so that python3 is the venv's for the
+benches too). `make` passes `signoff run -j JOBS`, JOBS = min(cores, available memory / 3.5 GiB),
+since one ngspice run of the whole macro peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions,
+`make test`, signoff/pending, then `signoff run signoff/rf16x16.toml -j W`; it fails when signoff
+exits non-zero.
+
+Only a run whose last line says `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
+failed is on signoff/pending: the project is not finished.
+
+## Tools
+
+- `signoff`, the sign-off command (installed at /usr/local/bin/signoff; not part of this repository)
+- ngspice 45, Magic 8.3, netgen, KLayout
+- the sky130A kit in `$PDK_ROOT`
+- Python 3.11 with requirements.txt: klayout, gdstk, numpy, scipy, jinja2, pytest. Each is served
+  on PyPI for Python 3.11 (checked with `pip download --no-deps`), so nothing stands in for any.
+- later, for the controller: Verilator and Icarus
+
+## Layout
+
+    README.md  Makefile  requirements.txt  .ci/run
+    motif_bank/   library and generators: tech.py, devices.py, primitives/, cells/, netlist/, checks/
+    rtl/          controller and behavioural model
+    benches/      ngspice decks (signoff benches and own characterisation)
+    signoff/      NAME.toml, locked NAME.limits.toml, pending
+    tests/        pytest; tests/cases/ (own inputs); tests/fixtures/ (from elsewhere);
+                  tests/faults/*.patch; tests/rtl/ (Icarus)
+    docs/         datasheet (generated, with its generator), review table, notes
+    build/        generated, never committed
+
+`python -m motif_bank build` writes build/gds/CELL.gds, build/spice/CELL.spice and, for row cells,
+build/lef/CELL.lef with build/lef/mb_site.lef.
