@@ -84,3 +84,89 @@ def chain(d, x0, y0, w, slots, endcap_low=None, endcap_high=None):
                 d.rect("licon", cx, round(y0 + dy, 4), round(cx + lic, 4), round(y0 + dy + lic, 4))
         result.append((kind, xa, xb, cx))
     return result
+
+
+def mos(d, kind, w, l, fingers=1, x0=0.0, y0=0.0, tie=True, net_names=("D", "G", "S", "B")):
+    """One transistor of FINGERS fingers (each W = w) at (x0, y0), drawn into drawing D.
+
+    Sources and drains alternate (S first); each is contacted and strapped in li1; with more than one
+    finger, met1 buses join the sources (low) and the drains (high) over the diffusion;
+    the gates join on a poly bar above the diffusion with one contact; with TIE, a body tap strip
+    below (p+ tap for nfet, n+ tap in the n-well for pfet). Returns {port: li1 boxes}.
+    """
+    if kind not in MODELS:
+        raise ValueError(f"unknown device kind {kind!r}: one of {', '.join(MODELS)}")
+    if fingers < 1:
+        raise ValueError("fingers must be 1 or more")
+    check_size(w, l)
+    lic, li_enc = R("licon.1"), R("li.5")
+    slots = [("c", end_slot())]
+    for finger in range(fingers):
+        slots += [("g", l), ("c", contact_slot() if finger < fingers - 1 else end_slot())]
+    placed = chain(d, x0, y0, w, slots, endcap_high=0.0)
+    right = placed[-1][2]
+    top = round(y0 + w, 4)
+    drain, gate, source, body = net_names
+    straps = {drain: [], source: [], gate: [], body: []}
+    rows = licon_rows(w)
+    contacts = [entry for entry in placed if entry[0] == "c"]
+    for index, (_, xa, xb, cx) in enumerate(contacts):
+        box = d.rect("li1", cx, round(y0 + rows[0] - li_enc, 4), round(cx + lic, 4), round(y0 + rows[-1] + lic + li_enc, 4))
+        straps[source if index % 2 == 0 else drain].append(box)
+    if fingers > 1:
+        _join_fingers(d, straps[source], straps[drain], x0, right)
+    # gate bar: its licon far enough above the diffusion that the S/D straps keep li.3 from its li1
+    to_diff = R("licon.14") if kind == "nfet" else tech.magic_rule("licon.9 + psdm.5a")
+    bar_lic = tech.snap(top + max(to_diff, R("li.3") + R("licon.5")))
+    pad2, pad = R("licon.8a"), R("licon.8")
+    gates = [entry for entry in placed if entry[0] == "g"]
+    bar_x0, bar_x1 = gates[0][1], gates[-1][2]
+    for _, xa, xb, _ in gates:
+        d.rect("poly", xa, top, xb, round(bar_lic - pad2, 4))
+    gx = tech.on_grid((bar_x0 + bar_x1 - lic) / 2)
+    d.rect("poly", min(bar_x0, round(gx - pad, 4)), round(bar_lic - pad2, 4), max(bar_x1, round(gx + lic + pad, 4)), round(bar_lic + lic + pad2, 4))
+    d.rect("licon", gx, bar_lic, round(gx + lic, 4), round(bar_lic + lic, 4))
+    straps[gate].append(d.rect("li1", round(gx - li_enc, 4), bar_lic, round(gx + lic + li_enc, 4), round(bar_lic + lic, 4)))
+    npc = R("licon.15")
+    d.rect("npc", round(gx - npc, 4), round(bar_lic - npc, 4), round(gx + lic + npc, 4), round(bar_lic + lic + npc, 4))
+    # implant over the device; n-well for a pfet
+    imp = R("n/psdm.5a")
+    own, other = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
+    split = round(y0 - max(imp, R("difftap.3") / 2), 4)
+    d.rect(own, round(x0 - imp, 4), split, round(right + imp, 4), round(top + imp, 4))
+    low = split
+    if tie:
+        tap_top = tech.snap(min(y0 - R("poly.6"), split - imp))
+        tap_low = round(tap_top - lic - 2 * R("licon.5") - 0.02, 4)
+        d.rect("tap", x0, tap_low, right, tap_top)
+        step = lic + R("licon.2")
+        count = max(1, int((right - x0 - 2 * R("licon.7") + R("licon.2")) // step))
+        first = tech.on_grid((x0 + right - (count * step - R("licon.2"))) / 2)
+        ylic = tech.on_grid((tap_low + tap_top - lic) / 2)
+        for i in range(count):
+            xl = round(first + i * step, 4)
+            d.rect("licon", xl, ylic, round(xl + lic, 4), round(ylic + lic, 4))
+        straps[body].append(d.rect("li1", round(first - li_enc, 4), ylic,
+                                   round(first + count * step - R("licon.2") + li_enc, 4), round(ylic + lic, 4)))
+        low = round(tap_low - imp, 4)
+        d.rect(other, round(x0 - imp, 4), low, round(right + imp, 4), split)
+    if kind == "pfet":
+        well = R("difftap.8")
+        d.rect("nwell", round(x0 - well, 4), round(low + imp - well if tie else y0 - well, 4), round(right + well, 4),
+               round(max(top + well, bar_lic + lic + pad2), 4))
+    return straps
+
+
+def _join_fingers(d, sources, drains, x0, x1):
+    """met1 bus over the lower ends of the source straps and one over the upper ends of the drain straps."""
+    ct, m1, m1sp = R("ct.1"), R("m1.4"), R("m1.2")
+    low, high = sources[0][1], sources[0][3]
+    if high - low < 2 * (ct + 2 * m1) + m1sp:
+        raise ValueError("fingers > 1 need the source/drain straps tall enough for two met1 buses: widen W")
+    for straps, y in ((sources, low), (drains, round(high - ct, 4))):
+        for box in straps:
+            d.rect("mcon", box[0], y, round(box[0] + ct, 4), round(y + ct, 4))
+        left, right = round(straps[0][0] - R("m1.5"), 4), round(straps[-1][0] + ct + R("m1.5"), 4)
+        height = ct + 2 * m1
+        right = max(right, tech.snap(left + R("m1.6") / height))  # a lone strap's bus keeps the minimum area
+        d.rect("met1", left, round(y - m1, 4), right, round(y + height - m1, 4))

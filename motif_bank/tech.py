@@ -46,12 +46,12 @@ def drc_deck():
     return deck
 
 
-_RULE_LINE = re.compile(r'output\("([^"]+)",\s*"([^"]*?)\s*:\s*([0-9.]+)\s*um"\)')
+_RULE_LINE = re.compile(r'output\("([^"]+)",\s*"([^"]*?)\s*:\s*([0-9.]+)\s*um(?:\u00b2)?"\)')
 
 
 @functools.lru_cache(maxsize=None)
 def rules():
-    """{rule name: value in um} for every rule of the deck whose message ends in a length."""
+    """{rule name: value in um (an area rule: um2)} for every rule whose message ends in a value."""
     found = {}
     for name, _text, value in _RULE_LINE.findall(drc_deck().read_text()):
         found.setdefault(name, float(value))  # a rule stated twice (periphery, then core) keeps the first
