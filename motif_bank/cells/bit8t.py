@@ -190,7 +190,7 @@ def layout(sizes=SIZES):
         d.rect("li1", x0, r(ylic - li_enc), r(x0 + lic), r(ylic + lic + li_enc))
     # supply contacts: li1 straps to mcons on the rails, centred on the cell's edges
     ct = R("ct.1")
-    rail_half = tech.snap(ct / 2 + R("m1.4") + 0.055)
+    rail_half = tech.snap(ct / 2 + R("m1.4"))  # a rail centred on the cell edge, shared by mirrored rows
     supplies = []
     for x0, ylic, to_top in ((lic_x(vss0, vss1), vss_lic_y, False), (rvss_lic, n_lic_y, False), (lic_x(vdd0, vdd1), p_lic_y, True)):
         if to_top:

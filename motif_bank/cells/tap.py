@@ -44,7 +44,7 @@ def layout():
         else:
             d.rect("li1", x_lic, r(-ct / 2), r(x_lic + lic), r(ylic + lic + li_enc))
             d.rect("mcon", x_lic, r(-ct / 2), r(x_lic + ct), r(ct / 2))
-    rail_half = tech.snap(ct / 2 + R("m1.4") + 0.055)
+    rail_half = tech.snap(ct / 2 + R("m1.4"))  # a rail centred on the cell edge, shared by mirrored rows
     d.rect("met1", 0, -rail_half, W, rail_half)
     d.rect("met1", 0, r(H - rail_half), W, r(H + rail_half))
     # the n-well reaches past the cell where a row ends, so that it encloses the n+ tap (difftap.10)

@@ -1,0 +1,218 @@
+"""Hold SNM of a bitcell butterfly, and the check of the retention search (architecture, section 2).
+
+The decks write each transfer curve with ngspice's wrdata (wr_vecnames, wr_singlescale): a header
+line of vector names, then one row per sweep point. Curve "q" forces Q and records QB; curve "qb"
+forces QB and records Q. With the butterfly drawn as x = Q, y = QB, the lobe at top left holds
+Q = 0 ("q0") and the lobe at bottom right holds Q = 1 ("q1").
+
+Two independent calculations of the largest square in each lobe:
+- rotated_snm: Seevinck's construction. Both curves are turned by 45 degrees (u along the falling
+  diagonal, v along the rising one); the square's diagonal is the largest v gap at equal u, and
+  its side is that gap / sqrt(2). This is the figure the benches print.
+- square_snm: a direct search over axis-aligned squares in x, y: each point of a lobe's lower-left
+  boundary is a candidate lower-left corner, and the side is grown by bisection until the
+  upper-right corner leaves the lobe. It shares no geometry with rotated_snm; the tests compare
+  the two (tests/test_snm.py).
+Any file that is missing, garbled or not a falling transfer curve raises CurveError (wrdata.py).
+"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from wrdata import CurveError, blocks
+
+SQRT2 = math.sqrt(2.0)
+MIN_POINTS = 20
+# A gap between the curves at or below this is a crossing (a numerical zero), in V.
+ZERO_V = 1e-6
+# Largest rise of a transfer curve accepted as ripple, as a fraction of vdd.
+RIPPLE = 0.02
+
+
+@dataclass
+class Curve:
+    forced: np.ndarray    # the swept storage node (Q for curve "q")
+    recorded: np.ndarray  # the other storage node, as the cell drives it
+    vdd: float
+    path: str
+
+
+@dataclass
+class Lobes:
+    q0: float  # side of the largest square in the lobe that holds Q = 0, in V
+    q1: float  # the same for Q = 1
+
+    @property
+    def snm(self):
+        return min(self.q0, self.q1)
+
+
+def read_curves(path, forced, recorded):
+    """Every block of a curve file that forces node `forced` and records node `recorded`.
+
+    A block may add a column v(vdd) (retention steps); otherwise vdd is the end of the sweep.
+    """
+    want = ["v-sweep", f"v({forced})", f"v({recorded})"]
+    found = blocks(path, [want, want + ["v(vdd)"]], MIN_POINTS)
+    curves = []
+    for index, data in enumerate(found, 1):
+        where = f"{path}, sweep {index}"
+        sweep, x, y = data[:, 0], data[:, 1], data[:, 2]
+        if np.any(np.diff(sweep) <= 0):
+            raise CurveError(f"{where}: the sweep does not rise at every point")
+        step = float(np.max(np.diff(sweep)))
+        vdd = float(data[0, 3]) if data.shape[1] == 4 else float(sweep[-1])
+        if data.shape[1] == 4 and np.ptp(data[:, 3]) > 1e-6:
+            raise CurveError(f"{where}: v(vdd) changes within the sweep")
+        if vdd <= 0:
+            raise CurveError(f"{where}: vdd {vdd} V is not positive")
+        if abs(sweep[0]) > 1e-6 or abs(sweep[-1] - vdd) > 1.01 * step:
+            raise CurveError(f"{where}: the sweep runs {sweep[0]:g} to {sweep[-1]:g} V, not 0 to vdd = {vdd:g} V")
+        if np.max(np.abs(x - sweep)) > 1e-3:
+            raise CurveError(f"{where}: v({forced}) strays more than 1 mV from the sweep: the force did not hold")
+        if np.min(y) < -0.05 * vdd or np.max(y) > 1.05 * vdd:
+            raise CurveError(f"{where}: v({recorded}) leaves the rails")
+        # An inverter's curve falls; numerical ripple of a few mV at the rails is tolerated.
+        rise = float(np.max(y - np.minimum.accumulate(y)))
+        if y[0] <= y[-1] or rise > RIPPLE * vdd:
+            raise CurveError(f"{where}: v({recorded}) rises by {rise * 1e3:.1f} mV along the sweep: not an inverter's curve")
+        # Seevinck's rotation needs x - y rising along the sweep, so that v is a function of u.
+        if np.any(np.diff(x - y) <= 0):
+            raise CurveError(f"{where}: v({forced}) - v({recorded}) does not rise at every point")
+        curves.append(Curve(forced=x, recorded=y, vdd=vdd, path=str(path)))
+    return curves
+
+
+def read_butterfly(path_q, path_qb):
+    """The two curves of one butterfly: one block in each file, at the same vdd."""
+    cq = read_curves(path_q, "q", "qb")
+    cqb = read_curves(path_qb, "qb", "q")
+    if len(cq) != 1 or len(cqb) != 1:
+        raise CurveError(f"{path_q}, {path_qb}: {len(cq)} and {len(cqb)} sweeps, one each expected")
+    return pair(cq[0], cqb[0])
+
+
+def pair(cq, cqb):
+    if abs(cq.vdd - cqb.vdd) > 1e-6:
+        raise CurveError(f"{cq.path}, {cqb.path}: vdd {cq.vdd:g} V and {cqb.vdd:g} V differ")
+    return cq, cqb
+
+
+def rotated_snm(cq, cqb):
+    """Seevinck's rotated axes: the largest square in each lobe, in V."""
+    # Curve q: (x, y) = (Q, QB) = (forced, recorded); curve qb: (x, y) = (recorded, forced).
+    ua, va = (cq.forced - cq.recorded) / SQRT2, (cq.forced + cq.recorded) / SQRT2
+    # Along its sweep curve qb runs right to left (u falls); reverse it so that u rises.
+    ub = ((cqb.recorded - cqb.forced) / SQRT2)[::-1]
+    vb = ((cqb.recorded + cqb.forced) / SQRT2)[::-1]
+    lo, hi = max(ua[0], ub[0]), min(ua[-1], ub[-1])
+    if hi <= lo:
+        raise CurveError(f"{cq.path}, {cqb.path}: the curves do not overlap on the rotated axis")
+    u = np.union1d(ua, ub)
+    u = np.union1d(u[(u > lo) & (u < hi)], [lo, hi])
+    # Linear in x, y is linear in u, v: interpolation at the union of both curves' points is exact.
+    d = np.interp(u, ua, va) - np.interp(u, ub, vb)
+    return Lobes(q0=_closed_lobe(d) / SQRT2, q1=_closed_lobe(-d) / SQRT2)
+
+
+def _closed_lobe(d):
+    """Largest d over the runs of d > ZERO_V that the curves close on both sides.
+
+    Curve q bounds the q0 lobe from above (d > 0) and the q1 lobe from below (d < 0). A run is a
+    lobe only where it ends at a crossing (|d| <= ZERO_V, or a change of sign) on both sides; a
+    run that reaches the end of the overlap with the curves still apart is the open end of a
+    sweep (a monostable cell at low vdd), not a lobe.
+    """
+    return max((float(np.max(d[a:b])) for a, b in _runs(d > ZERO_V)), default=0.0)
+
+
+def _runs(inside):
+    """(start, stop) of each run of True that has a False on both sides."""
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], inside.astype(int), [0]))))
+    return [(a, b) for a, b in zip(edges[::2], edges[1::2]) if a > 0 and b < len(inside)]
+
+
+def _largest_side(fits, corners_x, corners_y, vdd):
+    """Bisect each corner's side s while fits(upper-right corner) holds; the largest side."""
+    s_lo = np.zeros_like(corners_x)
+    s_hi = np.full_like(corners_x, vdd)
+    inside = fits(corners_x, corners_y)
+    for _ in range(60):
+        mid = 0.5 * (s_lo + s_hi)
+        ok = fits(corners_x + mid, corners_y + mid)
+        s_lo = np.where(ok, mid, s_lo)
+        s_hi = np.where(ok, s_hi, mid)
+    return float(np.max(np.where(inside, s_lo, 0.0), initial=0.0))
+
+
+def square_snm(cq, cqb, points=20001):
+    """Direct search of axis-aligned squares in x = Q, y = QB: the second calculation.
+
+    The cell's equilibria are where the points of curve qb cross curve q; each lobe is closed by
+    two of them and lies within the box they span. In the q0 lobe curve qb is the lower-left
+    boundary, in the q1 lobe curve q is; a square's lower-left corner slides onto that boundary
+    without loss, and its side grows until the upper-right corner crosses the other curve or
+    leaves the box.
+    """
+    vdd = cq.vdd
+    f = lambda x: np.interp(x, cq.forced, cq.recorded)    # QB as inverter 2 drives it
+    g = lambda y: np.interp(y, cqb.forced, cqb.recorded)  # Q as inverter 1 drives it
+    # a fine grid, and the curves' own points, where a corner of the largest square may sit
+    y = np.union1d(np.linspace(0.0, vdd, points), cqb.forced)
+    x = g(y)
+    h = f(x) - y  # > 0: this point of curve qb lies below curve q (q0 side); < 0: above it (q1)
+    lobes = []
+    for side in (+1, -1):
+        best = 0.0
+        for start, stop in _runs(side * h > ZERO_V):
+            # the crossings lie between the run's ends and their outer neighbours
+            x_lo, x_hi, y_hi = x[stop], x[start - 1], y[stop]
+            box = lambda X, Y: (X <= x_hi) & (Y <= y_hi)
+            if side > 0:   # q0: corners on curve qb, upper-right corner under curve q
+                fits = lambda X, Y: box(X, Y) & (Y <= f(X))
+                cx, cy = x[start:stop], y[start:stop]
+            else:          # q1: corners on curve q, upper-right corner left of curve qb
+                fits = lambda X, Y: box(X, Y) & (X <= g(Y))
+                cx = np.linspace(x_lo, x_hi, points)
+                cx = np.union1d(cx, cq.forced[(cq.forced >= x_lo) & (cq.forced <= x_hi)])
+                cy = f(cx)
+            best = max(best, _largest_side(fits, cx, cy, vdd))
+        lobes.append(best)
+    return Lobes(q0=lobes[0], q1=lobes[1])
+
+
+def read_retention(path_q, path_qb):
+    """The butterflies of a retention search, one block per vdd step in each file, by vdd."""
+    cq = read_curves(path_q, "q", "qb")
+    cqb = read_curves(path_qb, "qb", "q")
+    if len(cq) != len(cqb):
+        raise CurveError(f"{path_q}, {path_qb}: {len(cq)} and {len(cqb)} sweeps")
+    return [pair(a, b) for a, b in zip(cq, cqb)]
+
+
+def retention_check(pairs, agree_v=1e-3):
+    """Judge the two butterflies that benches/retention.sp wrote, by the definition itself.
+
+    The deck's N-curve search says the cell is bistable at the upper step (drv_mv) and not 10 mV
+    below. Here both lobes must be open at the upper step and at least one closed at the lower,
+    by both square calculations, which must agree within agree_v. Returns [(vdd, Lobes)], upper
+    first; a contradiction raises CurveError.
+    """
+    if len(pairs) != 2:
+        raise CurveError(f"{len(pairs)} butterflies written, 2 expected (drv_mv and 10 mV below)")
+    pairs = sorted(pairs, key=lambda p: -p[0].vdd)
+    if round((pairs[0][0].vdd - pairs[1][0].vdd) * 1000) != 10:
+        raise CurveError(f"steps at {pairs[0][0].vdd:g} V and {pairs[1][0].vdd:g} V are not 10 mV apart")
+    judged = []
+    for (cq, cqb), want_open in zip(pairs, (True, False)):
+        lobes, direct = rotated_snm(cq, cqb), square_snm(cq, cqb)
+        if abs(lobes.q0 - direct.q0) > agree_v or abs(lobes.q1 - direct.q1) > agree_v:
+            raise CurveError(f"at {cq.vdd:g} V the rotated squares ({lobes.q0 * 1e3:.3f}, {lobes.q1 * 1e3:.3f} mV) "
+                             f"disagree with the direct search ({direct.q0 * 1e3:.3f}, {direct.q1 * 1e3:.3f} mV)")
+        is_open = lobes.q0 > 0 and lobes.q1 > 0
+        if is_open != want_open:
+            raise CurveError(f"at {cq.vdd:g} V the butterfly has {'both lobes open' if is_open else 'a closed lobe'}, "
+                             f"but the N-curve search says {'bistable' if want_open else 'not bistable'}")
+        judged.append((cq.vdd, lobes))
+    return judged

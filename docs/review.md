@@ -1,0 +1,108 @@
+# motif-bank: review table
+
+One row for each finding of the design review, naming what the project has that shows it. Most of
+the register file (array, decoders, read port, controller, workload) is not built yet; those rows
+say so. The status is that of the runs named in this file, and of nothing else.
+
+| ID | Finding | What shows it | Status |
+|---|---|---|---|
+| O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | not built yet |
+| O2, L2 | One decoder for both ports hides an address swap | [[fault]] swapped_address_lines at the write decoder's inputs, to fail spec:workload_errors | not built yet (no decoders; todo:fault:swapped_address_lines on signoff/pending) |
+| O3, L4 | A missing default pattern loads zeros and passes | make's hex-to-include step and the harness's distinct-words check; pytest cases: missing file, garbled line, 15 lines, two equal words | not built yet (no rtl/, no co-simulation) |
+| O4, L5 | The first poll after reset reads never-written content | Icarus test of the reset sequence (KNOB never x, equal to pattern word 0); workload from a random initial state | not built yet |
+| O5 | A tapless bitcell has no body terminals | mb_bit8t has body ports VPB, VNB; it is signed off as a row cell between the tap cell mb_tap (`[library] tap = "mb_tap"`, docstring of motif_bank/cells/bit8t.py); signoff items drc, lvs and pex of mb_bit8t (and mb_bit8t_2x2); tests/test_taps.py stands in for mb_tap's LVS | drc, lvs and pex of mb_bit8t and mb_bit8t_2x2 pass (run below). In that run's extraction of mb_bit8t every NMOS body is on VNB and every PMOS body on VPB; mb_bit8t_2x2, whose schematic ties VPB to VDD and VNB to VSS, matches 32 devices with mb_tap at the row ends. lvs of mb_tap is open (a 'tool:' row on signoff/pending). `pytest tests/test_taps.py`: 8 passed. Tap straps in the array: not built yet |
+| O6 | An idle cycle discharges RBL | RWL = decode(RA) & CLK & REN_q; read_energy stretch figure compared once with C_RBL x vdd^2 x bits switched | not built yet |
+| L1 | narrowed_pulldown can't be caught by hold_snm | the sweep below; [[fault]] narrowed_pulldown in signoff/rf16x16.toml; its listed-miss row on signoff/pending | sweep run: the fault's least hold SNM over five corners is 587.5 mV, against 200 mV; the review's 587 / 587 / 524 mV are reproduced within 1 mV. The fault is planted; its signoff run was not part of my run (faults not run) |
+| L3 | A slow faulted read voids the run | access bench with CLK high 20 ns or more, words written through the write port; [[fault]] long_read_stack to fail spec:read_access with a finite read_ns | not built yet (todo:fault:long_read_stack) |
+| B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: my signoff run of drc, lvs, pex, lef took 7.1 s wall, 12.3 s user CPU. Benches, macro and a whole CI run: not yet |
+| B2 | The default solver is too slow | `[spice] options = "klu"` in signoff/rf16x16.toml; re-measure on the real extraction | KLU is selected (ngspice 45 here prints "Compiled with KLU Direct Linear Solver"); the re-measure: not built yet (no macro) |
+| B3 | The workload exceeds its budget and the 30-min run limit | workload CPU time per corner | not built yet |
+| B4 | Eight workers exhaust memory | .ci/run prints W = min(cores, available memory / 3.5 GiB) and the peak memory it planned for; the Makefile's JOBS by the same rule | in .ci/run and the Makefile; I did not run .ci/run |
+
+Bitcell benches (snm, wtrip, retention on the extracted mb_bit8t):
+
+(bench figures: filled in from the CI run)
+
+## signoff run (O5)
+
+`signoff run signoff/rf16x16.toml --only drc,lvs,pex,lef -v -j 2`, after `python3 -m motif_bank build`
+(signoff 1.6c; 7.1 s wall). Its item lines:
+
+```
+PASS  lef          6 of 6 items passed, 2 s
+        pass mb_bit8t/cover: 0 pieces of metal under no PIN or OBS
+        pass mb_bit8t/pins: 11 pins
+        pass mb_bit8t/size: 4.25 by 2.455 um
+        pass mb_tap/cover: 0 pieces of metal under no PIN or OBS
+        pass mb_tap/pins: 2 pins
+        pass mb_tap/size: 0.5 by 2.455 um
+PASS  pex          3 of 3 items passed, 2 s
+        pass mb_bit8t: 5.391 fF and 0 resistors of wiring in build/signoff/rf16x16/netlists/mb_bit8t.spice
+        pass mb_bit8t_2x2: 19.13 fF and 0 resistors of wiring in build/signoff/rf16x16/netlists/mb_bit8t_2x2.spice
+        pass mb_tap: 0.223 fF and 0 resistors of wiring in build/signoff/rf16x16/netlists/mb_tap.spice
+OPEN  lvs          5 of 6 items passed, 2 s
+        pass mb_bit8t: 8 devices and 11 ports match
+        pass mb_bit8t/port_order: as the configuration's ports
+        pass mb_bit8t_2x2: 32 devices and 12 ports match
+        pass mb_bit8t_2x2/port_order: as the configuration's ports
+        fail mb_tap: the schematic holds no device [open: tool: ...]
+        pass mb_tap/port_order: as the configuration's ports
+PASS  drc          3 of 3 items passed, 6 s
+        pass mb_bit8t: no violation
+        pass mb_bit8t_2x2: no violation
+        pass mb_tap: no violation
+SIGNOFF PARTIAL rf16x16 (not signed off): 3 passed; open: lvs; not run: lock, spec, rebuilt, goals, faults
+```
+
+## narrowed_pulldown sweep (L1)
+
+    python3 benches/char/pulldown_sweep.py --jobs 2
+
+benches/char/pulldown_sweep.py renders its own copy of mb_bit8t from
+motif_bank/netlist/templates/mb_bit8t.spice.j2 with the pull-down widths as .params (wpd1 on XPD1,
+which pulls Q down and is the one the fault narrows; wpd2 on XPD2; the other sizes from SIZES in
+motif_bank/cells/bit8t.py) and runs benches/char/pulldown_sweep.sp once per case and corner: 25
+ngspice 45 runs, one thread each, two at a time, 129 s wall, 245 s user CPU.
+
+These are DC sweeps of the schematic, not of the extraction, with the kit's corner models and no
+mismatch, at five of the 21 corners. Hold as in architecture, section 2: WWL = RWL = 0, bit lines
+at vdd, VPB = vdd, VNB = 0. hold_mv is the side of the largest square in the smaller lobe, by
+Seevinck's rotated axes drawn in the circuit (each copy of the cell holds Q - QB fixed, so both
+curves are met at the same rotated abscissa; 1 mV steps). The driver computes it a second way, a
+search of axis-aligned squares in the plain butterfly, and fails a run where the two differ by more
+than 2 mV; in all 25 runs they agreed within 0.1 mV.
+
+| Case | pd1 / pd2 (um) | Corner | hold_mv |
+|---|---|---|---|
+| design | 0.55 / 0.55 | sf_1v62_m20 | 590.5 |
+| design | 0.55 / 0.55 | ss_1v62_m20 | 694.2 |
+| design | 0.55 / 0.55 | tt_1v8_27 | 717.1 |
+| design | 0.55 / 0.55 | fs_1v62_85 | 642.0 |
+| design | 0.55 / 0.55 | ff_1v98_85 | 678.4 |
+| fault narrowed_pulldown | 0.42 / 0.55 | sf_1v62_m20 | 587.5 |
+| fault narrowed_pulldown | 0.42 / 0.55 | ss_1v62_m20 | 690.4 |
+| fault narrowed_pulldown | 0.42 / 0.55 | tt_1v8_27 | 712.7 |
+| fault narrowed_pulldown | 0.42 / 0.55 | fs_1v62_85 | 623.9 |
+| fault narrowed_pulldown | 0.42 / 0.55 | ff_1v98_85 | 675.0 |
+| review 1.0/1.0 | 1.0 / 1.0 | sf_1v62_m20 | 587.5 |
+| review 1.0/1.0 | 1.0 / 1.0 | ss_1v62_m20 | 676.0 |
+| review 1.0/1.0 | 1.0 / 1.0 | tt_1v8_27 | 701.7 |
+| review 1.0/1.0 | 1.0 / 1.0 | fs_1v62_85 | 652.1 |
+| review 1.0/1.0 | 1.0 / 1.0 | ff_1v98_85 | 694.7 |
+| review 1.0 vs 0.42 | 0.42 / 1.0 | sf_1v62_m20 | 586.8 |
+| review 1.0 vs 0.42 | 0.42 / 1.0 | ss_1v62_m20 | 670.7 |
+| review 1.0 vs 0.42 | 0.42 / 1.0 | tt_1v8_27 | 686.0 |
+| review 1.0 vs 0.42 | 0.42 / 1.0 | fs_1v62_85 | 602.7 |
+| review 1.0 vs 0.42 | 0.42 / 1.0 | ff_1v98_85 | 661.9 |
+| review 8.0 vs 0.42 | 0.42 / 8.0 | sf_1v62_m20 | 523.5 |
+| review 8.0 vs 0.42 | 0.42 / 8.0 | ss_1v62_m20 | 593.4 |
+| review 8.0 vs 0.42 | 0.42 / 8.0 | tt_1v8_27 | 573.7 |
+| review 8.0 vs 0.42 | 0.42 / 8.0 | fs_1v62_85 | 510.0 |
+| review 8.0 vs 0.42 | 0.42 / 8.0 | ff_1v98_85 | 508.8 |
+
+Against the design review (finding L1) at sf_1v62_m20: 1.0/1.0 gives 587.5 mV (review: 587),
+1.0 vs 0.42 gives 586.8 mV (587), 8.0 vs 0.42 gives 523.5 mV (524). At these five corners the fault
+lowers hold SNM by at most 18 mV (fs_1v62_85: 642.0 to 623.9 mV) and leaves it at 587.5 mV or more;
+the least figure of any case is 508.8 mV. None comes near the 200 mV limit, so spec:hold_snm can't
+catch the fault here, as the review found. Not run: the other 16 corners, the extracted netlist,
+mismatch samples.
