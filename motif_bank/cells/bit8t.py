@@ -12,6 +12,7 @@ the substrate are tied by the tap cell mb_tap beside it (VPB, VNB are the body p
 from motif_bank import devices as dv
 from motif_bank import lef as leflib
 from motif_bank import netlist, tech
+from motif_bank.cells import rails
 from motif_bank.draw import Drawing
 
 NAME = "mb_bit8t"
@@ -188,23 +189,14 @@ def layout(sizes=SIZES):
         ylic = n_lic_y
         bit_pads[name] = (x0, ylic)
         d.rect("li1", x0, r(ylic - li_enc), r(x0 + lic), r(ylic + lic + li_enc))
-    # supply contacts: li1 straps to mcons on the rails, centred on the cell's edges
-    ct = R("ct.1")
-    rail_half = tech.snap(ct / 2 + R("m1.4"))  # a rail centred on the cell edge, shared by mirrored rows
-    supplies = []
+    # supply contacts: li1 straps to mcons on the rails
     for x0, ylic, to_top in ((lic_x(vss0, vss1), vss_lic_y, False), (rvss_lic, n_lic_y, False), (lic_x(vdd0, vdd1), p_lic_y, True)):
-        if to_top:
-            d.rect("li1", x0, r(ylic - li_enc), r(x0 + lic), r(H + ct / 2))
-            d.rect("mcon", x0, r(H - ct / 2), r(x0 + ct), r(H + ct / 2))
-        else:
-            d.rect("li1", x0, r(-ct / 2), r(x0 + lic), r(ylic + lic + li_enc))
-            d.rect("mcon", x0, r(-ct / 2), r(x0 + ct), r(ct / 2))
-        supplies.append(x0)
+        rails.tie(d, x0, ylic, H, to_top)
 
     # --- met1: rails, word lines, bit line landing pads
     m1_enc = R("m1.4")
-    vss_rail = d.rect("met1", 0, -rail_half, W, rail_half)
-    vdd_rail = d.rect("met1", 0, r(H - rail_half), W, r(H + rail_half))
+    vss_rail, vdd_rail = rails.draw_rails(d, W, H)
+    ct = R("ct.1")
     wwl = d.rect("met1", 0, r(y_a - m1_enc), W, r(y_a + lic + m1_enc))
     rwl = d.rect("met1", 0, r(y_b - m1_enc), W, r(y_b + lic + m1_enc))
     for pad in (c1, c4):
@@ -231,8 +223,8 @@ def layout(sizes=SIZES):
         d.pin(name, "met2", box)
     d.pin("WWL", "met1", wwl)
     d.pin("RWL", "met1", rwl)
-    d.pin("VSS", "met1", (0, -rail_half, W, rail_half))
-    d.pin("VDD", "met1", (0, r(H - rail_half), W, r(H + rail_half)))
+    d.pin("VSS", "met1", vss_rail)
+    d.pin("VDD", "met1", vdd_rail)
     d.pin("Q", "li1", (q_strip[0], r(y_a + lic + li_enc + 0.05), q_strip[2], r(y_b - 0.05)))
     d.pin("QB", "li1", (qb_strip[0], r(y_a + lic + li_enc + 0.05), qb_strip[2], r(y_b - 0.05)))
     d.pin("VPB", "nwell", (0, nwell_low, W, H))

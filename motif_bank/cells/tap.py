@@ -2,7 +2,7 @@
 the substrate to VSS for the tapless mb_bit8t, at the bitcell's height and on its rails and bands."""
 from motif_bank import lef as leflib
 from motif_bank import tech
-from motif_bank.cells import bit8t
+from motif_bank.cells import bit8t, rails
 from motif_bank.draw import Drawing
 
 NAME = "mb_tap"
@@ -38,22 +38,15 @@ def layout():
         d.rect("tap", x0, y0, x1, y1)
         ylic = tech.on_grid((y0 + y1 - lic) / 2)
         d.rect("licon", x_lic, ylic, r(x_lic + lic), r(ylic + lic))
-        if top:
-            d.rect("li1", x_lic, r(ylic - li_enc), r(x_lic + lic), r(H + ct / 2))
-            d.rect("mcon", x_lic, r(H - ct / 2), r(x_lic + ct), r(H + ct / 2))
-        else:
-            d.rect("li1", x_lic, r(-ct / 2), r(x_lic + lic), r(ylic + lic + li_enc))
-            d.rect("mcon", x_lic, r(-ct / 2), r(x_lic + ct), r(ct / 2))
-    rail_half = tech.snap(ct / 2 + R("m1.4"))  # a rail centred on the cell edge, shared by mirrored rows
-    d.rect("met1", 0, -rail_half, W, rail_half)
-    d.rect("met1", 0, r(H - rail_half), W, r(H + rail_half))
+        rails.tie(d, x_lic, ylic, H, top)
+    vss_rail, vdd_rail = rails.draw_rails(d, W, H)
     # the n-well reaches past the cell where a row ends, so that it encloses the n+ tap (difftap.10)
     over = R("difftap.10")
     d.rect("nwell", -over, g["nwell_low"], r(W + over), r(H + over))
     d.rect("nsdm", 0, nsdm_low, W, H)
     d.rect("psdm", 0, 0, W, psdm_top)
-    d.pin("VSS", "met1", (0, -rail_half, W, rail_half))
-    d.pin("VDD", "met1", (0, r(H - rail_half), W, r(H + rail_half)))
+    d.pin("VSS", "met1", vss_rail)
+    d.pin("VDD", "met1", vdd_rail)
     d.boundary(W, H)
     return d
 

@@ -14,6 +14,14 @@ signoff/rf16x16.limits.toml (bitcell area, hold SNM, write trip, read access, cy
 errors, leakage, at 21 corners on extracted netlists). What is not built or not met yet is listed
 in signoff/pending.
 
+## Status
+
+Built so far: the library core (motif_bank/tech.py, devices.py), the 8T bitcell mb_bit8t with its
+tap cell mb_tap and a mirrored 2 x 2 sample, and the bitcell benches snm, wtrip and retention
+(signoff/rf16x16.toml). The register file's periphery, array, controller, the layout primitives
+and the hand-over views are not built yet; signoff/pending lists each of them, so `make` ends with
+SIGNOFF OPEN, not PASS.
+
 ## Commands
 
     make          # build every layout, netlist and view (default 16x16), then sign off

@@ -106,3 +106,19 @@ lowers hold SNM by at most 18 mV (fs_1v62_85: 642.0 to 623.9 mV) and leaves it a
 the least figure of any case is 508.8 mV. None comes near the 200 mV limit, so spec:hold_snm can't
 catch the fault here, as the review found. Not run: the other 16 corners, the extracted netlist,
 mismatch samples.
+
+## Second review of the plan (issue 6)
+
+Five cases found by reading the plan and the specification. None can be simulated yet: the read
+port, the array, the controller and the capacitor bank are not built. Each case below holds for the
+plan as written (architecture, sections 2, 3, 6 and 9, read against each other); the rule it asks
+for is written into the reason of the pending row of the part that will carry it
+(signoff/pending), so that the part is built with it.
+
+| Case | What goes wrong in the plan | Rule for the part | Pending row |
+|---|---|---|---|
+| 1 | REN_q comes from a flip-flop: at the edge after a read with REN low, RWL pulses and the RD latch opens onto the precharged RBL for one clock-to-output delay, so zeros in RD can turn to ones; no bench idles the read port | REN held in a transparent-low latch like RA; the cycle bench runs REN 1, 0, 1 and checks that RD holds; access also measured on a first read after an idle cycle | rf16x16:spec:read_access, rf16x16:spec:cycle_errors |
+| 2 | RBL floats through the whole high phase with no keeper, and the contract allows any period above 10 ns: leakage of 16 read stacks can pull a high RBL down before CLK falls | a weak keeper on each RBL; a long CLK-high read at the hot fast corners with the other 15 rows storing the leakiest data | rf16x16:spec:read_access |
+| 3 | The capacitor bank driven by RD sees RD glitch at each rising CLK and follows archive reads for a whole cycle | drive the bank from KNOB[15:0]; a transient check that its control bits stay still during word-0 polls and archive reads | todo:block:capbank |
+| 4 | The cycle bench's sample point is not defined: a wrong bit that appears after 3 ns but before edge k+1 (where KNOB loads RD) is missed by a sample at 3 ns | two sample points for every read: 3 ns after edge k, and just before edge k+1 | rf16x16:spec:cycle_errors |
+| 5 | Read access names no RD load, input slew or RA set-up and hold; a late RA selects the old row, whose discharged RBL can't recover in the cycle | state RD load, input slew, set-up and hold; apply them at their limits in the access and cycle benches at all corners, and use the same values in the Liberty views | rf16x16:spec:read_access, todo:view:liberty |
