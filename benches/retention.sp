@@ -17,14 +17,22 @@ vwblb wblb 0 {vdd}
 vrbl rbl 0 {vdd}
 xdut wwl rwl wbl wblb rbl vdd 0 vdd 0 q qb mb_bit8t
 
-* Norton force of 1 kS, switched by its select source (see benches/snm.sp); the ammeter in
-* series gives the current into Q to the solver's current tolerance.
-vforce force 0 0
-vsel_q sel_q 0 1
-vsel_qb sel_qb 0 0
-bforce_q 0 fq i = v(sel_q)*1e3*(v(force)-v(q))
-vamp_q fq q 0
-bforce_qb 0 qb i = v(sel_qb)*1e3*(v(force)-v(qb))
+* Force: an ideal source on each storage node, returned to ground through its select resistor.
+* 1 mohm selects the node: the source holds it, and the source's branch current is the current
+* into it. 1e18 ohm releases it (under 1e-18 A). The large conductance sits at a node near 0 V.
+* The Norton force of 1 kS on the storage node that stood here needed gmin stepping at most
+* points of a cold corner and left QB rippling by mV (7.8 mV at tt, -20 C, 110 mV): false zeros.
+vforce_q q fq 0
+rsel_q fq 0 1e-3
+vforce_qb qb fqb 0
+rsel_qb fqb 0 1e18
+
+* At -20 C near the retention voltage the cell's currents are a few fA. ngspice's default gmin
+* (1e-12 S across every junction) passes 0.1 pA at 0.1 V and set the curves there (drv_mv 270 mV
+* in place of 110 mV at ss, -20 C), and its default abstol (1 pA) is far above those currents.
+* 1e-16 S gives the same drv_mv as 1e-18 S at the cold corners; 1e-18 S fails to converge at
+* high vdd (ss, -20 C, 1.32 V).
+.options gmin=1e-16 abstol=1e-16
 
 .control
 set wr_vecnames
@@ -38,22 +46,22 @@ let top = $topv
 let floor_v = 0.05
 let drv = 0
 
-* each step: one N-curve sweep of 101 points; bistable = 1 if a falling zero exists
+* each step: one N-curve sweep of 1001 points (vdd/1000, as fine as the butterflies), Q forced;
+* bistable = 1 if a falling zero exists
 let vs = top
 let bistable = 1
 let last_open = 0
 while bistable > 0
   set vsv = "$&vs"
-  let st = vs/100
+  let st = vs/1000
   set stv = "$&st"
   alter vdd dc = $vsv
   alter vwbl dc = $vsv
   alter vwblb dc = $vsv
   alter vrbl dc = $vsv
-  alter vsel_q dc = 1
-  alter vsel_qb dc = 0
-  dc vforce 0 $vsv $stv
-  let iq = i(vamp_q)
+  dc vforce_q 0 $vsv $stv
+  * the source's branch current runs from Q into it: the current it gives Q is its negative
+  let iq = -i(vforce_q)
   let n = length(iq)
   let falls = (iq[0,n-2] gt 0) and (iq[1,n-1] le 0)
   let bistable = vecmax(falls)
@@ -89,36 +97,33 @@ while bistable > 0
     quit 1
   end
   set vsv = "$&vs"
-  let st = vs/100
+  let st = vs/1000
   set stv = "$&st"
   alter vdd dc = $vsv
   alter vwbl dc = $vsv
   alter vwblb dc = $vsv
   alter vrbl dc = $vsv
-  alter vsel_q dc = 1
-  alter vsel_qb dc = 0
-  dc vforce 0 $vsv $stv
-  let iq = i(vamp_q)
+  dc vforce_q 0 $vsv $stv
+  let iq = -i(vforce_q)
   let n = length(iq)
   let falls = (iq[0,n-2] gt 0) and (iq[1,n-1] le 0)
   let bistable = vecmax(falls)
   destroy all
 end
 
-* the butterflies at drv and 10 mV below, for the post's check
+* the butterflies at drv and 10 mV below, for the post's check: curve q forces Q and records
+* QB, curve qb forces QB and records Q, both on the same sweep points as the search
 let k = 0
 while k < 2
   let vs = drv - 0.01*k
   set vsv = "$&vs"
-  let st = vs/200
+  let st = vs/1000
   set stv = "$&st"
   alter vdd dc = $vsv
   alter vwbl dc = $vsv
   alter vwblb dc = $vsv
   alter vrbl dc = $vsv
-  alter vsel_q dc = 1
-  alter vsel_qb dc = 0
-  dc vforce 0 $vsv $stv
+  dc vforce_q 0 $vsv $stv
   * the first step starts the files afresh, the second appends
   if k > 0
     set appendwrite
@@ -126,10 +131,12 @@ while k < 2
     unset appendwrite
   end
   wrdata retention_q.dat v(q) v(qb) v(vdd)
-  alter vsel_q dc = 0
-  alter vsel_qb dc = 1
-  dc vforce 0 $vsv $stv
+  alter rsel_q = 1e18
+  alter rsel_qb = 1e-3
+  dc vforce_qb 0 $vsv $stv
   wrdata retention_qb.dat v(qb) v(q) v(vdd)
+  alter rsel_q = 1e-3
+  alter rsel_qb = 1e18
   destroy all
   let k = k + 1
 end

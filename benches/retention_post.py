@@ -3,8 +3,10 @@
 The deck finds the lowest bistable vdd from the N-curve (a falling zero of the current that holds
 Q) and writes the butterflies at that vdd and 10 mV below. Here those two steps are judged by the
 definition itself, the largest square in each lobe (snm_calc.retention_check, both
-calculations): both lobes open at drv_mv, at least one closed 10 mV below. A contradiction
-exits non-zero, which voids the run and its figure.
+calculations, which must agree on which lobes are open): both lobes open at drv_mv, at least one
+closed 10 mV below. A contradiction, or a curve that can't be judged (missing, garbled, or rising
+by more than numerical ripple, snm_calc.ripple_v), exits non-zero, which voids the run and its
+figure.
 """
 import os
 import sys

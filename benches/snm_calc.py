@@ -26,8 +26,14 @@ SQRT2 = math.sqrt(2.0)
 MIN_POINTS = 20
 # A gap between the curves at or below this is a crossing (a numerical zero), in V.
 ZERO_V = 1e-6
-# Largest rise of a transfer curve accepted as ripple, as a fraction of vdd.
+# Largest rise of a transfer curve accepted as numerical ripple (ripple_v): the lesser of 2 % of
+# vdd and 10 % of the curve's own swing (near the retention voltage a curve may swing a few tens
+# of mV only, and there a rise of 2 % of vdd is real), but never less than what ngspice resolves
+# of a node at vdd (its default reltol, 1e-3 of the voltage, plus vntol, 1 uV).
 RIPPLE = 0.02
+RIPPLE_SWING = 0.10
+SOLVER_RELTOL = 1e-3
+SOLVER_VNTOL = 1e-6
 
 
 @dataclass
@@ -73,15 +79,24 @@ def read_curves(path, forced, recorded):
             raise CurveError(f"{where}: v({forced}) strays more than 1 mV from the sweep: the force did not hold")
         if np.min(y) < -0.05 * vdd or np.max(y) > 1.05 * vdd:
             raise CurveError(f"{where}: v({recorded}) leaves the rails")
-        # An inverter's curve falls; numerical ripple of a few mV at the rails is tolerated.
+        # An inverter's curve falls; numerical ripple is tolerated (ripple_v).
         rise = float(np.max(y - np.minimum.accumulate(y)))
-        if y[0] <= y[-1] or rise > RIPPLE * vdd:
-            raise CurveError(f"{where}: v({recorded}) rises by {rise * 1e3:.1f} mV along the sweep: not an inverter's curve")
+        allowed = ripple_v(vdd, float(np.ptp(y)))
+        if y[0] <= y[-1] or rise > allowed:
+            raise CurveError(f"{where}: v({recorded}) rises by {rise * 1e3:.3f} mV along the sweep (ripple up to "
+                             f"{allowed * 1e3:.3f} mV accepted): not an inverter's curve")
         # Seevinck's rotation needs x - y rising along the sweep, so that v is a function of u.
         if np.any(np.diff(x - y) <= 0):
             raise CurveError(f"{where}: v({forced}) - v({recorded}) does not rise at every point")
         curves.append(Curve(forced=x, recorded=y, vdd=vdd, path=str(path)))
     return curves
+
+
+def ripple_v(vdd, swing):
+    """Largest rise along a transfer curve of swing `swing` (max - min) at `vdd` that is taken as the
+    solver's ripple, in V: min(RIPPLE * vdd, RIPPLE_SWING * swing), at least SOLVER_RELTOL * vdd +
+    SOLVER_VNTOL. Never more than RIPPLE * vdd."""
+    return max(SOLVER_RELTOL * vdd + SOLVER_VNTOL, min(RIPPLE * vdd, RIPPLE_SWING * swing))
 
 
 def read_butterfly(path_q, path_qb):
@@ -196,8 +211,8 @@ def retention_check(pairs, agree_v=1e-3):
 
     The deck's N-curve search says the cell is bistable at the upper step (drv_mv) and not 10 mV
     below. Here both lobes must be open at the upper step and at least one closed at the lower,
-    by both square calculations, which must agree within agree_v. Returns [(vdd, Lobes)], upper
-    first; a contradiction raises CurveError.
+    by both square calculations, which must agree within agree_v and on which lobes are open.
+    Returns [(vdd, Lobes)], upper first; a contradiction raises CurveError.
     """
     if len(pairs) != 2:
         raise CurveError(f"{len(pairs)} butterflies written, 2 expected (drv_mv and 10 mV below)")
@@ -211,6 +226,10 @@ def retention_check(pairs, agree_v=1e-3):
             raise CurveError(f"at {cq.vdd:g} V the rotated squares ({lobes.q0 * 1e3:.3f}, {lobes.q1 * 1e3:.3f} mV) "
                              f"disagree with the direct search ({direct.q0 * 1e3:.3f}, {direct.q1 * 1e3:.3f} mV)")
         is_open = lobes.q0 > 0 and lobes.q1 > 0
+        if is_open != (direct.q0 > 0 and direct.q1 > 0):
+            raise CurveError(f"at {cq.vdd:g} V the rotated squares ({lobes.q0 * 1e3:.3f}, {lobes.q1 * 1e3:.3f} mV) "
+                             f"and the direct search ({direct.q0 * 1e3:.3f}, {direct.q1 * 1e3:.3f} mV) "
+                             f"disagree on whether both lobes are open")
         if is_open != want_open:
             raise CurveError(f"at {cq.vdd:g} V the butterfly has {'both lobes open' if is_open else 'a closed lobe'}, "
                              f"but the N-curve search says {'bistable' if want_open else 'not bistable'}")

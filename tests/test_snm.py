@@ -96,6 +96,16 @@ def test_bad_curve_files_fail(name, says):
         butterfly(name)
 
 
+@pytest.mark.parametrize("vdd, swing, ripple_v", [
+    (1.8, 1.75, 0.036),          # a full swing: 2 % of vdd, as the snm bench has always had
+    (0.16, 0.020, 0.002),        # a shallow curve near the retention voltage: 10 % of its swing
+    (0.16, 0.0005, 0.000161),    # flatter than the solver resolves: its tolerance at vdd
+])
+def test_ripple_limit_is_the_lesser_share_but_at_least_the_solvers(vdd, swing, ripple_v):
+    assert snm_calc.ripple_v(vdd, swing) == pytest.approx(ripple_v, rel=1e-9)
+    assert snm_calc.ripple_v(vdd, swing) <= snm_calc.RIPPLE * vdd
+
+
 def test_missing_curve_file_fails(tmp_path):
     with pytest.raises(CurveError, match="can't read"):
         snm_calc.read_butterfly(tmp_path / "snm_q.dat", CASES / "butterfly_snm199_q1small_qb.dat")

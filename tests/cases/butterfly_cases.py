@@ -13,7 +13,12 @@ forces QB and records Q, at 1.8 V (401 points; benches/snm.sp writes 1001).
 - garbled (a word in a number column), swapped (curve q labelled as the sweep of QB), short
   (12 points), rising (a curve that does not fall).
 Retention pairs (retention_NAME_q.dat / _qb.dat, two sweeps each with v(vdd)): open_closed (open
-at 300 mV, monostable at 290 mV), both_open, gap20 (300 mV and 280 mV).
+at 300 mV, monostable at 290 mV), both_open, gap20 (300 mV and 280 mV). Shallow pairs, like a cold
+corner's near its retention voltage: the curves swing 20 mV only, bistable at 160 mV (slope -2 at
+the middle), monostable at 150 mV (slope -0.5): shallow_ripple (a 20 uV sine ripple on every
+curve, as a solver leaves), shallow_rise19 and shallow_rise21 (curve q at 160 mV dips and climbs
+back by 1.9 mV, 2.1 mV, on its flat part outside the lobes: the ripple accepted on a 20 mV swing
+is 10 % of it, 2 mV; 2 % of vdd would be 3.2 mV).
 Write trip (wtrip_NAME.dat, WBL from 1.8 V down): trip249_dc, trip251_dc (DC sweep), trip251_ramp
 (a transient ramp with a flat start), garbled, q0start (Q starts at 0), nowrite (never flips),
 rising (WBL rises).
@@ -64,6 +69,18 @@ def step_butterfly(t_a, t_b):
     w = 1e-6
     return butterfly(lambda x: step(x, t_a), lambda y: step(y, t_b),
                      (t_a - w / 2, t_a + w / 2), (t_b - w / 2, t_b + w / 2))
+
+
+def shallow(at, gain, swing=0.020, ripple=0.0, dip=0.0):
+    """A shallow inverter of the given swing, at its middle `at` (where it maps `at` to itself) of
+    slope -gain; plus a sine ripple of amplitude `ripple` (period 3.2 mV) and a dip of depth `dip`
+    at 40 mV (4 mV wide), after which the curve climbs back by `dip`."""
+    top = at + swing / 2
+
+    def f(x):
+        y = top - swing / (1.0 + np.exp(-4.0 * gain * (x - at) / swing))
+        return y + ripple * np.sin(2 * np.pi * x / 3.2e-3) - dip * np.exp(-(((x - 0.040) / 0.004) ** 2))
+    return f
 
 
 def retention_pair(steps):
@@ -121,6 +138,12 @@ def cases():
         "retention_both_open": [bistable(0.30), bistable(0.29)],
         "retention_gap20": [bistable(0.30), monostable(0.28)],
     }
+    for name, ripple, dip in (("shallow_ripple", 20e-6, 0.0), ("shallow_rise19", 0.0, 1.9e-3),
+                              ("shallow_rise21", 0.0, 2.1e-3)):
+        retention[f"retention_{name}"] = [
+            (0.16, shallow(0.13, 2.0, ripple=ripple, dip=dip), shallow(0.13, 2.0, ripple=ripple)),
+            (0.15, shallow(0.12, 0.5, ripple=ripple), shallow(0.12, 0.5, ripple=ripple)),
+        ]
     for name, steps in retention.items():
         files[name] = retention_pair(steps)
 
