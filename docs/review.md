@@ -10,18 +10,30 @@ say so. The status is that of the runs named in this file, and of nothing else.
 | O2, L2 | One decoder for both ports hides an address swap | [[fault]] swapped_address_lines at the write decoder's inputs, to fail spec:workload_errors | not built yet (no decoders; todo:fault:swapped_address_lines on signoff/pending) |
 | O3, L4 | A missing default pattern loads zeros and passes | make's hex-to-include step and the harness's distinct-words check; pytest cases: missing file, garbled line, 15 lines, two equal words | not built yet (no rtl/, no co-simulation) |
 | O4, L5 | The first poll after reset reads never-written content | Icarus test of the reset sequence (KNOB never x, equal to pattern word 0); workload from a random initial state | not built yet |
-| O5 | A tapless bitcell has no body terminals | mb_bit8t has body ports VPB, VNB; it is signed off as a row cell between the tap cell mb_tap (`[library] tap = "mb_tap"`, docstring of motif_bank/cells/bit8t.py); signoff items drc, lvs and pex of mb_bit8t (and mb_bit8t_2x2); tests/test_taps.py stands in for mb_tap's LVS | drc, lvs and pex of mb_bit8t and mb_bit8t_2x2 pass (run below). In that run's extraction of mb_bit8t every NMOS body is on VNB and every PMOS body on VPB; mb_bit8t_2x2, whose schematic ties VPB to VDD and VNB to VSS, matches 32 devices with mb_tap at the row ends. lvs of mb_tap is open (a 'tool:' row on signoff/pending). `pytest tests/test_taps.py`: 8 passed. Tap straps in the array: not built yet |
+| O5 | A tapless bitcell has no body terminals | mb_bit8t has body ports VPB, VNB; it is signed off as a row cell between the tap cell mb_tap (`[library] tap = "mb_tap"`, docstring of motif_bank/cells/bit8t.py); signoff items drc, lvs and pex of mb_bit8t (and mb_bit8t_2x2); tests/test_taps.py stands in for mb_tap's LVS | drc, lvs and pex of mb_bit8t and mb_bit8t_2x2 pass (the run quoted below; again in the CI run on 2f56779). In that run's extraction of mb_bit8t every NMOS body is on VNB and every PMOS body on VPB; mb_bit8t_2x2, whose schematic ties VPB to VDD and VNB to VSS, matches 32 devices with mb_tap at the row ends. lvs of mb_tap is open (a 'tool:' row on signoff/pending). `pytest tests/test_taps.py`: 8 passed. Tap straps in the array: not built yet |
 | O6 | An idle cycle discharges RBL | RWL = decode(RA) & CLK & REN_q; read_energy stretch figure compared once with C_RBL x vdd^2 x bits switched | not built yet |
-| L1 | narrowed_pulldown can't be caught by hold_snm | the sweep below; [[fault]] narrowed_pulldown in signoff/rf16x16.toml; its listed-miss row on signoff/pending | sweep run: the fault's least hold SNM over five corners is 587.5 mV, against 200 mV; the review's 587 / 587 / 524 mV are reproduced within 1 mV. The fault is planted; its signoff run was not part of my run (faults not run) |
+| L1 | narrowed_pulldown can't be caught by hold_snm | the sweep below; [[fault]] narrowed_pulldown in signoff/rf16x16.toml; its listed-miss row on signoff/pending | sweep run: the fault's least hold SNM over five corners is 587.5 mV, against 200 mV; the review's 587 / 587 / 524 mV are reproduced within 1 mV. The fault is planted; in the CI run on 2f56779 signoff's faults check shows it open (no item of spec:hold_snm went from pass to fail), as listed on signoff/pending |
 | L3 | A slow faulted read voids the run | access bench with CLK high 20 ns or more, words written through the write port; [[fault]] long_read_stack to fail spec:read_access with a finite read_ns | not built yet (todo:fault:long_read_stack) |
-| B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: my signoff run of drc, lvs, pex, lef took 7.1 s wall, 12.3 s user CPU. Benches, macro and a whole CI run: not yet |
+| B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: `bash .ci/run` on a clean clone of 2f56779 (8 cores, 6 workers) took 2 min 34 s wall; its signoff spec check took 68 s; the bitcell benches' CPU time is below. Macro benches: not built yet |
 | B2 | The default solver is too slow | `[spice] options = "klu"` in signoff/rf16x16.toml; re-measure on the real extraction | KLU is selected (ngspice 45 here prints "Compiled with KLU Direct Linear Solver"); the re-measure: not built yet (no macro) |
 | B3 | The workload exceeds its budget and the 30-min run limit | workload CPU time per corner | not built yet |
-| B4 | Eight workers exhaust memory | .ci/run prints W = min(cores, available memory / 3.5 GiB) and the peak memory it planned for; the Makefile's JOBS by the same rule | in .ci/run and the Makefile; I did not run .ci/run |
+| B4 | Eight workers exhaust memory | .ci/run prints W = min(cores, available memory / 3.5 GiB) and the peak memory it planned for; the Makefile's JOBS by the same rule | in .ci/run and the Makefile; the CI run on 2f56779 printed W = 6 (cores 8, available 23.1 GiB) and 21.0 GiB planned |
 
 Bitcell benches (snm, wtrip, retention on the extracted mb_bit8t):
 
-(bench figures: filled in from the CI run)
+From the CI run on 2f56779 (`bash .ci/run`, signoff 1.6c, extracted mb_bit8t, 21 corners):
+
+| Row | Figure | Worst | Where |
+|---|---|---|---|
+| bitcell_area | mb_bit8t bounding box | 11.41 um2 (limit 12) | the rails, centred on the cell's edges, add 0.23 um to the 2.455 um row pitch; the cell's pitch area is 4.25 x 2.455 = 10.43 um2 |
+| hold_snm | snm.hold_mv | 590.5 mV (limit 200) | sf_1v62_m20; 21 values from 590.5 to 808 |
+| hold_snm_mc | snm.hold_mv, least of 40 | 641 mV (limit 200) | tt, sample 8; 40 values from 641 to 735.5 |
+| write_trip | wtrip.trip_mv | 423.9 mV (limit 250) | fs_1v62_85; 21 values from 423.9 to 959.5 |
+| retention_voltage (stretch) | retention.drv_mv | 440 mV (limit 700) | fs_1v62_85; 21 values from 70 to 440 |
+
+CPU time of the bitcell benches in signoff, on 2f56779 with 6 workers: the spec check (all corners and
+the 40 mismatch samples) 376 s user; `signoff sim` of each bench at the 21 corners: snm 77 s,
+wtrip 21 s, retention 320 s (about 15 s a corner, within the 20 s of a bitcell DC bench).
 
 ## signoff run (O5)
 
