@@ -42,9 +42,9 @@ def r(v):
 def geometry(sizes=SIZES):
     """Every coordinate of the cell, from the kit's rules; returned so that the tap cell can match it."""
     R = tech.rule
-    lic, lic_gate = R("licon.1"), R("licon.11")
+    lic = R("licon.1")
     li_w, li_sp, li_enc = R("li.1"), R("li.3"), R("li.5")
-    pad_enc, pad_enc2 = R("licon.8"), R("licon.8a")
+    pad_enc = R("licon.8")
     g = {}
     L = sizes["pg"]["l"]
     if not (sizes["pd1"]["l"] == sizes["pd2"]["l"] == sizes["pu"]["l"] == sizes["rd"]["l"] == L):
