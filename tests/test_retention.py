@@ -6,9 +6,7 @@ slow tests (about 10 s each; their names end in _on_the_schematic, so -k 'not on
 leaves them out) run the bench on the schematic with the kit's tt models, at 27 C and 1.8 V and
 at -20 C and 1.62 V, where the cell's currents near the retention voltage are a few fA.
 """
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import run_deck  # noqa: E402
 import snm_calc  # noqa: E402
 from wrdata import CurveError  # noqa: E402
+from bench_post import run_post  # noqa: E402
 
 
 def pairs(name):
@@ -28,9 +27,7 @@ def pairs(name):
 
 
 def post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "benches/retention_post.py"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+    return run_post("retention_post.py", folder)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["upper_first", "lower_first"])

@@ -5,8 +5,6 @@ test (about 10 s; its name ends in _on_the_schematic, so -k 'not on_the_schemati
 runs the bench on the schematic with the kit's tt models and compares the rotated-axes square
 with the direct square search.
 """
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +19,7 @@ import butterfly_cases  # noqa: E402
 import run_deck  # noqa: E402
 import snm_calc  # noqa: E402
 from wrdata import CurveError  # noqa: E402
+from bench_post import figures, run_post  # noqa: E402
 
 LIMIT_V = 0.200  # row hold_snm of signoff/rf16x16.limits.toml
 CALCS = [snm_calc.rotated_snm, snm_calc.square_snm]
@@ -31,12 +30,8 @@ def butterfly(name):
 
 
 def post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "benches/snm_post.py"], cwd=ROOT, env=env, capture_output=True, text=True)
+    return run_post("snm_post.py", folder)
 
-
-def figures(stdout, name):
-    return [line for line in stdout.splitlines() if line.split("=")[0].strip() == name]
 
 
 def test_cases_are_what_their_generator_writes(tmp_path):

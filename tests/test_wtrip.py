@@ -5,8 +5,6 @@ test (about 20 s; its name ends in _on_the_schematic, so -k 'not on_the_schemati
 runs the DC bench and the slow transient ramp benches/wtrip_ramp.sp on the schematic with the
 kit's tt models and compares the two trips.
 """
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,17 +17,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import run_deck  # noqa: E402
 import wtrip_calc  # noqa: E402
 from wrdata import CurveError  # noqa: E402
+from bench_post import figures, run_post  # noqa: E402
 
 LIMIT_V = 0.250  # row write_trip of signoff/rf16x16.limits.toml
 
 
 def post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "benches/wtrip_post.py"], cwd=ROOT, env=env, capture_output=True, text=True)
+    return run_post("wtrip_post.py", folder)
 
-
-def figures(stdout, name):
-    return [line for line in stdout.splitlines() if line.split("=")[0].strip() == name]
 
 
 @pytest.mark.parametrize("name, trip_v", [
