@@ -1,8 +1,8 @@
-# motif-bank flow (architecture, sections 7 and 10): build every view, test, sign off.
-#   make          build, then signoff run signoff/rf16x16.toml, whole
-#   make test     build, then pytest (tests/)
+# motif-bank flow (architecture, sections 7 and 10): build every view, check, test, sign off.
+#   make          build, the own layout checks, then signoff run on each configuration, whole
+#   make test     build, the own layout checks, then pytest (tests/)
 PYTHON ?= python3
-CONFIG := signoff/rf16x16.toml
+CONFIGS := signoff/rf16x16.toml signoff/primitives.toml
 
 # signoff workers: one ngspice run of the whole macro peaks near 2.9 GB (architecture, section 8),
 # so JOBS = min(cores, available memory / 3.5 GiB), at least 1.
@@ -11,21 +11,27 @@ JOBS := $(shell awk -v cores="$$(nproc)" '/^MemAvailable:/ { w = int($$2 / (3.5 
 	if (w > cores) w = cores; if (w < 1) w = 1; print w }' /proc/meminfo)
 endif
 
-.PHONY: all build test signoff clean venv
+.PHONY: all build check test signoff clean venv
 
 all: signoff
 
 build:
 	$(PYTHON) -m motif_bank build
 
+# The own layout checks (motif_bank/checks): guard rings closed, tap straps present and contacted,
+# on every cell that declares them.
+check: build
+	$(PYTHON) -m motif_bank.checks build
+
 # pytest's exit 5 (no test collected) is a failure, not a pass.
-test: build
+test: check
 	@$(PYTHON) -m pytest tests/; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; exit $$rc
 
-# The whole run: only a last line SIGNOFF PASS is signed off.
-signoff: build
-	signoff run $(CONFIG) -j $(JOBS)
+# The whole run of each configuration: only a last line SIGNOFF PASS is signed off. Both run even
+# when the first fails; make fails when either does.
+signoff: check
+	@rc=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || rc=1; done; exit $$rc
 
 # The Python packages, in .venv; then `. .venv/bin/activate`, so that benches' python3 is the venv's too.
 venv:

@@ -36,7 +36,8 @@ def run(deck, folder, corner="tt", temp=27, vdd=None, cell=CELL, timeout=300):
                           text=True, timeout=timeout)
     output = done.stdout + done.stderr
     (folder / "run.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
+    # ngspice's "Error: ..." lines; a figure named error_pct is no error
+    errors = [line for line in output.splitlines() if re.match(r"\s*error\b", line, re.I)]
     if done.returncode != 0 or errors:
         raise RuntimeError(f"ngspice on {deck} exited {done.returncode}: {errors[:3]} (see {folder / 'run.log'})")
     return output

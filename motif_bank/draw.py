@@ -20,6 +20,8 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.pins = {}  # port name: [(layer name, (x0, y0, x1, y1))]
+        # what the own layout checks (motif_bank/checks) must find drawn; written to build/checks/NAME.json
+        self.declared = {"rings": [], "straps": []}
 
     def layer(self, name):
         number, datatype = tech.LAYERS[name]
@@ -42,6 +44,17 @@ class Drawing:
         self.label(f"{metal}.label", name, round(round((x0 + x1) / 2 / grid) * grid, 3),
                    round(round((y0 + y1) / 2 / grid) * grid, 3))
         self.pins.setdefault(name, []).append((metal, box))
+
+    def declare_ring(self, name, kind, net, around):
+        """A guard ring NAME of KIND 'p' (p+ tap to VSS) or 'n' (n+ tap in n-well to VDD) on NET,
+        closed around the box AROUND (x0, y0, x1, y1, um), in tap and in its met1."""
+        if kind not in ("p", "n"):
+            raise ValueError(f"ring kind {kind!r}: 'p' or 'n'")
+        self.declared["rings"].append({"name": name, "kind": kind, "net": net, "around": list(around)})
+
+    def declare_strap(self, name, box):
+        """A tap strap NAME inside BOX (x0, y0, x1, y1, um): n+ and p+ taps, contacted to VDD and VSS."""
+        self.declared["straps"].append({"name": name, "box": list(box)})
 
     def boundary(self, width, height):
         self.rect("boundary", 0, 0, width, height)

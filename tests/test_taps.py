@@ -1,4 +1,4 @@
-"""The tap tie check (motif_bank/checks/taps.py) on the tap cell, and on damaged copies of it."""
+"""The tap tie check (motif_bank/checks/taps.py) on the tap cell and the tiled sample mb_bit8t_4x4, and on damaged copies."""
 import subprocess
 import sys
 
@@ -13,7 +13,7 @@ CHECK = [sys.executable, "-m", "motif_bank.checks.taps"]
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    subprocess.run([sys.executable, "-m", "motif_bank", "build", "--out", str(out), "mb_tap", "mb_bit8t_2x2"],
+    subprocess.run([sys.executable, "-m", "motif_bank", "build", "--out", str(out), "mb_tap", "mb_bit8t_4x4"],
                    check=True, capture_output=True)
     return out / "gds"
 
@@ -38,7 +38,26 @@ def in_upper_half(polygon):
 
 def test_tap_cell_and_array_sample_are_tied(built):
     assert taps.check(built / "mb_tap.gds", "mb_tap") == []
-    assert taps.check(built / "mb_bit8t_2x2.gds", "mb_bit8t_2x2") == []
+    assert taps.check(built / "mb_bit8t_4x4.gds", "mb_bit8t_4x4") == []
+
+
+def test_array_taps_reach_their_labels_through_the_strap_vias(built, tmp_path):
+    # mb_bit8t_4x4 labels VSS on the bottom rail only: rows 1 and 2 tie their p+ taps to the rail between
+    # them, which the tap strap columns' vias and met2 join to it. Without those vias, those 6 taps fail.
+    library = gdstk.read_gds(str(built / "mb_bit8t_4x4.gds"))
+    top = [c for c in library.cells if c.name == "mb_bit8t_4x4"][0]
+    own = [gdstk.Label(l.text, l.origin, layer=l.layer, texttype=l.texttype) for l in top.labels]
+    top.flatten()
+    top.remove(*top.labels)  # flattening brings the instances' labels up: keep the cell's own (its ports)
+    top.add(*own)
+    edge = 2 * 2.455  # the VSS vias of the strap columns sit at x = 0.15, 9.5 and 18.85 beside it
+    vias = [p for p in top.polygons if (p.layer, p.datatype) == (68, 44)
+            and abs(p.bounding_box()[0][1] - edge) < 0.4 and round(p.bounding_box()[0][0], 3) in (0.15, 9.5, 18.85)]
+    assert len(vias) == 6, [p.bounding_box() for p in vias if abs(p.bounding_box()[0][1] - edge) < 0.4]
+    top.remove(*vias)
+    library.write_gds(str(tmp_path / "t.gds"))
+    problems = taps.check(tmp_path / "t.gds", "mb_bit8t_4x4")
+    assert len(problems) == 6 and all("does not reach a met1 label VSS" in p for p in problems), problems
 
 
 def test_ntap_without_licon_fails(built, tmp_path):

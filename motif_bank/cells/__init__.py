@@ -1,29 +1,49 @@
-"""The project's cells: each module gives layout() (a klayout.db cell) and schematic() (SPICE text)."""
-from pathlib import Path
+"""The project's cells: each module gives layout() (a Drawing) and schematic() (SPICE text).
 
-from motif_bank.cells import bit8t, bit8t_tile, tap
+Modules are imported when a cell is built, so that one cell's generator does not stop another's build.
+"""
+import importlib
+import json
+from pathlib import Path
 
 # name: module; python -m motif_bank build writes each of these.
 REGISTRY = {
-    "mb_bit8t": bit8t,
-    "mb_tap": tap,
-    "mb_bit8t_2x2": bit8t_tile,
+    "mb_bit8t": "motif_bank.cells.bit8t",
+    "mb_tap": "motif_bank.cells.tap",
+    # layout primitives, each as its default instance (signoff/primitives.toml)
+    "mb_pair": "motif_bank.primitives.pair",
+    "mb_mirror": "motif_bank.primitives.mirror",
+    "mb_switch": "motif_bank.primitives.switch",
+    "mb_tapstrap": "motif_bank.primitives.tap_strap",
+    "mb_guardring": "motif_bank.primitives.guard_ring",
+    "mb_bit8t_4x4": "motif_bank.cells.bit8t_array",
 }
 
 
+def module(name):
+    return importlib.import_module(REGISTRY[name])
+
+
 def write(name, out):
-    """Write OUT/gds/NAME.gds, OUT/spice/NAME.spice and, for a row cell, OUT/lef/NAME.lef."""
-    module = REGISTRY[name]
+    """Write OUT/gds/NAME.gds, OUT/spice/NAME.spice, for a row cell OUT/lef/NAME.lef and, for a cell
+    that declares guard rings or tap straps, OUT/checks/NAME.json (read by motif_bank/checks)."""
+    mod = module(name)
     out = Path(out)
     for folder in ("gds", "spice", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     gds = out / "gds" / f"{name}.gds"
     spice = out / "spice" / f"{name}.spice"
-    layout = module.layout()
+    layout = mod.layout()
     layout.write(gds)
-    spice.write_text(module.schematic())
-    if hasattr(module, "lef"):
-        (out / "lef" / f"{name}.lef").write_text(module.lef(layout))
+    spice.write_text(mod.schematic())
+    if hasattr(mod, "lef"):
+        (out / "lef" / f"{name}.lef").write_text(mod.lef(layout))
         from motif_bank import lef as lefmod
         (out / "lef" / "mb_site.lef").write_text(lefmod.site_lef())
+    declared = out / "checks" / f"{name}.json"
+    if any(layout.declared.values()):
+        declared.parent.mkdir(parents=True, exist_ok=True)
+        declared.write_text(json.dumps({"cell": name, **layout.declared}, indent=1) + "\n")
+    elif declared.exists():
+        declared.unlink()
     return gds, spice

@@ -1,9 +1,10 @@
 """mb_tap: the tap cell of the bitcell's row (architecture, section 4): it ties the n-well to VDD and
-the substrate to VSS for the tapless mb_bit8t, at the bitcell's height and on its rails and bands."""
+the substrate to VSS for the tapless mb_bit8t, at the bitcell's height and on its rails and bands.
+Drawn by the tap strap primitive (motif_bank/primitives/tap_strap.py)."""
 from motif_bank import lef as leflib
 from motif_bank import tech
-from motif_bank.cells import bit8t, rails
-from motif_bank.draw import Drawing
+from motif_bank.cells import bit8t
+from motif_bank.primitives import tap_strap
 
 NAME = "mb_tap"
 WIDTH_UM = 0.5
@@ -15,40 +16,12 @@ def schematic():
             ".subckt mb_tap VDD VSS\n.ends mb_tap\n")
 
 
-def r(v):
-    return round(v, 4)
-
-
 def layout():
-    R = tech.rule
+    # the tap strap primitive at the bitcell's height, on its rails and bands, without met2 straps or
+    # feed-throughs; its n-well reaches past the cell where a row ends, to enclose the n+ tap (difftap.10)
     g = bit8t.geometry()
-    d = Drawing(NAME)
-    W, H = WIDTH_UM, g["height"]
-    lic, ct, li_enc = R("licon.1"), R("ct.1"), R("li.5")
-    m = g["margin"]
-    imp_sp, imp_enc = R("n/psdm.1"), R("n/psdm.5b")
-    edge = g["implant_edge"]
-    # p+ band below and n+ band above, each nsdm.1/psdm.1 clear of the bitcell's band of the same kind
-    psdm_top = r(edge - imp_sp)
-    nsdm_low = r(edge + imp_sp)
-    ptap = (m, r(min(g["y_n"], psdm_top - imp_enc - 2 * R("licon.5") - lic)), r(W - m), r(psdm_top - imp_enc))
-    ntap = (m, r(max(nsdm_low + imp_enc, g["nwell_low"] + R("difftap.10"))), r(W - m), r(H - m))
-    x_lic = r((W - lic) / 2)
-    for (x0, y0, x1, y1), top in ((ptap, False), (ntap, True)):
-        d.rect("tap", x0, y0, x1, y1)
-        ylic = tech.on_grid((y0 + y1 - lic) / 2)
-        d.rect("licon", x_lic, ylic, r(x_lic + lic), r(ylic + lic))
-        rails.tie(d, x_lic, ylic, H, top)
-    vss_rail, vdd_rail = rails.draw_rails(d, W, H)
-    # the n-well reaches past the cell where a row ends, so that it encloses the n+ tap (difftap.10)
-    over = R("difftap.10")
-    d.rect("nwell", -over, g["nwell_low"], r(W + over), r(H + over))
-    d.rect("nsdm", 0, nsdm_low, W, H)
-    d.rect("psdm", 0, 0, W, psdm_top)
-    d.pin("VSS", "met1", vss_rail)
-    d.pin("VDD", "met1", vdd_rail)
-    d.boundary(W, H)
-    return d
+    return tap_strap.tap_strap(NAME, g["height"], g["nwell_low"], g["implant_edge"], width=WIDTH_UM, met2=False,
+                               nwell_over=tech.rule("difftap.10"), ptap_low=g["y_n"])
 
 
 def lef(d):

@@ -11,28 +11,34 @@ separate path (jinja2 templates): the schematic is never extracted from the layo
 It uses the sky130A kit's sky130_fd_pr__nfet_01v8 and pfet_01v8 only (W >= 0.42 um), logic rules
 only, and no kit bitcell, standard cell or PCell. The specification is the locked
 signoff/rf16x16.limits.toml (bitcell area, hold SNM, write trip, read access, cycle and workload
-errors, leakage, at 21 corners on extracted netlists). What is not built or not met yet is listed
-in signoff/pending.
+errors, leakage, at 21 corners on extracted netlists) and signoff/primitives.limits.toml (pair
+offset, mirror error, switch on-resistance). What is not built or not met yet is listed in
+signoff/pending.
 
 ## Status
 
-Built so far: the library core (motif_bank/tech.py, devices.py), the 8T bitcell mb_bit8t with its
-tap cell mb_tap and a mirrored 2 x 2 sample, and the bitcell benches snm, wtrip and retention
-(signoff/rf16x16.toml). The register file's periphery, array, controller, the layout primitives
-and the hand-over views are not built yet; signoff/pending lists each of them, so `make` ends with
-SIGNOFF OPEN, not PASS.
+Built so far: the library core (motif_bank/tech.py, devices.py); the layout primitives of
+motif_bank/primitives/ (matched pair mb_pair, 1:N current mirror mb_mirror, transmission-gate
+switch mb_switch, tap strap mb_tapstrap, guard ring mb_guardring, and the tiler), signed off in
+signoff/primitives.toml with the benches pair, mirror and switch and a 4 x 4 tiled sample of the
+bitcell, mb_bit8t_4x4, with three strap columns; the own layout checks of motif_bank/checks/ (guard
+rings closed, tap straps present and contacted); the 8T bitcell mb_bit8t with its tap cell mb_tap
+and the bitcell benches snm, wtrip and retention (signoff/rf16x16.toml). The register file's
+periphery, array, controller and the hand-over views are not built yet; signoff/pending lists each
+of them, so `make` ends with SIGNOFF OPEN, not PASS.
 
 ## Commands
 
-    make          # build every layout, netlist and view (default 16x16), then sign off
-    make test     # build, then pytest (tests/)
+    make          # build every layout, netlist and view (default 16x16), check, then sign off
+    make test     # build, the own layout checks, then pytest (tests/)
 
-`make build`, `make signoff` and `make clean` do one step each; `make venv` makes .venv with the
-packages of requirements.txt (then `. .venv/bin/activate`, so that python3 is the venv's for the
-benches too). `make` passes `signoff run -j JOBS`, JOBS = min(cores, available memory / 3.5 GiB),
-since one ngspice run of the whole macro peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions,
-`make test`, signoff/pending, then `signoff run signoff/rf16x16.toml -j W`; it fails when signoff
-exits non-zero.
+`make build`, `make check` (the own layout checks, `python -m motif_bank.checks build`), `make signoff`
+and `make clean` do one step each; `make venv` makes .venv with the packages of requirements.txt
+(then `. .venv/bin/activate`, so that python3 is the venv's for the benches too). `make signoff` runs
+`signoff run` on each configuration, signoff/rf16x16.toml and signoff/primitives.toml, with
+`-j JOBS`, JOBS = min(cores, available memory / 3.5 GiB), since one ngspice run of the whole macro
+peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions, `make test`, signoff/pending, then
+`signoff run` on each configuration with `-j W`; it fails when either signoff run exits non-zero.
 
 Only a run whose last line says `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on signoff/pending: the project is not finished.
@@ -58,5 +64,6 @@ failed is on signoff/pending: the project is not finished.
     docs/         datasheet (generated, with its generator), review table, notes
     build/        generated, never committed
 
-`python -m motif_bank build` writes build/gds/CELL.gds, build/spice/CELL.spice and, for row cells,
-build/lef/CELL.lef with build/lef/mb_site.lef.
+`python -m motif_bank build` writes build/gds/CELL.gds, build/spice/CELL.spice, for row cells
+build/lef/CELL.lef with build/lef/mb_site.lef, and for cells that declare guard rings or tap straps
+build/checks/CELL.json, which `python -m motif_bank.checks build` judges against the GDS.
