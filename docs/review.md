@@ -96,7 +96,7 @@ Findings of this issue, for the parts that come later:
 | ID | Finding | Failing case | What follows | Shown by |
 |---|---|---|---|---|
 | P1 | The switch that switch_ron forces is large when off | at vdd/2 the pfet hardly conducts at slow cold corners (10 um at ss, 1.62 V, -20 C: about 630 kohm, schematic), so the nfet carries the row: 32 x 5 um each; off, the extracted switch holds 167.3 fF at A (tt; 176.7 fF at ss_1v62_m20), against a 0.25 pF MIM unit of the bank (architecture, section 9): a unit behind an open switch still adds about 100 fF | the capacitor bank's steps and monotonicity are designed with the switch's off capacitance (todo:block:capbank names it) | benches/char/switch_coff.sp on the extraction (build/signoff/primitives/netlists/mb_switch.spice) through benches/run_deck.py: c_off_ac_ff 167.25 and c_off_tran_ff 166.87 at tt, 176.72 and 176.28 at ss_1v62_m20 (admittance at 1 MHz against the charge of a 10 mV step) |
-| P2 | A strap column every 8 bit columns breaks the 15 um tap rule | tiles of 16 x 16 built outside the repository: a strap every 8 columns fails Magic's LU.2/LU.3 ("distance to tap must be < 15.0um"); every 6 passes drc; every 4 passes drc and lvs (2,048 devices, 82 ports); by hand the farthest device is every/2 x 4.25 um from a strap (12.75 um for 6, 17 um for 8) | mb_array16x16 (issue 4) places a strap every 7 columns or fewer | the tiles named, `signoff run --only drc` (and lvs at 4), scratch configuration |
+| P2 | A strap column every 8 bit columns breaks the 15 um tap rule | tiles of 16 x 16 built outside the repository: a strap every 8 columns fails Magic's LU.2/LU.3 ("distance to tap must be < 15.0um"); every 6 passes drc; every 4 passes drc and lvs (2,048 devices, 82 ports); a hand estimate puts the farthest device every/2 x 4.25 um from a strap (12.75 um for 6, 17 um for 8) | mb_array16x16 (issue 4) places a strap every 6 columns or fewer (7 was not tried: 14.9 um by the same estimate) | the tiles named, `signoff run --only drc` (and lvs at 4), scratch configuration |
 | P3 | The guard ring costs area around the macro | its clearances assume anything at the declared box's edge (nwell.2a to an n-well inside, n/psdm.1 to an implant inside) and are kept outward too, so rings nest around any box: 1.42 um for the p+ ring and 3.38 um more for the n-well ring | mb_rf16x16 grows by 2 x (1.42 + 3.38) = 9.6 um on each axis (macro_area, a stretch row) | mb_guardring's area, 118.54 um2, equal to the hand sum 10.57 x 11.215 um |
 | P4 | The mirror's mismatch was not judged by any row | at W/L 4/4 um a side every corner gave at most 0.48 %, but 200 mismatch samples at tt (seed 7319) reached 3.34 % | W/L 4/8 um: corners at most 0.335 %, the same draw at most 1.21 %; the cell is one long row (84 x 2.3 um) | `signoff sim` of mirror, 21 corners and 200 samples, scratch configuration |
 
