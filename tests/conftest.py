@@ -26,3 +26,9 @@ def built(tmp_path_factory):
     done = build("--out", str(out))
     assert done.returncode == 0, f"build failed:\n{done.stdout}\n{done.stderr}"
     return out
+
+
+def garbled_gds(path):
+    """Write at PATH a file that opens like a GDS stream (a HEADER record) and then is not one."""
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream of GDS records" * 4)
+    return path

@@ -10,6 +10,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from conftest import garbled_gds
 from motif_bank.checks import rings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -348,7 +349,7 @@ def test_generator_serves_any_box(tmp_path, case):
 
 
 @pytest.mark.parametrize("gds, declaration", [
-    ("none.gds", "built"), (CASES / "rings_garbled.gds", "built"),
+    ("none.gds", "built"), ("garbled.gds", "built"),
     ("built", "none.json"), ("built", CASES / "rings_garbled.json"),
     ("built", CASES / "rings_without_rings.json"), ("built", CASES / "rings_empty_list.json"),
     ("built", CASES / "rings_missing_name.json"), ("built", CASES / "rings_missing_kind.json"),
@@ -358,6 +359,8 @@ def test_generator_serves_any_box(tmp_path, case):
     ("built", CASES / "rings_nocell.json")])
 def test_inputs_that_cannot_be_checked(built, tmp_path, gds, declaration):
     gds = built[0] if gds == "built" else tmp_path / gds if isinstance(gds, str) else gds
+    if gds.name == "garbled.gds":
+        garbled_gds(gds)
     declaration = built[1] if declaration == "built" else (
         tmp_path / declaration if isinstance(declaration, str) else declaration)
     code, out = run(gds, declaration)

@@ -8,6 +8,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from conftest import garbled_gds
 from motif_bank.checks import straps
 
 CHECK = [sys.executable, "-m", "motif_bank.checks.straps"]
@@ -162,7 +163,7 @@ def test_box_just_past_the_taps(built, tmp_path, side):
 
 def test_missing_and_garbled_gds_cannot_pass(built, tmp_path):
     declaration = built / "checks" / f"{CELL}.json"
-    for gds in (tmp_path / "none.gds", CASES / "straps_garbled.gds"):
+    for gds in (tmp_path / "none.gds", garbled_gds(tmp_path / "garbled.gds")):
         done = run(gds, declaration)
         assert done.returncode == 2 and "cannot check" in done.stdout, done.stdout
 

@@ -5,6 +5,7 @@ import sys
 import gdstk
 import pytest
 
+from conftest import garbled_gds
 from motif_bank.checks import taps
 
 CHECK = [sys.executable, "-m", "motif_bank.checks.taps"]
@@ -90,8 +91,7 @@ def test_ntap_outside_the_well_fails(built, tmp_path):
 def test_missing_and_garbled_gds_cannot_pass(built, tmp_path):
     missing = subprocess.run(CHECK + [str(tmp_path / "none.gds"), "mb_tap"], capture_output=True, text=True)
     assert missing.returncode == 2 and "cannot check" in missing.stdout
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 10)
+    garbled = garbled_gds(tmp_path / "garbled.gds")
     result = subprocess.run(CHECK + [str(garbled), "mb_tap"], capture_output=True, text=True)
     assert result.returncode == 2, result.stdout
     wrong_cell = subprocess.run(CHECK + [str(built / "mb_tap.gds"), "nocell"], capture_output=True, text=True)
