@@ -1,8 +1,14 @@
 # motif-bank flow (architecture, sections 7 and 10): build every view, check, test, sign off.
 #   make          build, the own layout checks, then signoff run on each configuration, whole
 #   make test     build, the own layout checks, then pytest (tests/)
-PYTHON ?= python3
 CONFIGS := signoff/rf16x16.toml signoff/primitives.toml
+
+# The Python packages live in .venv, made from requirements.txt when it is missing (or older than the
+# list); its bin comes first on PATH, so that signoff's post scripts (python3 benches/...) use it too.
+VENV := .venv
+VENV_STAMP := $(VENV)/requirements.stamp
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # signoff workers: one ngspice run of the whole macro peaks near 2.9 GB (architecture, section 8),
 # so JOBS = min(cores, available memory / 3.5 GiB), at least 1.
@@ -15,7 +21,7 @@ endif
 
 all: signoff
 
-build:
+build: $(VENV_STAMP)
 	$(PYTHON) -m motif_bank build
 
 # The own layout checks (motif_bank/checks): guard rings closed, tap straps present and contacted,
@@ -33,10 +39,13 @@ test: check
 signoff: check
 	@rc=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || rc=1; done; exit $$rc
 
-# The Python packages, in .venv; then `. .venv/bin/activate`, so that benches' python3 is the venv's too.
-venv:
-	python3 -m venv .venv
-	.venv/bin/python -m pip install -r requirements.txt
+venv: $(VENV_STAMP)
+
+# a stamp, not bin/python: that is a link to the interpreter, whose date is not the venv's
+$(VENV_STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -r requirements.txt
+	touch $@
 
 clean:
 	rm -rf build .pytest_cache

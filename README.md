@@ -33,8 +33,10 @@ of them, so `make` ends with SIGNOFF OPEN, not PASS.
     make test     # build, the own layout checks, then pytest (tests/)
 
 `make build`, `make check` (the own layout checks, `python -m motif_bank.checks build`), `make signoff`
-and `make clean` do one step each; `make venv` makes .venv with the packages of requirements.txt
-(then `. .venv/bin/activate`, so that python3 is the venv's for the benches too). `make signoff` runs
+and `make clean` do one step each. build, check, test and signoff first make .venv with the packages of
+requirements.txt when it is missing or older than that list (`make venv` does only this), and puts
+.venv/bin first on PATH, so that the benches' post scripts run with its python3 too; to run a tool by
+hand, `. .venv/bin/activate` first. `make signoff` runs
 `signoff run` on each configuration, signoff/rf16x16.toml and signoff/primitives.toml, with
 `-j JOBS`, JOBS = min(cores, available memory / 3.5 GiB), since one ngspice run of the whole macro
 peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions, `make test`, signoff/pending, then
