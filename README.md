@@ -34,7 +34,7 @@ of them, so `make` ends with SIGNOFF OPEN, not PASS.
 
 `make build`, `make check` (the own layout checks, `python -m motif_bank.checks build`), `make signoff`
 and `make clean` do one step each. build, check, test and signoff first make .venv with the packages of
-requirements.txt when it is missing or older than that list (`make venv` does only this), and puts
+requirements.txt when it is missing or older than that list (`make venv` does only this), and put
 .venv/bin first on PATH, so that the benches' post scripts run with its python3 too; to run a tool by
 hand, `. .venv/bin/activate` first. `make signoff` runs
 `signoff run` on each configuration, signoff/rf16x16.toml and signoff/primitives.toml, with
