@@ -65,6 +65,9 @@ Each was run once on a wide draw with a seed not used in CI, and no run was void
 `signoff sim ... pair --samples 200 --seed 7319`: sigma 1.413 mV, offsets -4.0 to +5.06 mV;
 `... mirror --samples 200 --seed 7319`: at most 1.21 %; `... switch --samples 200 --seed 7321`:
 47.3 to 50.2 ohm at tt, sigma 0.51 ohm (scratch configurations naming the same cells and decks).
+Again on signoff/primitives.toml as committed in 9906ce2 (`signoff sim signoff/primitives.toml BENCH
+--samples 200 --seed 4411 -j 6`), no run voided: pair sigma 1.244 mV, offsets -3.44 to +2.61 mV;
+mirror at most 1.25 %; switch 47.3 to 50.5 ohm at tt (wall 18, 9 and 13 s; user 92, 40 and 54 s).
 
 Each figure against a second calculation, once:
 - pair offset: Pelgrom from the kit's sw_mm_vth0 of nfet_01v8 (3.356 mV um, times the kit's
