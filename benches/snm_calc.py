@@ -13,6 +13,9 @@ Two independent calculations of the largest square in each lobe:
   boundary is a candidate lower-left corner, and the side is grown by bisection until the
   upper-right corner leaves the lobe. It shares no geometry with rotated_snm; the tests compare
   the two (tests/test_snm.py).
+Both close a lobe where the curves cross, or at an end of the overlap where they come within the
+benches' error in a node (NODE_V, END_GAP_V): at normal vdd the equilibria sit at the rail
+corners, and one may lie a few uV beyond the end of a sweep.
 Any file that is missing, garbled or not a falling transfer curve raises CurveError (wrdata.py).
 """
 import math
@@ -34,6 +37,19 @@ RIPPLE = 0.02
 RIPPLE_SWING = 0.10
 SOLVER_RELTOL = 1e-3
 SOLVER_VNTOL = 1e-6
+# How far beyond the end of a sweep an equilibrium at a rail corner may lie, in V: the benches'
+# error in the two nodes there. The force holds the swept node within I / G of the sweep, with
+# G = FORCE_S (the Norton force of benches/snm.sp, 1 kS; the 1 mohm select of benches/retention.sp
+# is the same) and I, the current the cell gives the node, under CELL_MAX_A (at most 0.30 mA of
+# the 21 corners on the schematic, at ff_1v98_m20): 1 uV. ngspice resolves the free node to its
+# vntol, 1 uV (sample 12220006 of seed 1222: Q at -0.84 uV where QB is forced to vdd).
+FORCE_S = 1e3
+CELL_MAX_A = 1e-3
+NODE_V = CELL_MAX_A / FORCE_S + SOLVER_VNTOL
+# At a rail corner each curve runs flat along its own sweep, the two square to each other, so an
+# equilibrium NODE_V beyond the end of a sweep leaves a gap of sqrt(2) * NODE_V at the end of the
+# overlap on the rotated axis (v = (x + y) / sqrt(2)): a gap up to this closes a lobe there.
+END_GAP_V = SQRT2 * NODE_V
 
 
 @dataclass
@@ -114,8 +130,9 @@ def pair(cq, cqb):
     return cq, cqb
 
 
-def rotated_snm(cq, cqb):
-    """Seevinck's rotated axes: the largest square in each lobe, in V."""
+def rotated_gap(cq, cqb):
+    """d = v(curve q) - v(curve qb) at equal u over the overlap of the two curves, u rising (from
+    the Q = 0 corner to the Q = vdd corner); d > 0 in the q0 lobe, d < 0 in the q1 lobe."""
     # Curve q: (x, y) = (Q, QB) = (forced, recorded); curve qb: (x, y) = (recorded, forced).
     ua, va = (cq.forced - cq.recorded) / SQRT2, (cq.forced + cq.recorded) / SQRT2
     # Along its sweep curve qb runs right to left (u falls); reverse it so that u rises.
@@ -127,25 +144,44 @@ def rotated_snm(cq, cqb):
     u = np.union1d(ua, ub)
     u = np.union1d(u[(u > lo) & (u < hi)], [lo, hi])
     # Linear in x, y is linear in u, v: interpolation at the union of both curves' points is exact.
-    d = np.interp(u, ua, va) - np.interp(u, ub, vb)
+    return np.interp(u, ua, va) - np.interp(u, ub, vb)
+
+
+def rotated_snm(cq, cqb):
+    """Seevinck's rotated axes: the largest square in each lobe, in V."""
+    d = rotated_gap(cq, cqb)
     return Lobes(q0=_closed_lobe(d) / SQRT2, q1=_closed_lobe(-d) / SQRT2)
 
 
 def _closed_lobe(d):
-    """Largest d over the runs of d > ZERO_V that the curves close on both sides.
+    """Largest d over the runs of d > ZERO_V that the curves close on both sides (_lobe_runs).
 
-    Curve q bounds the q0 lobe from above (d > 0) and the q1 lobe from below (d < 0). A run is a
-    lobe only where it ends at a crossing (|d| <= ZERO_V, or a change of sign) on both sides; a
-    run that reaches the end of the overlap with the curves still apart is the open end of a
-    sweep (a monostable cell at low vdd), not a lobe.
+    Curve q bounds the q0 lobe from above (d > 0) and the q1 lobe from below (d < 0).
     """
-    return max((float(np.max(d[a:b])) for a, b in _runs(d > ZERO_V)), default=0.0)
+    return max((float(np.max(d[a:b])) for a, b in _lobe_runs(d, END_GAP_V)), default=0.0)
 
 
-def _runs(inside):
-    """(start, stop) of each run of True that has a False on both sides."""
+def _lobe_runs(gap, end_gap):
+    """(start, stop) of each run of gap > ZERO_V that the curves close on both sides.
+
+    A run is closed inside the overlap where it meets a crossing (gap <= ZERO_V, or a change of
+    sign). At an end of the overlap it is closed when the gap there is at most end_gap (the
+    equilibrium lies beyond the sweep's end by no more than the bench knows a node, NODE_V: at a
+    rail corner), and the run opens wider than end_gap somewhere; a run no wider is only the
+    sliver beyond a crossing near the end. A run that reaches an end with the curves further
+    apart is the open end of a sweep (a monostable cell at low vdd), not a lobe.
+    """
+    inside = gap > ZERO_V
     edges = np.flatnonzero(np.diff(np.concatenate(([0], inside.astype(int), [0]))))
-    return [(a, b) for a, b in zip(edges[::2], edges[1::2]) if a > 0 and b < len(inside)]
+    runs = []
+    for a, b in zip(edges[::2], edges[1::2]):
+        wide = float(np.max(gap[a:b])) > end_gap
+        if a == 0 and not (wide and gap[0] <= end_gap):
+            continue
+        if b == len(gap) and not (wide and gap[-1] <= end_gap):
+            continue
+        runs.append((int(a), int(b)))
+    return runs
 
 
 def _largest_side(fits, corners_x, corners_y, vdd):
@@ -165,10 +201,10 @@ def square_snm(cq, cqb, points=20001):
     """Direct search of axis-aligned squares in x = Q, y = QB: the second calculation.
 
     The cell's equilibria are where the points of curve qb cross curve q; each lobe is closed by
-    two of them and lies within the box they span. In the q0 lobe curve qb is the lower-left
-    boundary, in the q1 lobe curve q is; a square's lower-left corner slides onto that boundary
-    without loss, and its side grows until the upper-right corner crosses the other curve or
-    leaves the box.
+    two of them, or by one and an end of the overlap (_lobe_runs), and lies within the box they
+    span. In the q0 lobe curve qb is the lower-left boundary, in the q1 lobe curve q is; a
+    square's lower-left corner slides onto that boundary without loss, and its side grows until
+    the upper-right corner crosses the other curve or leaves the box.
     """
     vdd = cq.vdd
     f = lambda x: np.interp(x, cq.forced, cq.recorded)    # QB as inverter 2 drives it
@@ -176,13 +212,22 @@ def square_snm(cq, cqb, points=20001):
     # a fine grid, and the curves' own points, where a corner of the largest square may sit
     y = np.union1d(np.linspace(0.0, vdd, points), cqb.forced)
     x = g(y)
+    # f holds curve q's end values beyond its sweep, trusted there only as far as the bench knows
+    # a node (NODE_V): the points of curve qb further out lie beyond the overlap.
+    near = np.flatnonzero((x >= cq.forced[0] - NODE_V) & (x <= cq.forced[-1] + NODE_V))
+    if near.size < 2:
+        raise CurveError(f"{cq.path}, {cqb.path}: the curves do not overlap")
+    y, x = y[near[0]:near[-1] + 1], x[near[0]:near[-1] + 1]
     h = f(x) - y  # > 0: this point of curve qb lies below curve q (q0 side); < 0: above it (q1)
+    last = len(h) - 1
     lobes = []
     for side in (+1, -1):
         best = 0.0
-        for start, stop in _runs(side * h > ZERO_V):
-            # the crossings lie between the run's ends and their outer neighbours
-            x_lo, x_hi, y_hi = x[stop], x[start - 1], y[stop]
+        # a gap of NODE_V in y at an end of curve qb is an equilibrium NODE_V beyond the sweep
+        for start, stop in _lobe_runs(side * h, NODE_V):
+            # the crossings lie between the run's ends and their outer neighbours, or at an end
+            # of the overlap that closes the run
+            x_lo, x_hi, y_hi = x[min(stop, last)], x[max(start - 1, 0)], y[min(stop, last)]
             box = lambda X, Y: (X <= x_hi) & (Y <= y_hi)
             if side > 0:   # q0: corners on curve qb, upper-right corner under curve q
                 fits = lambda X, Y: box(X, Y) & (Y <= f(X))

@@ -19,11 +19,17 @@ sys.path.insert(0, str(ROOT / "benches"))
 import run_deck  # noqa: E402
 import snm_calc  # noqa: E402
 from wrdata import CurveError  # noqa: E402
-from bench_post import run_post  # noqa: E402
+from bench_post import build_cells, run_post  # noqa: E402
 
 
 def pairs(name):
     return snm_calc.read_retention(CASES / f"retention_{name}_q.dat", CASES / f"retention_{name}_qb.dat")
+
+
+@pytest.fixture(scope="module")
+def bit8t_build(tmp_path_factory):
+    """mb_bit8t alone, built into this module's own folder."""
+    return build_cells(tmp_path_factory.mktemp("build"), "mb_bit8t")
 
 
 def post(folder):
@@ -102,9 +108,9 @@ def test_post_passes_a_good_pair_and_fails_without_one(tmp_path):
 
 
 @pytest.mark.parametrize("temp, vdd", [(27, 1.8), (-20, 1.62)], ids=["27C_1v8", "m20C_1v62"])
-def test_bench_drv_agrees_with_the_butterflies_on_the_schematic(tmp_path, built, temp, vdd):
+def test_bench_drv_agrees_with_the_butterflies_on_the_schematic(tmp_path, bit8t_build, temp, vdd):
     output = run_deck.run(ROOT / "benches" / "retention.sp", tmp_path, corner="tt", temp=temp, vdd=vdd,
-                          cell=built / "spice" / "mb_bit8t.spice")
+                          cell=bit8t_build / "spice" / "mb_bit8t.spice")
     # every operating point converges without ngspice's last resort, a transient from 0 V
     assert "Transient op" not in output
     printed = re.findall(r"^drv_mv = (\S+)$", output, re.M)

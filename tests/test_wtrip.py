@@ -17,9 +17,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 import run_deck  # noqa: E402
 import wtrip_calc  # noqa: E402
 from wrdata import CurveError  # noqa: E402
-from bench_post import figures, run_post  # noqa: E402
+from bench_post import build_cells, figures, run_post  # noqa: E402
 
 LIMIT_V = 0.250  # row write_trip of signoff/rf16x16.limits.toml
+
+
+@pytest.fixture(scope="module")
+def bit8t_build(tmp_path_factory):
+    """mb_bit8t alone, built into this module's own folder."""
+    return build_cells(tmp_path_factory.mktemp("build"), "mb_bit8t")
 
 
 def post(folder):
@@ -83,9 +89,9 @@ def test_post_without_a_good_sweep_fails_and_prints_no_figure(tmp_path, case):
     assert "wtrip_post:" in done.stderr
 
 
-def test_dc_sweep_trip_matches_slow_ramp_on_the_schematic(tmp_path, built):
+def test_dc_sweep_trip_matches_slow_ramp_on_the_schematic(tmp_path, bit8t_build):
     """DC sweep against a 100 us transient ramp of WBL at tt, within 10 mV."""
-    cell = built / "spice" / "mb_bit8t.spice"
+    cell = bit8t_build / "spice" / "mb_bit8t.spice"
     run_deck.run(ROOT / "benches" / "wtrip.sp", tmp_path / "dc", corner="tt", temp=27, vdd=1.8, cell=cell)
     run_deck.run(ROOT / "benches" / "wtrip_ramp.sp", tmp_path / "ramp", corner="tt", temp=27, vdd=1.8, cell=cell)
     dc = wtrip_calc.trip_from_file(tmp_path / "dc" / "wtrip_dc.dat")
