@@ -109,6 +109,31 @@ signoff/primitives.toml -j 6` on 8b8a6f6: 9.2 s wall,
 36.7 s user, 4.9 s system, peak 0.41 GB (/usr/bin/time, 8 cores); its spec check took 8 s in the CI
 run. The CI run on 8b8a6f6 took 3 min 30 s wall (pytest: 275 tests in 134 s).
 
+## Hold SNM post at the rail corner (issue 8)
+
+`signoff sim CONFIG snm --corner tt --samples 200 --seed 1222 -j 3` on 1b2abe0 (CONFIG: a scratch
+configuration holding the cells and the snm bench of signoff/rf16x16.toml, `[spice] options = "klu"`;
+extracted mb_bit8t) gives a value for each of the 200 samples: least 642.9 mV (sample 12220017), mean
+700.9 mV, standard deviation 18.5 mV (from its spec/values.csv); the typical corner 717.1 mV. 60.7 s
+wall, 149 s user and 20 s system on 3 workers (/usr/bin/time).
+
+Before 1b2abe0 three samples (12220006, 12220164, 12220191) gave no value: the equilibrium at the
+Q = 0 corner lay 0.84 to 0.93 uV beyond the sweep (the free node resolved to ngspice's vntol), so the
+rotated gap at the end of the overlap, 1.19 to 1.32 uV (sqrt(2) times the stray; by hand 1.192 uV for
+12220006, as computed), passed the 1 uV crossing tolerance and the lobe read as open. Both square
+calculations now close a lobe at an end of the overlap where the equilibrium lies within NODE_V = 2 uV
+of the sweep: the force's error I / G (under 1 mA into 1 kS; at most 0.30 mA over the 21 corners on
+the schematic) plus the free node's vntol; sqrt(2) x NODE_V = 2.83 uV on the rotated axis. A genuinely
+open end (a monostable butterfly) still reads as open; the interior crossing tolerance (1 uV) and the
+agreement between the two calculations (1 mV) are unchanged. Over the 200 samples the end gaps are at
+most 1.32 uV, and the direct square search agrees with the printed figure within 0.28 uV in every lobe.
+The three samples' curves (251 of 1001 points) and gaps of 1.9 and 2.1 uV at each end, in both lobe
+orders, are cases of tests/test_snm.py. The retention steps (21 corners, schematic) have end gaps of
+0.61 mV or more and are unchanged; the write trip has no tolerance that a uV can reach (its flip jumps
+more than 2 V within one sweep step at five corners). One case is not covered: a lobe at the retention
+voltage narrower than the 1 uV crossing tolerance would read as closed by neither calculation and
+disagree with the retention deck's own search; the smallest lobe seen there is 62 uV.
+
 ## signoff run (O5)
 
 `signoff run signoff/rf16x16.toml --only drc,lvs,pex,lef -v -j 2`, after `python3 -m motif_bank build`
