@@ -10,6 +10,13 @@ from pathlib import Path
 REGISTRY = {
     "mb_bit8t": "motif_bank.cells.bit8t",
     "mb_tap": "motif_bank.cells.tap",
+    # the register file's array and write port (architecture, section 3)
+    "mb_array16x16": "motif_bank.cells.array16x16",
+    "mb_dff": "motif_bank.cells.dff",
+    "mb_clkd": "motif_bank.cells.clkd",
+    "mb_dec4x16": "motif_bank.cells.decoder",
+    "mb_wldrv": "motif_bank.cells.wl_driver",
+    "mb_wrdrv": "motif_bank.cells.write_driver",
     # layout primitives, each as its default instance (signoff/primitives.toml)
     "mb_pair": "motif_bank.primitives.pair",
     "mb_mirror": "motif_bank.primitives.mirror",

@@ -19,13 +19,17 @@ signoff/pending.
 
 Built so far: the library core (motif_bank/tech.py, devices.py); the layout primitives of
 motif_bank/primitives/ (matched pair mb_pair, 1:N current mirror mb_mirror, transmission-gate
-switch mb_switch, tap strap mb_tapstrap, guard ring mb_guardring, and the tiler), signed off in
+switch mb_switch, tap strap mb_tapstrap, guard ring mb_guardring, the tiler, and the gate row, which
+draws static CMOS logic from a list of lanes and routes it over the cell), signed off in
 signoff/primitives.toml with the benches pair, mirror and switch and a 4 x 4 tiled sample of the
 bitcell, mb_bit8t_4x4, with three strap columns; the own layout checks of motif_bank/checks/ (guard
 rings closed, tap straps present and contacted); the 8T bitcell mb_bit8t with its tap cell mb_tap
-and the bitcell benches snm, wtrip and retention (signoff/rf16x16.toml). The register file's
-periphery, array, controller and the hand-over views are not built yet; signoff/pending lists each
-of them, so `make` ends with SIGNOFF OPEN, not PASS.
+and the bitcell benches snm, wtrip and retention (signoff/rf16x16.toml); the 16 x 16 array
+mb_array16x16 and the write port's cells, each drawn as a gate row: the input flip-flop mb_dff, the
+4-to-16 decoder mb_dec4x16, the word-line driver mb_wldrv, the write driver mb_wrdrv and the clock
+cell mb_clkd (CLKD and PHL = !CLK & !CLKD), each with drc, lvs and pex in signoff/rf16x16.toml. The
+read port, the macro mb_rf16x16 laid out whole, the controller and the hand-over views are not built
+yet; signoff/pending lists each of them, so `make` ends with SIGNOFF OPEN, not PASS.
 
 ## Commands
 
@@ -47,7 +51,7 @@ failed is on signoff/pending: the project is not finished.
 
 ## Tools
 
-- `signoff`, the sign-off command (installed at /usr/local/bin/signoff; not part of this repository)
+- `signoff`, the sign-off command (on PATH; not part of this repository)
 - ngspice 45, Magic 8.3, netgen, KLayout
 - the sky130A kit in `$PDK_ROOT`
 - Python 3.11 with requirements.txt: klayout, gdstk, numpy, scipy, jinja2, pytest. Each is served
