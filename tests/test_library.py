@@ -4,7 +4,7 @@ import re
 import gdstk
 import pytest
 
-from conftest import build
+from conftest import ROOT, build
 from motif_bank import devices, tech
 
 PORTS = "WWL RWL WBL WBLB RBL VDD VSS VPB VNB Q QB".split()
@@ -56,6 +56,18 @@ def test_build_writes_every_view(built):
     for path in ("gds/mb_bit8t.gds", "spice/mb_bit8t.spice", "lef/mb_bit8t.lef", "lef/mb_site.lef"):
         assert (built / path).is_file(), path
         assert (built / path).stat().st_size > 0, path
+
+
+def test_site_is_as_tall_as_the_row_cells(built):
+    site = (built / "lef/mb_site.lef").read_text()
+    for cell in ("mb_bit8t", "mb_tap"):
+        size = next(line for line in (built / f"lef/{cell}.lef").read_text().splitlines() if "SIZE" in line)
+        assert f"BY {size.split()[3]} ;" in site, cell
+
+
+def test_lef_writer_imports_no_cell():
+    source = (ROOT / "motif_bank" / "lef.py").read_text()
+    assert "motif_bank.cells" not in source and "import bit8t" not in source
 
 
 def test_unknown_cell_fails(tmp_path):

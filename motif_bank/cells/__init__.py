@@ -46,7 +46,8 @@ def write(name, out):
     if hasattr(mod, "lef"):
         (out / "lef" / f"{name}.lef").write_text(mod.lef(layout))
         from motif_bank import lef as lefmod
-        (out / "lef" / "mb_site.lef").write_text(lefmod.site_lef())
+        # the site is as tall as the row cells (mb_bit8t and mb_tap share one height)
+        (out / "lef" / "mb_site.lef").write_text(lefmod.site_lef(layout.height))
     declared = out / "checks" / f"{name}.json"
     if any(layout.declared.values()):
         declared.parent.mkdir(parents=True, exist_ok=True)
