@@ -83,7 +83,8 @@ def test_tracks_shared_two_lanes_apart_not_one():
     ([("c", "VSS", "VDD"), ("g", "A", "A")], "alternate"),
     ([("c", "VDD", "VDD"), ("g", "A", "A"), ("c", "Y", "Y")], "n-row takes VSS"),
     ([("c", "VSS", "VDD"), ("g", "VDD", "VDD"), ("c", "Y", "Y")], "supply"),
-    ([("c", "VSS", "VDD"), ("g", "A", None), ("c", "Y", "Y")], "both rows"),
+    ([("c", "VSS", "VDD"), ("g", "A", None), ("c", "Y", "Y")], "with a gate at least"),
+    ([("c", "VSS", None), ("g", None, None), ("c", "Y", "Y")], "nothing on either row"),
     ([("c", "VSS", "VDD"), ("x", "A", "A"), ("c", "Y", "Y")], "is not"),
 ])
 def test_refused_lanes(lanes, message):
@@ -122,3 +123,92 @@ def test_sizes_the_row_cannot_draw_are_refused(name, key, value):
     module = cells.module(name)
     with pytest.raises(ValueError, match=key):
         module.layout(dict(module.SIZES, **{key: value}))
+
+
+# --- cells that abut in the register file's pitch (issue 9): one-sided devices, exits, through lines,
+# joins in a free lane, side exits
+
+# a precharge pfet and a keeper with no nfet in their lanes, then an inverter: RBL in at the bottom,
+# SB out at the top, PHLB through the cell
+COLUMN = [("c", None, "VDD"), ("g", None, "PHLB"), ("c", None, "RBL"), ("g", None, "SB", 1.0),
+          ("c", "VSS", "VDD"), ("g", "RBL", "RBL"), ("c", "SB", "SB")]
+COLUMN_PORTS = ["RBL", "PHLB", "SB", "VDD", "VSS"]
+
+
+def test_one_sided_lanes_make_one_sided_islands():
+    assert gr.islands(COLUMN, 1) == [[4, 5, 6]]
+    assert gr.islands(COLUMN, 2) == [[0, 1, 2, 3, 4, 5, 6]]
+
+
+def test_exits_take_the_edge_tracks_and_through_lines_the_width():
+    d = gr.gate_row("column", COLUMN, 0.65, 0.84, COLUMN_PORTS, exits={"RBL": ("bottom", 3.96), "SB": ("top", 1.5)},
+                    through=["PHLB"], width=4.25)
+    low, high = d.tracks["low"], d.tracks["high"]
+    assert low[0][1] == ["RBL"] and high[-1][1] == ["SB"]
+    assert d.width == 4.25
+    # PHLB's met2 runs edge to edge; RBL's stub reaches the bottom edge at x = 3.96, SB's the top at 1.5
+    boxes = [tuple(round(v / 1000, 3) for v in (b.left, b.bottom, b.right, b.top))
+             for b in d.cell.shapes(d.layer("met2")).each() for b in [b.bbox()]]
+    y_phlb = next(y for y, nets in low if "PHLB" in nets)
+    assert any(x0 == 0 and x1 == 4.25 and y0 < y_phlb < y1 for x0, y0, x1, y1 in boxes)
+    assert any(y0 == 0 and x0 < 3.96 < x1 for x0, y0, x1, y1 in boxes)
+    assert any(y1 == d.height and x0 < 1.5 < x1 for x0, y0, x1, y1 in boxes)
+
+
+def test_a_cell_narrower_or_shorter_than_its_content_is_refused():
+    with pytest.raises(gr.RowError, match="wide at least"):
+        gr.gate_row("column", COLUMN, 0.65, 0.84, COLUMN_PORTS, width=3.0)
+    with pytest.raises(gr.RowError, match="tall at least"):
+        gr.gate_row("column", COLUMN, 0.65, 0.84, COLUMN_PORTS, min_height=3.0)
+
+
+def test_two_exits_to_one_edge_that_overlap_are_refused():
+    with pytest.raises(gr.RowError, match="do not fit one track"):
+        gr.plan(COLUMN, COLUMN_PORTS, exits={"RBL": ("bottom", 3.96), "SB": ("bottom", 3.5)})
+
+
+# a latch whose enables EN, ENB cross in two split lanes: each needs a low and a high track, and joins
+# them in a free contact lane (lane 4 holds inner nodes, lanes 6 and 10 supplies only)
+LATCH = [("c", "D", "D"), ("g", "EN", "ENB"), ("c", "m", "m"), ("g", "ENB", "EN"), ("c", "fbn", "fbp"),
+         ("g", "Q", "Q"), ("c", "VSS", "VDD"), ("g", "m", "m"), ("c", "Q", "Q"), ("g", "m", "m"), ("c", "VSS", "VDD")]
+
+
+def test_crossed_enables_join_in_free_lanes():
+    routed, taps, tracks, _ = gr.plan(LATCH, ["D", "EN", "ENB", "Q"], through=["EN", "ENB"])
+    joins = {routed[i][0][1]: i for i in routed if routed[i][0][0] == "join"}
+    assert set(joins) == {"EN", "ENB"} and set(joins.values()) <= {4, 6, 10}
+    assert all(taps[i] == {net: ["low", "high"]} for net, i in joins.items())
+
+
+def test_no_free_lane_to_join_is_refused():
+    crossed = [("c", "D", "D"), ("g", "EN", "ENB"), ("c", "m", "m"), ("g", "ENB", "EN"), ("c", "Q", "Q")]
+    with pytest.raises(gr.RowError, match="no lane can join"):
+        gr.plan(crossed, ["D", "EN", "ENB", "Q", "m"])
+
+
+# two word-line drivers in two bitcell rows (4.91 um): WL0 and WL1 leave at the right edge on met1
+PAIR = gr.join(gr.flip(gr.nand(["EN2", "EN1", "SEL0"], "wlb0")), gr.inv("wlb0", "WL0", 2),
+               gr.flip(gr.nand(["EN2", "EN1", "SEL1"], "wlb1")), gr.inv("wlb1", "WL1", 2))
+PAIR_PORTS = ["SEL0", "SEL1", "EN1", "EN2", "WL0", "WL1", "VDD", "VSS"]
+
+
+def test_side_exits_reach_the_right_edge_at_their_heights():
+    d = gr.gate_row("pair", PAIR, 0.42, 0.42, PAIR_PORTS, side={"WL0": 1.48, "WL1": 3.43}, min_height=4.91)
+    assert d.height == 4.91
+    met1 = [tuple(round(v / 1000, 3) for v in (b.left, b.bottom, b.right, b.top))
+            for b in d.cell.shapes(d.layer("met1")).each() for b in [b.bbox()]]
+    for y in (1.48, 3.43):
+        assert any(x1 == d.width and round(y0 + 0.115, 3) == y and round(y1 - 0.115, 3) == y for x0, y0, x1, y1 in met1)
+    # a side exit's track keeps the rest of its row free to its right
+    for y, nets in d.tracks["low"]:
+        for net in ("WL0", "WL1"):
+            if net in nets:
+                assert nets[-1] == net
+
+
+def test_side_exits_that_meet_in_every_order_are_refused():
+    # both heights on the other's track: each met2 track runs past the other's stack pad
+    probe = gr.gate_row("pair", PAIR, 0.42, 0.42, PAIR_PORTS, side={"WL0": 1.48, "WL1": 3.43}, min_height=4.91)
+    y = {net: yt for yt, nets in probe.tracks["low"] for net in nets}
+    with pytest.raises(gr.RowError, match="meet in every order"):
+        gr.gate_row("pair", PAIR, 0.42, 0.42, PAIR_PORTS, side={"WL0": y["WL1"], "WL1": y["WL0"]}, min_height=4.91)
