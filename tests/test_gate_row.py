@@ -9,6 +9,7 @@ from motif_bank import cells
 from motif_bank.primitives import gate_row as gr
 
 WRITE_PORT = ["mb_dff", "mb_clkd", "mb_dec4x16", "mb_wldrv", "mb_wrdrv"]
+READ_PORT = ["mb_latch", "mb_rdctl", "mb_rbl", "mb_rdlat", "mb_wldrv2"]
 
 
 def test_inverter_lanes():
@@ -92,6 +93,11 @@ def test_refused_lanes(lanes, message):
         gr.plan(lanes, ["A", "Y"])
 
 
+def test_nets_that_differ_in_case_only_are_refused():
+    with pytest.raises(gr.RowError, match="differ in case only"):
+        gr.plan(gr.flip(gr.inv("EN", "enb")) + gr.inv("enb", "en")[1:], ["EN", "en"])
+
+
 def test_a_port_on_no_lane_is_refused():
     with pytest.raises(gr.RowError, match="port Z"):
         gr.plan(gr.inv("A", "Y"), ["A", "Y", "Z"])
@@ -102,8 +108,8 @@ def test_a_device_below_the_model_bin_is_refused():
         gr.gate_row("thin", gr.inv("A", "Y"), 0.40, 1.0, ["A", "Y"])
 
 
-@pytest.mark.parametrize("name", WRITE_PORT)
-def test_write_port_cell_pins_every_port(name, tmp_path):
+@pytest.mark.parametrize("name", WRITE_PORT + READ_PORT)
+def test_port_cell_pins_every_port(name, tmp_path):
     module = cells.module(name)
     d = module.layout()
     gds = tmp_path / f"{name}.gds"
@@ -118,7 +124,9 @@ def test_write_port_cell_pins_every_port(name, tmp_path):
 
 @pytest.mark.parametrize("name, key, value", [
     ("mb_dff", "tg_fingers", 2), ("mb_wldrv", "drv_p_fingers", 4), ("mb_wrdrv", "out_n_fingers", 3),
-    ("mb_clkd", "delay_stages", 3), ("mb_dec4x16", "nand_n_fingers", 2)])
+    ("mb_clkd", "delay_stages", 3), ("mb_dec4x16", "nand_n_fingers", 2), ("mb_latch", "tg_fingers", 2),
+    ("mb_rdctl", "nor_fingers", 2), ("mb_rbl", "keeper_l", 0.1), ("mb_rdlat", "drv_fingers", 3),
+    ("mb_wldrv2", "nand_fingers", 2)])
 def test_sizes_the_row_cannot_draw_are_refused(name, key, value):
     module = cells.module(name)
     with pytest.raises(ValueError, match=key):
@@ -212,3 +220,23 @@ def test_side_exits_that_meet_in_every_order_are_refused():
     y = {net: yt for yt, nets in probe.tracks["low"] for net in nets}
     with pytest.raises(gr.RowError, match="meet in every order"):
         gr.gate_row("pair", PAIR, 0.42, 0.42, PAIR_PORTS, side={"WL0": y["WL1"], "WL1": y["WL0"]}, min_height=4.91)
+
+
+def test_read_column_cells_take_the_bitcell_pitch_and_meet_at_sb():
+    from motif_bank.cells import bit8t, read_bitline, read_latch
+    cell = bit8t.layout()
+    rbl, rdlat = read_bitline.layout(), read_latch.layout()
+    assert rbl.width == rdlat.width == cell.width
+    # RBL leaves mb_rbl under the bitcell's RBL; SB leaves mb_rbl and enters mb_rdlat at one x
+    (_, (x0, _, x1, _)), = cell.pins["RBL"]
+    assert read_bitline.pin_x("RBL") == round((x0 + x1) / 2, 3)
+    assert read_bitline.SB_X == 0.6
+
+
+def test_word_line_pair_takes_two_rows_and_the_rwl_heights():
+    from motif_bank.cells import bit8t, wl_driver2
+    cell = bit8t.layout()
+    d = wl_driver2.layout()
+    assert d.height == round(2 * cell.height, 3)
+    (_, (_, y0, _, y1)), = cell.pins["RWL"]
+    assert wl_driver2.heights("RWL") == (round((y0 + y1) / 2, 3), round(2 * cell.height - (y0 + y1) / 2, 3))

@@ -3,46 +3,14 @@ by the build): the decoder's 16 codes, the word-line driver's 8, the write drive
 its inputs valid only inside set-up and hold (architecture, section 3), and the clock cell's order of
 edges (CLKD after CLK; PHL high only while CLK and CLKD are both low). The decks are in tests/cases/;
 signoff's lvs ties each layout to the schematic simulated here."""
-import re
-import sys
-
-import numpy as np
 import pytest
 
-from conftest import ROOT, build
-
-sys.path.insert(0, str(ROOT / "benches"))
-import run_deck  # noqa: E402
-
-CASES = ROOT / "tests" / "cases"
-VDD = 1.8
+from logic_decks import at, built_cells, level, printed, simulate
 
 
 @pytest.fixture(scope="module")
 def spice(tmp_path_factory):
-    out = tmp_path_factory.mktemp("write_port")
-    done = build("--out", str(out), "mb_dec4x16", "mb_wldrv", "mb_wrdrv", "mb_dff", "mb_clkd")
-    assert done.returncode == 0, done.stderr
-    return out / "spice"
-
-
-def simulate(name, spice, tmp_path):
-    output = run_deck.run(CASES / f"logic_{name}.sp", tmp_path, cell=spice / f"mb_{name}.spice")
-    data = np.loadtxt(tmp_path / "logic.dat", skiprows=1)
-    return data, output
-
-
-def level(v):
-    """0 or 1 for a node within 10 % of a rail; anything between is an error."""
-    if v < 0.1 * VDD:
-        return 0
-    if v > 0.9 * VDD:
-        return 1
-    raise AssertionError(f"{v:.3f} V is neither low nor high")
-
-
-def at(data, t):
-    return data[np.searchsorted(data[:, 0], t)]
+    return built_cells(tmp_path_factory, "mb_dec4x16", "mb_wldrv", "mb_wrdrv", "mb_dff", "mb_clkd")
 
 
 def test_decoder_selects_one_line_per_code(spice, tmp_path):
@@ -78,12 +46,6 @@ def test_flip_flop_takes_d_at_the_rising_edge_only(spice, tmp_path):
         # just before the next edge (D has been the opposite for 9 ns), Q still holds the sampled bit
         assert level(at(data, edge + 9.8e-9)[3]) == bit, f"edge {k + 1}"
         assert level(at(data, edge + 2e-9)[3]) == bit, f"edge {k + 1}"
-
-
-def printed(output, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", output, re.M)
-    assert len(found) == 1, f"one line '{name} = number', found {len(found)}"
-    return float(found[0])
 
 
 def test_clock_cell_orders_the_falling_edge(spice, tmp_path):

@@ -17,6 +17,12 @@ REGISTRY = {
     "mb_dec4x16": "motif_bank.cells.decoder",
     "mb_wldrv": "motif_bank.cells.wl_driver",
     "mb_wrdrv": "motif_bank.cells.write_driver",
+    # the read port (architecture, section 3)
+    "mb_latch": "motif_bank.cells.latch",
+    "mb_rdctl": "motif_bank.cells.read_ctl",
+    "mb_rbl": "motif_bank.cells.read_bitline",
+    "mb_rdlat": "motif_bank.cells.read_latch",
+    "mb_wldrv2": "motif_bank.cells.wl_driver2",
     # layout primitives, each as its default instance (signoff/primitives.toml)
     "mb_pair": "motif_bank.primitives.pair",
     "mb_mirror": "motif_bank.primitives.mirror",

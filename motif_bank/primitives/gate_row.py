@@ -123,6 +123,12 @@ def _nets(lanes, ports):
     for port in ports:
         if port not in SUPPLIES and port not in count:
             raise RowError(f"port {port} is on no lane")
+    # SPICE (ngspice, netgen) reads node names without case: en and EN would be one net
+    seen = {}
+    for net in list(count) + list(ports) + list(SUPPLIES):
+        other = seen.setdefault(net.lower(), net)
+        if other != net:
+            raise RowError(f"nets {other} and {net} differ in case only: SPICE takes them for one")
     return count
 
 
@@ -580,15 +586,15 @@ def flip(part):
     return list(reversed(part))
 
 
-def cell_views(name, ports, default, lanes, check):
+def cell_views(name, ports, default, lanes, check, **options):
     """schematic(sizes) and layout(sizes) of a gate-row cell NAME: the template NAME.spice.j2 rendered
     with SIZES, and the row drawn from LANES(sizes) (two paths, which LVS compares); CHECK(sizes) refuses
-    sizes that the lanes can't draw."""
+    sizes that the lanes can't draw. OPTIONS go to gate_row (exits, through, side, width, min_height)."""
     def schematic(sizes=default):
         check(sizes)
         return netlist.render(name, **sizes)
 
     def layout(sizes=default):
         check(sizes)
-        return gate_row(name, lanes(sizes), sizes["wn"], sizes["wp"], ports, l=sizes["l"])
+        return gate_row(name, lanes(sizes), sizes["wn"], sizes["wp"], ports, l=sizes["l"], **options)
     return schematic, layout
