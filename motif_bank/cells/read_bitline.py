@@ -15,7 +15,11 @@ NAME = "mb_rbl"
 PORTS = "RBL PHLB SB VDD VSS".split()
 SB_X = 0.6  # where SB crosses to mb_rdlat (read_latch.SB_X)
 
-SIZES = {"wn": 0.65, "wp": 0.84, "l": 0.15, "keeper_l": 1.0}
+# The keeper 0.84/1.0 holds RBL within 1 mV of vdd at the operating point with CLK high and 15 rows
+# storing 0, at every corner, and every 0.42/0.15 read stack overpowers it; L = 0.5 slows a read by the
+# fight, 2.0 by its gate load on SB. The sense nfet at the narrowest width raises its trip point, so
+# SB rises sooner as RBL falls (schematic, 21 corners, the read column's sizing runs of issue 9).
+SIZES = {"wn": 0.42, "wp": 0.84, "l": 0.15, "keeper_l": 1.0}
 
 
 def pin_x(name):

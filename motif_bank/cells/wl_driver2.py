@@ -13,7 +13,10 @@ from motif_bank.primitives import gate_row as gr
 NAME = "mb_wldrv2"
 PORTS = "SEL0 SEL1 EN1 EN2 WL0 WL1 VDD VSS".split()
 
-SIZES = {"wn": 0.42, "wp": 0.42, "l": 0.15, "nand_fingers": 1, "drv_fingers": 2}
+# The narrowest widths: two rows' height holds the taps, both rows and five tracks only so (wp = 0.6 needs
+# 5.04 um). Three inverter fingers: CLK to RWL 0.39 ns at the worst corner against 0.45 with two
+# (schematic, 21 corners, the read column's sizing runs of issue 9).
+SIZES = {"wn": 0.42, "wp": 0.42, "l": 0.15, "nand_fingers": 1, "drv_fingers": 3}
 
 
 def heights(pin="RWL"):

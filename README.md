@@ -27,9 +27,12 @@ rings closed, tap straps present and contacted); the 8T bitcell mb_bit8t with it
 and the bitcell benches snm, wtrip and retention (signoff/rf16x16.toml); the 16 x 16 array
 mb_array16x16 and the write port's cells, each drawn as a gate row: the input flip-flop mb_dff, the
 4-to-16 decoder mb_dec4x16, the word-line driver mb_wldrv, the write driver mb_wrdrv and the clock
-cell mb_clkd (CLKD and PHL = !CLK & !CLKD), each with drc, lvs and pex in signoff/rf16x16.toml. The
-read port, the macro mb_rf16x16 laid out whole, the controller and the hand-over views are not built
-yet; signoff/pending lists each of them, so `make` ends with SIGNOFF OPEN, not PASS.
+cell mb_clkd (CLKD and PHL = !CLK & !CLKD); and the read port's cells: the RA/REN latch mb_latch,
+the column controls mb_rdctl, the word-line pair mb_wldrv2 (two bitcell rows tall), and per column
+mb_rbl (precharge, keeper, sense) and mb_rdlat (RD latch and driver), both one bitcell wide; each with
+drc, lvs and pex in signoff/rf16x16.toml. The macro mb_rf16x16 laid out whole, the controller and the
+hand-over views are not built yet; signoff/pending lists each of them, so `make` ends with SIGNOFF
+OPEN, not PASS.
 
 ## Commands
 
