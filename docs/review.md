@@ -6,7 +6,7 @@ say so. Findings of the project's own issues follow their sections (P1 to P4: la
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
-| O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | not built yet |
+| O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | partly: the clock cell mb_clkd (CLKD, PHL = !CLK & !CLKD) is built (issue 4); the write bench shows WWL rising 1.01 to 2.05 ns after CLK falls and falling 0.31 to 0.59 ns after it rises, at 21 corners; the margin itself: the cycle bench, not built yet |
 | O2, L2 | One decoder for both ports hides an address swap | [[fault]] swapped_address_lines at the write decoder's inputs, to fail spec:workload_errors | not built yet (no decoders; todo:fault:swapped_address_lines on signoff/pending) |
 | O3, L4 | A missing default pattern loads zeros and passes | make's hex-to-include step and the harness's distinct-words check; pytest cases: missing file, garbled line, 15 lines, two equal words | not built yet (no rtl/, no co-simulation) |
 | O4, L5 | The first poll after reset reads never-written content | Icarus test of the reset sequence (KNOB never x, equal to pattern word 0); workload from a random initial state | not built yet |
@@ -15,7 +15,7 @@ say so. Findings of the project's own issues follow their sections (P1 to P4: la
 | L1 | narrowed_pulldown can't be caught by hold_snm | the sweep below; [[fault]] narrowed_pulldown in signoff/rf16x16.toml; its listed-miss row on signoff/pending | sweep run: the fault's least hold SNM over five corners is 587.5 mV, against 200 mV; the review's 587 / 587 / 524 mV are reproduced within 1 mV. The fault is planted; in the CI run on 2f56779 signoff's faults check shows it open (no item of spec:hold_snm went from pass to fail), as listed on signoff/pending |
 | L3 | A slow faulted read voids the run | access bench with CLK high 20 ns or more, words written through the write port; [[fault]] long_read_stack to fail spec:read_access with a finite read_ns | not built yet (todo:fault:long_read_stack) |
 | B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: `bash .ci/run` on a clean clone of 2f56779 (8 cores, 6 workers) took 2 min 34 s wall; its signoff spec check took 68 s; the bitcell benches' CPU time is below. On 8b8a6f6, with signoff/primitives.toml added to CI: 3 min 30 s wall on the same machine; `signoff run signoff/primitives.toml -j 6` 36.7 s user (section "Layout primitives"). Macro benches: not built yet |
-| B2 | The default solver is too slow | `[spice] options = "klu"` in signoff/rf16x16.toml; re-measure on the real extraction | KLU is selected (ngspice 45 here prints "Compiled with KLU Direct Linear Solver"); the re-measure: not built yet (no macro) |
+| B2 | The default solver is too slow | `[spice] options = "klu"` in signoff/rf16x16.toml; re-measure on the real extraction | KLU is selected (ngspice 45 here prints "Compiled with KLU Direct Linear Solver"); re-measured on the extracted array with its write port (3,124 transistors; section "Array and write port (issue 4)"): 30 ns took 1.16 min with KLU and 3.16 min without, peak 2.52 GB; the whole macro: not laid out yet |
 | B3 | The workload exceeds its budget and the 30-min run limit | workload CPU time per corner | not built yet |
 | B4 | Eight workers exhaust memory | .ci/run prints W = min(cores, available memory / 3.5 GiB) and the peak memory it planned for; the Makefile's JOBS by the same rule | in .ci/run and the Makefile; the CI run on 2f56779 printed W = 6 (cores 8, available 23.1 GiB) and 21.0 GiB planned |
 
@@ -99,7 +99,7 @@ Findings of this issue, for the parts that come later:
 | ID | Finding | Failing case | What follows | Shown by |
 |---|---|---|---|---|
 | P1 | The switch that switch_ron forces is large when off | at vdd/2 the pfet hardly conducts at slow cold corners (10 um at ss, 1.62 V, -20 C: about 630 kohm, schematic), so the nfet carries the row: 32 x 5 um each; off, the extracted switch holds 167.3 fF at A (tt; 176.7 fF at ss_1v62_m20), against a 0.25 pF MIM unit of the bank (architecture, section 9): a unit behind an open switch still adds about 100 fF | the capacitor bank's steps and monotonicity are designed with the switch's off capacitance (todo:block:capbank names it) | benches/char/switch_coff.sp on the extraction (build/signoff/primitives/netlists/mb_switch.spice) through benches/run_deck.py: c_off_ac_ff 167.25 and c_off_tran_ff 166.87 at tt, 176.72 and 176.28 at ss_1v62_m20 (admittance at 1 MHz against the charge of a 10 mV step) |
-| P2 | A strap column every 8 bit columns breaks the 15 um tap rule | tiles of 16 x 16 built outside the repository: a strap every 8 columns fails Magic's LU.2/LU.3 ("distance to tap must be < 15.0um"); every 6 passes drc; every 4 passes drc and lvs (2,048 devices, 82 ports); a hand estimate puts the farthest device every/2 x 4.25 um from a strap (12.75 um for 6, 17 um for 8) | mb_array16x16 (issue 4) places a strap every 6 columns or fewer (7 was not tried: 14.9 um by the same estimate) | the tiles named, `signoff run --only drc` (and lvs at 4), scratch configuration |
+| P2 | A strap column every 8 bit columns breaks the 15 um tap rule | tiles of 16 x 16 built outside the repository: a strap every 8 columns fails Magic's LU.2/LU.3 ("distance to tap must be < 15.0um"); every 6 passes drc; every 4 passes drc and lvs (2,048 devices, 82 ports); a hand estimate puts the farthest device every/2 x 4.25 um from a strap (12.75 um for 6, 17 um for 8) | mb_array16x16 (issue 4) places a strap every 6 columns; 7, tried in issue 4, fails Magic's LU.2 at 96 places and LU.3 at 32 (15.215 um measured from the tap's licon, where the estimate from the strap's edge said 14.9 um) | the tiles named, `signoff run --only drc` (and lvs at 4), scratch configuration |
 | P3 | The guard ring costs area around the macro | its clearances assume anything at the declared box's edge (nwell.2a to an n-well inside, n/psdm.1 to an implant inside) and are kept outward too, so rings nest around any box: 1.42 um for the p+ ring and 3.38 um more for the n-well ring | mb_rf16x16 grows by 2 x (1.42 + 3.38) = 9.6 um on each axis (macro_area, a stretch row) | mb_guardring's area, 118.54 um2, equal to the hand sum 10.57 x 11.215 um |
 | P4 | The mirror's mismatch was not judged by any row | at W/L 4/4 um a side every corner gave at most 0.48 %, but 200 mismatch samples at tt (seed 7319) reached 3.34 % | W/L 4/8 um: corners at most 0.335 %, the same draw at most 1.21 %; the cell is one long row (84 x 2.3 um) | `signoff sim` of mirror, 21 corners and 200 samples, scratch configuration |
 
@@ -108,6 +108,100 @@ mirror 4.8 s at 21 corners, pair 20.7 s for 40 samples. The whole `signoff run
 signoff/primitives.toml -j 6` on 8b8a6f6: 9.2 s wall,
 36.7 s user, 4.9 s system, peak 0.41 GB (/usr/bin/time, 8 cores); its spec check took 8 s in the CI
 run. The CI run on 8b8a6f6 took 3 min 30 s wall (pytest: 275 tests in 134 s).
+
+## Array and write port (issue 4)
+
+Cells, each in signoff/rf16x16.toml with drc, lvs and pex passing (`signoff run signoff/rf16x16.toml
+--only drc,lvs,pex` on d217812, and the CI run of 432c69b):
+
+| Cell | What | Devices | Area (signoff figure) |
+|---|---|---|---|
+| mb_array16x16 | 16 x 16 mb_bit8t from the tiler, mirrored in X and Y, a tap strap column before columns 0, 6 and 12 and after 15 | 2,048 | 2,821.0 um2 (71.4 x 39.28 um inside the boundary; the rails stand 0.115 um past it) |
+| mb_dff | static master-slave flip-flop, own clock inverters, Q of 3 fingers | 20 | 61.3 um2 |
+| mb_clkd | CLKD: CLK through 4 inverters of L = 0.5 um; PHL = !CLK & !CLKD (NOR, two buffers) | 16 | 47.9 um2 |
+| mb_dec4x16 | 4-to-16 decoder: address inverters, two NOR2 predecoders, NAND2 and inverter a line | 136 | 597.5 um2 |
+| mb_wldrv | WL = SEL & EN1 & EN2 (NAND3, inverter of 3 fingers) | 8 | 24.1 um2 |
+| mb_wrdrv | two inverters of L = 0.8 um (the hold delay, below), then WBL = D and WBLB = !D, 2 fingers each | 10 | 33.7 um2 |
+
+The write port's cells are drawn by the gate row (motif_bank/primitives/gate_row.py): a list of lanes
+(contacts and gates of an n-row and a p-row under shared poly), its own taps under both rails, and every
+signal routed over the cell on met2 tracks reached by met1 stubs. The schematics are jinja2 templates
+written apart from the lanes; lvs compares the two. Logic at transistor level (tests/test_write_port_logic.py,
+schematics, tt): the decoder's 16 codes, the driver's 8, the write driver, the flip-flop with its input valid
+only inside set-up and hold, and the clock cell's order of edges.
+
+The strap pitch: Magic's LU.2/LU.3 reach 14.915 um from a tap's licon (the grow steps of sky130A.tech); with a
+strap every 6 columns the farthest n-diffusion is 12.945 um from a p-tap licon and the farthest p-diffusion
+10.98 um from an n-tap licon (tests/test_array16x16.py, by hand, and the same within 5 nm measured on the GDS);
+every 7 gives 15.215 um and fails Magic's drc at 128 places (a tile built outside the repository). The array's
+extraction (parasitics "c") holds 1,209 fF of wiring; its storage nodes keep the schematic's names,
+q<row>_<col> and qb<row>_<col>.
+
+Write bench (benches/char/write.sp, generated by benches/char/write_gen.py; driver
+benches/char/write_corners.py; own characterisation, no spec row): the extracted array with its extracted
+write port (21 mb_dff, mb_dec4x16, 16 mb_wldrv, 16 mb_wrdrv, mb_clkd), CLK at 10 ns, inputs valid only from
+1.0 ns before to 0.3 ns after each rising edge with 0.2 ns transitions; four writes that each flip all 16 bits
+of their row (W = 0xA5C3 to row 7, ~W, W, then 0x3C96 to row 8). `python3 benches/char/write_corners.py -j 3`
+on d217812 (extracted by signoff run --only pex), in ns:
+
+| Corner | write_ns | left_ns | wwl_rise_ns | wwl_fall_ns | wwl_fall_to_wbl_ns |
+|---|---|---|---|---|---|
+| tt | 0.119 | 3.498 | 1.383 | 0.416 | 0.557 |
+| tt_1v62_m20 | 0.145 | 3.085 | 1.771 | 0.492 | 0.787 |
+| tt_1v62_85 | 0.150 | 3.147 | 1.703 | 0.489 | 0.772 |
+| tt_1v98_m20 | 0.099 | 3.770 | 1.131 | 0.358 | 0.401 |
+| tt_1v98_85 | 0.105 | 3.693 | 1.202 | 0.371 | 0.472 |
+| ss_1v62_m20 | 0.187 | 2.765 | 2.048 | 0.594 | 0.872 |
+| ss_1v62_85 | 0.197 | 2.839 | 1.964 | 0.581 | 0.865 |
+| ss_1v98_m20 | 0.122 | 3.598 | 1.280 | 0.414 | 0.452 |
+| ss_1v98_85 | 0.138 | 3.501 | 1.361 | 0.431 | 0.532 |
+| ff_1v62_m20 | 0.115 | 3.336 | 1.549 | 0.429 | 0.678 |
+| ff_1v62_85 | 0.117 | 3.391 | 1.492 | 0.420 | 0.675 |
+| ff_1v98_m20 | 0.077 | 3.909 | 1.014 | 0.310 | 0.362 |
+| ff_1v98_85 | 0.083 | 3.845 | 1.072 | 0.322 | 0.424 |
+| sf_1v62_m20 | 0.122 | 2.953 | 1.925 | 0.500 | 0.840 |
+| sf_1v62_85 | 0.120 | 3.099 | 1.781 | 0.479 | 0.793 |
+| sf_1v98_m20 | 0.080 | 3.740 | 1.180 | 0.351 | 0.415 |
+| sf_1v98_85 | 0.089 | 3.677 | 1.234 | 0.361 | 0.480 |
+| fs_1v62_m20 | 0.170 | 3.166 | 1.664 | 0.504 | 0.735 |
+| fs_1v62_85 | 0.186 | 3.156 | 1.658 | 0.513 | 0.746 |
+| fs_1v98_m20 | 0.115 | 3.796 | 1.089 | 0.363 | 0.397 |
+| fs_1v98_85 | 0.128 | 3.690 | 1.182 | 0.384 | 0.467 |
+
+write_ns is WWL rising through vdd/2 to the last of the row's 16 flips (q crossing qb), the largest of the
+four writes; left_ns that flip to the next CLK rising, the least of the four. Worst write 0.197 ns at
+ss_1v62_85; the least time left in the 5 ns low phase 2.765 ns at ss_1v62_m20, where WWL rises 2.05 ns after
+CLK falls (CLKD, PHL, NAND3 and driver). The least R5 margin (WWL through 10 % of vdd to the first bit line
+moving 10 %) is 0.362 ns at ff_1v98_m20; the newly addressed row's WWL peaks at 5.1 mV or less in the high
+phase. 37.5 ngspice CPU-min for the 21 runs, 13.1 min wall on 3 workers beside other runs (an earlier run of
+the same deck and netlists, on a quieter machine: 25.8 CPU-min, 8.8 min wall).
+
+Second calculations: the same deck at tt with a 5 ps step and its waveforms read by a separate numpy script
+(linear interpolation of WWL through vdd/2 and of each q - qb through 0) gives write_ns within 0.4 % and
+left_ns within 0.3 % for all four writes. By hand: the cell flips in about 20 ps once its access device is
+on (about 3 fF at Q, 0.15 mA net pull-down, 1 V), so the write is paced by WWL's rise: WWL's 50 % to 90 %
+(0.115 ns on the waveform) plus 0.02 ns gives 0.135 ns against 0.119 ns. Mismatch: a draw of the write bench
+at tt with seed 4417 (`signoff sim` of a scratch configuration holding it) was stopped after 34 of 200
+samples for time (about 80 s a sample); none of the 34 was voided, and write1_ns ran from 0.118 to 0.152 ns.
+
+Finding of this issue:
+
+| ID | Finding | Failing case | What follows | Shown by |
+|---|---|---|---|---|
+| W1 | The write flip-flops' new data outrun WWL's fall (design review, R5) | with the write driver as three plain inverters, the bit lines moved 0.16 ns before the written row's WWL fell through 10 % (schematic, tt): the row starts to take the next cycle's word | mb_wrdrv passes D through two inverters of L = 0.8 um first: the margin is 0.25 ns at ff_1v98_m20 on the schematic (0.077 ns with L = 0.5) and 0.362 ns extracted; the data still has the high phase to settle | wwl_fall_to_wbl_ns of the write bench above; the cycle bench (issue 11) holds it by a row |
+
+Run time and memory on the real extraction (architecture, section 8; design review B2, B4): the write half
+of mb_rf16x16, the extracted array with its extracted write port (3,124 transistors, 10,742 capacitors,
+parasitics "c"), at tt, one ngspice thread, /usr/bin/time -v. 30 ns of transient took 1.16 min with KLU and
+3.16 min with the default solver (the design review's 3,642-transistor stand-in: 0.7 and 1.9 min); of the
+1.16 min, 0.5 min is loading the models and the operating point (a 0.1 ns run took 0.51 min), so the
+transient alone took 0.65 min. Every run peaked at 2.52 GB (stand-in: 2.89 GB), reached already after the
+operating point: the peak follows the models and the devices, not the transient's length. These are runs
+of scratch decks (the bench's deck at tt with its .control replaced) on netlists identical to those of
+d217812. Again on d217812 itself (the write bench's tt deck from `write_corners.py`, its .control replaced by
+`tran 10p 30n 0 50p`, KLU, with a load average near 6 from other runs): 1.34 min wall, 75.8 s user, 2.52 GB
+peak. The read port (issue 9) adds devices, so the 2-minute budget of one extracted
+transient of the whole macro is measured again when it is laid out (issue 10).
 
 ## Hold SNM post at the rail corner (issue 8)
 
