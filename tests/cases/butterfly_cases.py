@@ -158,9 +158,10 @@ def cases():
     return files
 
 
-def write(folder=HERE):
+def write(folder=HERE, files=None):
+    """Write FILES (default: cases()) into FOLDER: a pair of texts as NAME_q.dat and NAME_qb.dat."""
     written = []
-    for name, text in cases().items():
+    for name, text in (cases() if files is None else files).items():
         if isinstance(text, tuple):
             for suffix, part in zip(("_q", "_qb"), text):
                 path = Path(folder) / f"{name}{suffix}.dat"

@@ -27,6 +27,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import butterfly_cases  # noqa: E402
 from butterfly_cases import step, sweep, table  # noqa: E402
 
 VDD = 1.8
@@ -93,13 +94,7 @@ def cases():
 
 
 def write(folder=HERE):
-    written = []
-    for name, pair in cases().items():
-        for suffix, text in zip(("_q", "_qb"), pair):
-            path = Path(folder) / f"{name}{suffix}.dat"
-            path.write_text(text)
-            written.append(path)
-    return written
+    return butterfly_cases.write(folder, cases())
 
 
 if __name__ == "__main__":
