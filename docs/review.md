@@ -130,6 +130,14 @@ written apart from the lanes; lvs compares the two. Logic at transistor level (t
 schematics, tt): the decoder's 16 codes, the driver's 8, the write driver, the flip-flop with its input valid
 only inside set-up and hold, and the clock cell's order of edges.
 
+On the extracted cells (scratch decks at 21 corners, on netlists identical to those of d217812; PHL loaded
+with 16 word-line driver inputs and 20 fF, a word line with 30 fF): CLKD's delay is 0.566 ns at ff_1v98_m20
+(the least, against the floor of about 0.3 ns that the RD latch needs, issue 9) to 1.165 ns at ss_1v62_m20;
+PHL rises 0.82 to 1.69 ns after CLK falls and falls 0.17 to 0.33 ns after it rises. mb_dff samples with its
+input at the interface limits and holds through a 1 us low and a 1 us high phase at all 21 corners;
+clock-to-Q (Q rising / falling) is 0.439 / 0.401 ns at tt, 0.636 / 0.581 ns at ss_1v62_m20 (the slowest) and
+0.356 / 0.305 ns at ff_1v98_m20 (the fastest).
+
 The strap pitch: Magic's LU.2/LU.3 reach 14.915 um from a tap's licon (the grow steps of sky130A.tech); with a
 strap every 6 columns the farthest n-diffusion is 12.945 um from a p-tap licon and the farthest p-diffusion
 10.98 um from an n-tap licon (tests/test_array16x16.py, by hand, and the same within 5 nm measured on the GDS);
