@@ -211,6 +211,28 @@ d217812. Again on d217812 itself (the write bench's tt deck from `write_corners.
 peak. The read port (issue 9) adds devices, so the 2-minute budget of one extracted
 transient of the whole macro is measured again when it is laid out (issue 10).
 
+## Read port (issue 9, in progress)
+
+Cells (432c69b, f17466f), each in signoff/rf16x16.toml with drc, lvs and pex passing: mb_latch (RA[3:0] and
+REN, EN = PHL), mb_rdctl (PHLB = CLK | CLKD for the precharge, RE = CLK & REN_L, REB), mb_wldrv2 (two word-line
+drivers two bitcell rows tall, WL0 and WL1 leaving on met1 at the RWL heights), and per column, one bitcell
+wide, mb_rbl (precharge, keeper 0.84/1.0 um, sense) and mb_rdlat (RD latch and driver); the read decoder is a
+second mb_dec4x16.
+
+Read column bench (benches/char/read_column.py and read_column.sp, own characterisation): one column of the
+extracted array with the extracted read port, at 21 corners, on the extraction of f17466f's cells
+(`read_column.py -j 3`, 84 runs, 7,642 CPU-s, 43 min wall on 3 workers): it ends READ COLUMN PASS.
+CLK rising to RD, worst 2.084 ns at ss_1v62_m20 (a read after an idle cycle; read of 0 1.940 ns, of 1
+0.842 ns): RWL 0.739 ns, RBL discharge 0.549 ns (ss_1v62_85), sense 0.408 ns, output 0.307 / 0.423 ns.
+No other word line rises above 4.4 mV, and RD moves at most 8.7 mV through the idle cycle. Operating point
+with CLK high, a 1 read while the 15 other rows store 0: with the keeper RBL and RD stay at vdd at every
+corner; without it RBL falls to 0.097 V at sf_1v62_m20 and RD reads 0 (finding R1). Reading a 0, RBL
+reaches 0 V at every corner; it passes vdd/2 at most 1.225 ns after CLK rises (ss_1v62_m20). The length
+sweep of one cell's QB read device for long_read_stack: read_ns first passes 3 ns at 0.92 um
+(ss_1v62_85, RD still crossing; scratch runs of `read_column.py --sweep`). Not yet done: the recorded
+second calculation of the RBL discharge (an earlier run read 0.353 ns against 0.205 ns from C dV / I at tt,
+a ratio of 1.7 that is not yet explained), and the review rows S1, S2, S5, R1, R2, R3.
+
 ## Hold SNM post at the rail corner (issue 8)
 
 `signoff sim CONFIG snm --corner tt --samples 200 --seed 1222 -j 3` on 1b2abe0 (CONFIG: a scratch
