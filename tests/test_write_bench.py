@@ -1,6 +1,7 @@
 """The write bench's driver benches/char/write_corners.py: parsing, the per-corner figures and their
 failures, the worst-picking and the netlist bundle. No simulation: inputs are ngspice output in tests/cases
-(write_ok.log is the figure lines of benches/char/write.sp on the extracted netlists at tt)."""
+(write_ok.txt is the figure lines of benches/char/write.sp on the extracted netlists at tt; every other case
+is that printout with the lines named in the test changed)."""
 import importlib.util
 import subprocess
 import sys
@@ -15,12 +16,29 @@ wc = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(wc)
 
 
-def case(name):
-    return (CASES / name).read_text()
+def case(**changes):
+    """write_ok.txt with the figure NAME's line set to VALUE (None: the line dropped, a list: printed twice)."""
+    lines = []
+    for line in (CASES / "write_ok.txt").read_text().splitlines():
+        name = line.split("=")[0].strip()
+        if name not in changes:
+            lines.append(line)
+        elif isinstance(changes[name], list):
+            lines += [line] + [f"{name} = {value}" for value in changes[name]]
+        elif changes[name] is not None:
+            lines.append(f"{name} = {changes[name]}")
+    return "\n".join(lines) + "\n"
+
+
+# a slow corner: writes 1 to 4 slower, less time left, a wider R5 margin
+SLOW = dict(write1_ns="2.000000e-01", left1_ns="2.900000e+00", wwl_fall_to_wbl1_ns="7.000000e-01",
+            write2_ns="2.000000e-01", left2_ns="2.800000e+00", wwl_fall_to_wbl2_ns="7.000000e-01",
+            write3_ns="2.500000e-01", left3_ns="2.900000e+00", wwl_fall_to_wbl3_ns="7.000000e-01",
+            write4_ns="2.000000e-01", left4_ns="2.900000e+00", wwl_fall_to_wbl4_ns="7.000000e-01")
 
 
 def test_parse_reads_every_figure():
-    values = wc.parse(case("write_ok.log"))
+    values = wc.parse(case())
     assert len(values) == 4 * 5 + 1
     assert values["write1_ns"] == pytest.approx(0.118535)
     assert values["left4_ns"] == pytest.approx(3.49894)
@@ -29,42 +47,42 @@ def test_parse_reads_every_figure():
 
 
 def test_summary_takes_the_largest_write_and_least_left():
-    slow = wc.summary(wc.parse(case("write_slow.log")))
+    slow = wc.summary(wc.parse(case(**SLOW)))
     assert slow["write_ns"] == pytest.approx(0.25)  # write 3
     assert slow["left_ns"] == pytest.approx(2.8)    # write 2
     assert slow["wwl_fall_to_wbl_ns"] == pytest.approx(0.7)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("write_missing.log", "left3_ns"),
-    ("write_garbled.log", "not a number"),
-    ("write_nan.log", "left1_ns"),
-    ("write_twice.log", "found 2"),
+@pytest.mark.parametrize("changes, message", [
+    ({"left3_ns": None}, "left3_ns"),
+    ({"write2_ns": "1.18560e-0l"}, "not a number"),
+    ({"left1_ns": "nan"}, "left1_ns"),
+    ({"write4_ns": ["1.185600e-01"]}, "found 2"),
 ])
-def test_a_missing_garbled_or_doubled_figure_fails(name, message):
+def test_a_missing_garbled_or_doubled_figure_fails(changes, message):
     with pytest.raises(ValueError, match=message):
-        wc.parse(case(name))
+        wc.parse(case(**changes))
 
 
-@pytest.mark.parametrize("name, failing", [
-    ("write_left_m1ps.log", "left4_ns"),
-    ("write_race_m1ps.log", "wwl_fall_to_wbl2_ns"),
-    ("write_early.log", "write1_ns"),
+@pytest.mark.parametrize("changes, failing", [
+    ({"left4_ns": "-1.000000e-03"}, "left4_ns"),
+    ({"wwl_fall_to_wbl2_ns": "-1.000000e-03"}, "wwl_fall_to_wbl2_ns"),
+    ({"write1_ns": "-2.000000e-03"}, "write1_ns"),
 ])
-def test_just_past_zero_fails(name, failing):
-    found = wc.problems(wc.parse(case(name)))
+def test_just_past_zero_fails(changes, failing):
+    found = wc.problems(wc.parse(case(**changes)))
     assert len(found) == 1 and found[0].startswith(failing)
 
 
-@pytest.mark.parametrize("name", ["write_left_p1ps.log", "write_race_p1ps.log"])
-def test_just_above_zero_passes(name):
-    assert wc.problems(wc.parse(case(name))) == []
+@pytest.mark.parametrize("changes", [{"left4_ns": "1.000000e-03"}, {"wwl_fall_to_wbl2_ns": "1.000000e-03"}])
+def test_just_above_zero_passes(changes):
+    assert wc.problems(wc.parse(case(**changes))) == []
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_1v62_m20"), ("ss_1v62_m20", "tt")])
 def test_worst_is_picked_in_either_order(order):
-    figures = {"tt": wc.summary(wc.parse(case("write_ok.log"))),
-               "ss_1v62_m20": wc.summary(wc.parse(case("write_slow.log")))}
+    figures = {"tt": wc.summary(wc.parse(case())),
+               "ss_1v62_m20": wc.summary(wc.parse(case(**SLOW)))}
     picks = wc.worst({name: figures[name] for name in order})
     assert picks["write_ns"] == (pytest.approx(0.25), "ss_1v62_m20")
     assert picks["left_ns"] == (pytest.approx(2.8), "ss_1v62_m20")
