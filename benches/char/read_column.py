@@ -19,9 +19,6 @@ or a run fails.
 """
 import argparse
 import json
-import os
-import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -33,6 +30,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 import read_column_calc as rc  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import run_deck  # noqa: E402
 from wrdata import CurveError  # noqa: E402
 
 DECK = HERE / "read_column.sp"
@@ -84,41 +83,11 @@ def netlist_text(folder, cells):
 
 
 def simulate(deck, folder, corner, vdd, temp, netlist, params, timeout=TIMEOUT_S):
-    """Run DECK in FOLDER with the kit's corner library, .temp, the netlist file and .param values
-    (each .param line replaced once). Returns (output, cpu seconds); raises RuntimeError on a non-zero
-    exit, a time-out or an ngspice error other than a failed meas (read_column_calc compares those)."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    title, body = Path(deck).read_text().split("\n", 1)
-    for key, value in dict(params, vdd=vdd).items():
-        body, count = re.subn(rf"^\.param {key}=\S+", f".param {key}={value}", body, flags=re.M)
-        if count != 1:
-            raise RuntimeError(f"{deck}: no single '.param {key}=' line")
-    head = [title, f".lib {library} {corner}", f".temp {temp:g}", f".include {netlist}"]
-    (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=log,
-                                stderr=subprocess.STDOUT)
-        start = time.monotonic()
-        while True:
-            pid, status, usage = os.wait4(proc.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - start > timeout:
-                proc.kill()
-                os.wait4(proc.pid, 0)
-                raise RuntimeError(f"{folder}: ngspice ran over {timeout} s")
-            time.sleep(0.2)
-    proc.returncode = os.waitstatus_to_exitcode(status)
-    output = (folder / "run.log").read_text()
-    errors = [line for line in output.splitlines()
-              if re.match(r"\s*error\b", line, re.I) and not rc.MEAS_FAILED.match(line)]
-    if proc.returncode != 0 or errors:
-        raise RuntimeError(f"{folder}: ngspice exited {proc.returncode}: {errors[:3]}")
-    return output, usage.ru_utime + usage.ru_stime
+    """Run DECK in FOLDER through benches/run_deck.py with the netlist file and .param values. Returns
+    (output, cpu seconds); raises RuntimeError on a non-zero exit, a time-out or an ngspice error other
+    than a failed meas (read_column_calc compares those with the waveform's figures)."""
+    return run_deck.run_timed(deck, folder, corner, f"{temp:g}", vdd, netlist, timeout, params,
+                              tolerated=rc.MEAS_FAILED.match)
 
 
 def prepare(out, source, cells, schematic):

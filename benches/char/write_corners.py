@@ -25,7 +25,6 @@ build/spice/CELL.spice).
 import argparse
 import math
 import re
-import resource
 import sys
 import time
 import tomllib
@@ -154,15 +153,16 @@ def main(argv=None):
     def one(corner):
         start = time.time()
         try:
-            output = run_deck.run(DECK, args.out / corner["name"], corner["process"], corner["temp"],
-                                  corner["vdd"], cell, timeout=1800)
-            return corner["name"], parse(output), None, time.time() - start
+            output, cpu = run_deck.run_timed(DECK, args.out / corner["name"], corner["process"], corner["temp"],
+                                             corner["vdd"], cell, timeout=1800)
+            return corner["name"], parse(output), None, time.time() - start, cpu
         except (RuntimeError, ValueError, OSError) as error:
-            return corner["name"], None, str(error), time.time() - start
+            return corner["name"], None, str(error), time.time() - start, 0.0
 
-    results, failed = {}, []
+    results, failed, cpu = {}, [], 0.0
     with ThreadPoolExecutor(max(1, args.j)) as pool:
-        for name, values, error, seconds in pool.map(one, chosen):
+        for name, values, error, seconds, run_cpu in pool.map(one, chosen):
+            cpu += run_cpu
             if error:
                 failed.append(f"{name}: {error}")
                 print(f"{name}: FAIL {error}", flush=True)
@@ -171,8 +171,7 @@ def main(argv=None):
             failed += [f"{name}: {p}" for p in problems(values)]
             print(f"{name}: " + ", ".join(f"{k} = {v:.4g}" for k, v in results[name].items())
                   + f" ({seconds:.0f} s wall)", flush=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time, all runs: {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} min")
+    print(f"ngspice CPU time, all runs: {cpu / 60:.1f} min")
     if results:
         for key, (value, name) in worst(results).items():
             print(f"{'worst' if key == 'write_ns' else 'least'} {key} = {value:.4g} at {name}")
