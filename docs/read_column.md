@@ -66,13 +66,17 @@ crossing is accepted only where the waveform has none either.
 
 ## Results: 21 corners, extracted
 
-Run: `python3 benches/char/read_column.py -j 3 --netlists DIR`, 05:27 UTC, DIR = the extraction of
-the read port's cells after part A's sizes (signoff pex, 03:45; mb_array16x16, mb_clkd, mb_dec4x16
+Run: `python3 benches/char/read_column.py -j 3 --netlists DIR`, 05:27 UTC, DIR = signoff's extraction
+(pex, 03:45) of the read port's cells as committed in f17466f (mb_array16x16, mb_clkd, mb_dec4x16
 unchanged since issue 4), copied into the run's folder as netlists.spice. Cell sizes: mb_rbl wn 0.42,
 wp 0.84, keeper 0.84/1.0; mb_wldrv2 wn 0.42, wp 0.42, 3 driver fingers; mb_latch, mb_rdctl, mb_rdlat
-as in their modules. Result READ COLUMN PASS: every check at every corner (RD right at edges 1, 2
-and 4 and held through edge 3, no second or idle RWL above 10 % of vdd, RD = 1 in the long high phase
-with the keeper, read_ns within 3 ns, deck and waveform agree).
+as in their modules. The committed bench (5d0f0b8) run again at tt and ss_1v62_m20 on the extraction
+of the same cells (`read_column.py -j 4 --corner tt --corner ss_1v62_m20`, 8 runs, 776 CPU-s) gives
+every figure of those two rows below the same, to the picosecond and the millivolt.
+
+Result READ COLUMN PASS: every check at every corner (RD right at edges 1, 2 and 4 and held through
+edge 3, no second or idle RWL above 10 % of vdd, RD = 1 in the long high phase with the keeper,
+read_ns within 3 ns, deck and waveform agree).
 
 | corner | read_ns | read0 | read1 | read0 idle | read1 idle | rwl | rbl | sense | out0 | re | out1 | rbl_op_v | rd_op_v | rbl_op_nokeeper_v | rd_op_nokeeper_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -161,7 +165,7 @@ the fault's patch (issue 10) will change the layout too, and with it the cell's 
 
 RD crossed in every one of these runs. So read_ns first exceeds 3 ns, with RD still crossing, at
 L = 0.92 um (on a 0.02 um grid; ss_1v62_85, 3.007 ns); at 0.90 um no corner exceeds 3 ns. An earlier
-coarse sweep on the first extraction of these cells (02:46, before part A's sizes: mb_rbl's sense
+coarse sweep on the first extraction of these cells (432c69b, 02:46, before f17466f's sizes: mb_rbl's sense
 nfet 0.65 um, mb_wldrv2 with two driver fingers) gave at 2 um a parked RBL and RD never crossing at ss_1v62_85, and at 3 um at five of six
 corners run: past about 2 um the fault gives the high phase's length, not a crossing. The runs at
 0.5 to 1.0 um other than 0.92 were made with the deck before its long-high-phase part took its final

@@ -211,7 +211,7 @@ d217812. Again on d217812 itself (the write bench's tt deck from `write_corners.
 peak. The read port (issue 9) adds devices, so the 2-minute budget of one extracted
 transient of the whole macro is measured again when it is laid out (issue 10).
 
-## Read port (issue 9, in progress)
+## Read port (issue 9)
 
 Cells (432c69b, f17466f), each in signoff/rf16x16.toml with drc, lvs and pex passing: mb_latch (RA[3:0] and
 REN, EN = PHL), mb_rdctl (PHLB = CLK | CLKD for the precharge, RE = CLK & REN_L, REB), mb_wldrv2 (two word-line
@@ -229,19 +229,21 @@ with CLK high, a 1 read while the 15 other rows store 0: with the keeper RBL and
 corner; without it RBL falls to 0.097 V at sf_1v62_m20 and RD reads 0 (finding R1). Reading a 0, RBL
 reaches 0 V at every corner; it passes vdd/2 at most 1.225 ns after CLK rises (ss_1v62_m20). The length
 sweep of one cell's QB read device for long_read_stack: read_ns first passes 3 ns at 0.92 um
-(ss_1v62_85, RD still crossing; scratch runs of `read_column.py --sweep`). Not yet done: the recorded
+(ss_1v62_85, 3.007 ns, RD still crossing; `read_column.py --sweep 0.9 0.92` at all 21 corners, 2,085 CPU-s
+at 0.92 um; docs/read_column.md).
+
 Second calculation (benches/char/read_rbl_hand.sp, `read_column.py --hand`): the column's bit-line current
 swept against RBL and RWL and its capacitance measured, then C dV/dt = -i stepped with the bench's own RWL
 waveform, predicts the RBL discharge within 1.6 % (ss_1v62_85: 0.549 against 0.541 ns; tt: 0.312 against
 0.314 ns; the check fails beyond 15 %); an earlier constant-current estimate (0.205 ns at tt) ignored RWL's
-own rise. The lowest RBL and the operating-point levels agree within 0.1 mV. docs/read_column.md describes
-the bench (written with it; not yet read through in full).
+own rise. The lowest RBL and the operating-point levels agree within 0.2 mV. docs/read_column.md describes
+the bench, its figures at each corner and the sweep.
 
 Review rows of this issue (second review S, read-port review R; the runs named are those above):
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
-| S1 | An idle read cycle corrupts RD | REN passes mb_latch (REN_l, EN = PHL); RWL = DEC & CLK & REN_l (mb_wldrv2), RE = CLK & REN_l (mb_rdctl); the read column bench's idle cycle and first read after it (docs/read_column.md) | built in cells, drc/lvs/pex pass (lead, 03:45); read column bench, run final at 21 corners: no RWL above 4.4 mV in the idle cycle, RD moves at most 8.7 mV (sf_1v98_m20), first read after idle 2.084 ns worst (ss_1v62_m20). Cycle bench (REN 1, 0, 1): not built yet |
+| S1 | An idle read cycle corrupts RD | REN passes mb_latch (REN_l, EN = PHL); RWL = DEC & CLK & REN_l (mb_wldrv2), RE = CLK & REN_l (mb_rdctl); the read column bench's idle cycle and first read after it (docs/read_column.md) | built in cells, drc/lvs/pex pass (f17466f); read column bench, run final at 21 corners: no RWL above 4.4 mV in the idle cycle, RD moves at most 8.7 mV (sf_1v98_m20), first read after idle 2.084 ns worst (ss_1v62_m20). Cycle bench (REN 1, 0, 1): not built yet |
 | S2 | A high RBL floats for the whole high phase | keeper in mb_rbl (pfet 0.84/1.0, gate SB); the read column bench's long high phase with and without it | built; read column bench, run final: RBL and RD at vdd after 1 s at all 21 corners with the keeper; without it RD = 0 at all ten -20 C corners (RBL 0.097 V at sf_1v62_m20). Cycle bench's operating point: not built yet |
 | S5 | Read access has no load, slew or set-up | the read column bench applies 0.2 ns transitions, RA/REN valid from 1.0 ns before to 0.3 ns after each edge, 20 fF on RD | read column bench, run final: read_ns 2.084 ns worst (ss_1v62_m20), no second RWL above 4.4 mV. Access and cycle benches on the macro: not built yet |
 | R1 | A 1 us long read cannot fail, and costs 100,000 time points | the long high phase as a 1 s transient from the precharged state (about 120 points; an .op lands on either of two states), with and without the keeper | read column bench, run final: with the keeper RD = 1 at all 21 corners; without it RD = 0 at the ten -20 C corners (not at 85 C: the precharge pfet's off current wins there). Cycle bench: not built yet |
