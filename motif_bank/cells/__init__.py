@@ -23,6 +23,10 @@ REGISTRY = {
     "mb_rbl": "motif_bank.cells.read_bitline",
     "mb_rdlat": "motif_bank.cells.read_latch",
     "mb_wldrv2": "motif_bank.cells.wl_driver2",
+    "mb_wwldrv2": "motif_bank.cells.wwl_driver2",
+    "mb_phlr": "motif_bank.cells.latch_enable",
+    # the register file laid out whole (architecture, section 3)
+    "mb_rf16x16": "motif_bank.cells.rf16x16",
     # layout primitives, each as its default instance (signoff/primitives.toml)
     "mb_pair": "motif_bank.primitives.pair",
     "mb_mirror": "motif_bank.primitives.mirror",
