@@ -30,9 +30,13 @@ mb_array16x16 and the write port's cells, each drawn as a gate row: the input fl
 cell mb_clkd (CLKD and PHL = !CLK & !CLKD); and the read port's cells: the RA/REN latch mb_latch,
 the column controls mb_rdctl, the word-line pair mb_wldrv2 (two bitcell rows tall), and per column
 mb_rbl (precharge, keeper, sense) and mb_rdlat (RD latch and driver), both one bitcell wide; each with
-drc, lvs and pex in signoff/rf16x16.toml. The macro mb_rf16x16 laid out whole, the controller and the
-hand-over views are not built yet; signoff/pending lists each of them, so `make` ends with SIGNOFF
-OPEN, not PASS.
+drc, lvs and pex in signoff/rf16x16.toml; and the macro mb_rf16x16 laid out whole (array, both
+ports, the clock cell, the read latches' enable mb_phlr, the write word-line pair mb_wwldrv2, a p+
+and an n-well guard ring; signals routed on met3 and met4 by motif_bank/primitives/router.py), with
+its benches access (read_ns, energy_pj) and leakage (array_ua) and the fault long_read_stack
+(docs/rf16x16.md, docs/access.md, docs/leakage.md). The cycle bench, the controller and its
+co-simulated workload, and the hand-over views are not built yet; signoff/pending lists each of
+them, so `make` ends with SIGNOFF OPEN, not PASS.
 
 ## Commands
 

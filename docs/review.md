@@ -1,21 +1,21 @@
 # motif-bank: review table
 
-One row for each finding of the design review, naming what the project has that shows it. Most of
-the register file (array, decoders, read port, controller, workload) is not built yet; those rows
+One row for each finding of the design review, naming what the project has that shows it. Parts of
+release 0.1 (the cycle bench, the controller, the workload) are not built yet; those rows
 say so. Findings of the project's own issues follow their sections (P1 to P4: layout primitives). The status is that of the runs named in this file, and of nothing else.
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
-| O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | partly: the clock cell mb_clkd (CLKD, PHL = !CLK & !CLKD) is built (issue 4); the write bench shows WWL rising 1.01 to 2.05 ns after CLK falls and falling 0.31 to 0.59 ns after it rises, at 21 corners; the margin itself: the cycle bench, not built yet |
+| O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | partly: the clock cell mb_clkd (CLKD, PHL = !CLK & !CLKD) is built (issue 4); the write bench shows WWL rising 1.01 to 2.05 ns after CLK falls and falling 0.31 to 0.59 ns after it rises, at 21 corners; the margin itself: the cycle bench, not built yet; issue 10 (docs/rf16x16.md): the read input latches take their own enable mb_phlr = NOR(CLK, CLKD) beside them, since mb_clkd's PHL, loaded by the 16 WWL drivers across the macro, held the RA latches open past the 0.3 ns hold at ss_1v62_85 and ss_1v62_m20 (access read 0xFFFF, read_ns 10 ns there); with mb_phlr the access bench reads every word at 21 corners on the extraction (docs/access.md). The margin: the cycle bench (issue 11) |
 | O2, L2 | One decoder for both ports hides an address swap | [[fault]] swapped_address_lines at the write decoder's inputs, to fail spec:workload_errors | not built yet (no decoders; todo:fault:swapped_address_lines on signoff/pending) |
 | O3, L4 | A missing default pattern loads zeros and passes | make's hex-to-include step and the harness's distinct-words check; pytest cases: missing file, garbled line, 15 lines, two equal words | not built yet (no rtl/, no co-simulation) |
 | O4, L5 | The first poll after reset reads never-written content | Icarus test of the reset sequence (KNOB never x, equal to pattern word 0); workload from a random initial state | not built yet |
 | O5 | A tapless bitcell has no body terminals | mb_bit8t has body ports VPB, VNB; it is signed off as a row cell between the tap cell mb_tap (`[library] tap = "mb_tap"`, docstring of motif_bank/cells/bit8t.py); signoff items drc, lvs and pex of mb_bit8t (signoff/rf16x16.toml) and of the tiled sample mb_bit8t_4x4 (signoff/primitives.toml); tests/test_taps.py stands in for mb_tap's LVS, tests/test_straps.py and `make check` for mb_tapstrap's | drc, lvs and pex of mb_bit8t pass (the run quoted below; again in the CI run on 8b8a6f6). In that run's extraction of mb_bit8t every NMOS body is on VNB and every PMOS body on VPB. Tap straps: the tiler places mb_tapstrap (motif_bank/primitives/tap_strap.py, at the bitcell's height, word lines carried through, met2 VDD and VSS straps) before column 0, after every 2 columns and after the last in mb_bit8t_4x4, whose schematic ties VPB to VDD and VNB to VSS: drc, lvs (128 devices, 22 ports) and pex pass in the CI run on 8b8a6f6, and the strap check finds its 12 declared straps drawn and tied. lvs of mb_tap and of mb_tapstrap are open ('tool:' rows on signoff/pending: no device). mb_bit8t_2x2, the earlier hand-placed sample (in the run quoted below), is replaced by mb_bit8t_4x4 |
-| O6 | An idle cycle discharges RBL | RWL = decode(RA) & CLK & REN_q; read_energy stretch figure compared once with C_RBL x vdd^2 x bits switched | not built yet |
+| O6 | An idle cycle discharges RBL | RWL = decode(RA) & CLK & REN_q; read_energy stretch figure compared once with C_RBL x vdd^2 x bits switched | built (issue 10): RWL = decode(RA_l) & REN_l & CLK in mb_wldrv2 inside mb_rf16x16; the access bench's energy_pj on the extraction, 2.7758 pJ at tt (2.10 to 3.52 pJ over 21 corners), against a hand estimate of 2.394 pJ from the pex netlist's node capacitances, of which the RBL term C_RBL x vdd^2 x 8 bits is 0.448 pJ (docs/access.md, Hand check of energy_pj on the extraction) |
 | L1 | narrowed_pulldown can't be caught by hold_snm | the sweep below; [[fault]] narrowed_pulldown in signoff/rf16x16.toml; its listed-miss row on signoff/pending | sweep run: the fault's least hold SNM over five corners is 587.5 mV, against 200 mV; the review's 587 / 587 / 524 mV are reproduced within 1 mV. The fault is planted; in the CI run on 2f56779 signoff's faults check shows it open (no item of spec:hold_snm went from pass to fail), as listed on signoff/pending |
-| L3 | A slow faulted read voids the run | access bench with CLK high 20 ns or more, words written through the write port; [[fault]] long_read_stack to fail spec:read_access with a finite read_ns | not built yet (todo:fault:long_read_stack) |
-| B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: `bash .ci/run` on a clean clone of 2f56779 (8 cores, 6 workers) took 2 min 34 s wall; its signoff spec check took 68 s; the bitcell benches' CPU time is below. On 8b8a6f6, with signoff/primitives.toml added to CI: 3 min 30 s wall on the same machine; `signoff run signoff/primitives.toml -j 6` 36.7 s user (section "Layout primitives"). Macro benches: not built yet |
-| B2 | The default solver is too slow | `[spice] options = "klu"` in signoff/rf16x16.toml; re-measure on the real extraction | KLU is selected (ngspice 45 here prints "Compiled with KLU Direct Linear Solver"); re-measured on the extracted array with its write port (3,124 transistors; section "Array and write port (issue 4)"): 30 ns took 1.16 min with KLU and 3.16 min without, peak 2.52 GB; the whole macro: not laid out yet |
+| L3 | A slow faulted read voids the run | access bench with its measured high phases 10 ns or more (architecture, section 2), words written through the write port; [[fault]] long_read_stack to fail spec:read_access with a finite read_ns | built (issue 10): the access bench's measured high phases are 10 ns, as architecture section 2 now sets; words written through the write port; a bit that never crosses gives the window's length as read_ns (a planted wrong read on the schematic gave 10.0000 and the reasons, docs/access.md). long_read_stack at 0.94 um, the first length over 3 ns in the macro (ss_1v62_85 3.0082 ns): [[fault]] in signoff/rf16x16.toml; its 21-corner run: the CI run of issue 10 (closing note) |
+| B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: `bash .ci/run` on a clean clone of 2f56779 (8 cores, 6 workers) took 2 min 34 s wall; its signoff spec check took 68 s; the bitcell benches' CPU time is below. On 8b8a6f6, with signoff/primitives.toml added to CI: 3 min 30 s wall on the same machine; `signoff run signoff/primitives.toml -j 6` 36.7 s user (section "Layout primitives"). Macro benches: not built yet; issue 10 (docs/rf16x16.md, Cost): access at 21 corners 2,094 CPU-s, leakage at tt 190 CPU-s, one faulted access corner 90 CPU-s (the fault runs 21); with the cycle bench and workload still to come the sum heads to about 200 CPU-min against 150, cuts listed there; CI wall time of issue 10's commit in its closing note |
+| B2 | The default solver is too slow | `[spice] options = "klu"` in signoff/rf16x16.toml; re-measure on the real extraction | KLU is selected (ngspice 45 here prints "Compiled with KLU Direct Linear Solver"); re-measured on the extracted array with its write port (3,124 transistors; section "Array and write port (issue 4)"): 30 ns took 1.16 min with KLU and 3.16 min without, peak 2.52 GB; the whole macro: not laid out yet; the whole macro (issue 10; 3,452 devices, 3,401 fF of wiring): one extracted access transient of 66 ns at tt with KLU took 1 min 57 s wall and 113 s CPU, 3.07 GB peak, within the 2-minute budget (docs/rf16x16.md) |
 | B3 | The workload exceeds its budget and the 30-min run limit | workload CPU time per corner | not built yet |
 | B4 | Eight workers exhaust memory | .ci/run prints W = min(cores, available memory / 3.5 GiB) and the peak memory it planned for; the Makefile's JOBS by the same rule | in .ci/run and the Makefile; the CI run on 2f56779 printed W = 6 (cores 8, available 23.1 GiB) and 21.0 GiB planned |
 
@@ -243,12 +243,13 @@ Review rows of this issue (second review S, read-port review R; the runs named a
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
-| S1 | An idle read cycle corrupts RD | REN passes mb_latch (REN_l, EN = PHL); RWL = DEC & CLK & REN_l (mb_wldrv2), RE = CLK & REN_l (mb_rdctl); the read column bench's idle cycle and first read after it (docs/read_column.md) | built in cells, drc/lvs/pex pass (f17466f); read column bench, run final at 21 corners: no RWL above 4.4 mV in the idle cycle, RD moves at most 8.7 mV (sf_1v98_m20), first read after idle 2.084 ns worst (ss_1v62_m20). Cycle bench (REN 1, 0, 1): not built yet |
+| S1 | An idle read cycle corrupts RD | REN passes mb_latch (REN_l, EN = PHL); RWL = DEC & CLK & REN_l (mb_wldrv2), RE = CLK & REN_l (mb_rdctl); the read column bench's idle cycle and first read after it (docs/read_column.md) | built in cells, drc/lvs/pex pass (f17466f); read column bench, run final at 21 corners: no RWL above 4.4 mV in the idle cycle, RD moves at most 8.7 mV (sf_1v98_m20), first read after idle 2.084 ns worst (ss_1v62_m20). Cycle bench (REN 1, 0, 1): not built yet; issue 10: the access bench's first read after an idle cycle on the extracted macro, worst 2.3102 ns at ss_1v62_m20 (docs/access.md) |
 | S2 | A high RBL floats for the whole high phase | keeper in mb_rbl (pfet 0.84/1.0, gate SB); the read column bench's long high phase with and without it | built; read column bench, run final: RBL and RD at vdd after 1 s at all 21 corners with the keeper; without it RD = 0 at all ten -20 C corners (RBL 0.097 V at sf_1v62_m20). Cycle bench's operating point: not built yet |
-| S5 | Read access has no load, slew or set-up | the read column bench applies 0.2 ns transitions, RA/REN valid from 1.0 ns before to 0.3 ns after each edge, 20 fF on RD | read column bench, run final: read_ns 2.084 ns worst (ss_1v62_m20), no second RWL above 4.4 mV. Access and cycle benches on the macro: not built yet |
+| S5 | Read access has no load, slew or set-up | the read column bench applies 0.2 ns transitions, RA/REN valid from 1.0 ns before to 0.3 ns after each edge, 20 fF on RD | read column bench, run final: read_ns 2.084 ns worst (ss_1v62_m20), no second RWL above 4.4 mV. Access and cycle benches on the macro: not built yet; issue 10: the access bench on the extracted macro applies the same interface (0.2 ns transitions, 1.0 ns set-up, 0.3 ns hold, 20 fF on each RD bit): read_ns 2.4229 ns worst (ss_1v62_m20) |
 | R1 | A 1 us long read cannot fail, and costs 100,000 time points | the long high phase as a 1 s transient from the precharged state (about 120 points; an .op lands on either of two states), with and without the keeper | read column bench, run final: with the keeper RD = 1 at all 21 corners; without it RD = 0 at the ten -20 C corners (not at 85 C: the precharge pfet's off current wins there). Cycle bench: not built yet |
-| R2 | The keeper turns long_read_stack into a void run | read column bench --sweep: read-stack QB device of one cell lengthened, keeper in place | threshold 0.92 um (ss_1v62_85, 3.007 ns, RD crossing; 0.90 um: 2.963 ns, every corner under 3 ns); past about 2 um RD never crosses. The fault and the access bench's window rule: not built yet (issue 10) |
+| R2 | The keeper turns long_read_stack into a void run | read column bench --sweep: read-stack QB device of one cell lengthened, keeper in place | threshold on one column 0.92 um (ss_1v62_85, 3.007 ns, RD crossing; 0.90 um: 2.963 ns, every corner under 3 ns); past about 2 um RD never crosses. Issue 10: the access bench prints the window's length where a bit never crosses; on the extracted macro the same rule gives 0.94 um (0.92 um: 2.9902 ns, under the limit; 0.94 um: 3.0082 ns at ss_1v62_85), the length of tests/faults/long_read_stack.patch (docs/access.md) |
 | R3 | What CLKD starts also ends late | RA/REN latches and precharge on !CLK & !CLKD (mb_latch EN = PHL; mb_rdctl PHLB = CLK | CLKD) | read column bench, run final: RA changes at the 0.3 ns hold and no other RWL rises above 4.4 mV at any corner (ss_1v62_85). Cycle bench: not built yet |
+| R4 | The budgets do not add up | CPU time per bench and per fault in each closing note; CI wall time | issue 10 (docs/rf16x16.md, Cost): access 34.9 CPU-min at 21 corners, its fault about as much again, leakage 3.2; with the cycle bench (about 55) and the workload with its fault (72 at the 12-minute ceiling) the sum comes to about 200 CPU-min against 150; the cuts are listed there, first swapped_address_lines at tt alone |
 
 ## Hold SNM post at the rail corner (issue 8)
 

@@ -1,0 +1,114 @@
+# mb_rf16x16 laid out whole (issue 10)
+
+The register file as one block (architecture, section 3): motif_bank/cells/rf16x16.py (ports and
+schematic, the template motif_bank/netlist/templates/mb_rf16x16.spice.j2 with every cell's own
+subcircuit) and motif_bank/cells/rf16x16_layout.py (the layout, one GDS). Its test is
+tests/test_rf16x16.py; the router that joins its cells is motif_bank/primitives/router.py
+(tests/test_router.py).
+
+## What it holds
+
+| Part | Cells |
+|---|---|
+| array | mb_array16x16 (256 mb_bit8t, tap straps before columns 0, 6, 12 and after 15) |
+| write port | 21 mb_dff (WEN, WA[3:0], WD[15:0]), mb_dec4x16, 8 mb_wwldrv2 (WWL = decode(WA_q) & WEN_q & PHL), 16 mb_wrdrv |
+| clock | mb_clkd: CLKD and PHL = !CLK & !CLKD, for the write word lines |
+| read port | mb_phlr, 5 mb_latch (REN, RA[3:0]), mb_dec4x16, 8 mb_wldrv2 (RWL = decode(RA_l) & REN_l & CLK), mb_rdctl (PHLB, RE, REB), 16 mb_rbl, 16 mb_rdlat |
+| ring | p+ ring to VSS inside an n-well ring to VDD, around everything |
+
+Two cells are new with this issue:
+
+- mb_wwldrv2: mb_wldrv2's circuit and lanes with its outputs leaving at the WWL heights of the two rows
+  it drives (mb_wldrv2's leave at the RWL heights), so that both driver columns bridge to the array on
+  met1 without a jog.
+- mb_phlr: the read input latches' own enable, PHL = NOR(CLK, CLKD), one gate from CLK (finding R3). The
+  first layout fed the five latches from mb_clkd's PHL, the net that also drives the 16 WWL drivers and
+  crosses the macro. At ss_1v62_85 and ss_1v62_m20 that PHL fell so late after CLK rose that the RA
+  latches were still open at the 0.3 ns hold: RA_l took the value after the edge, and the read at edge 2
+  returned 0xFFFF (access read_ns = 10 ns, the window's length, at those two corners; the other 19
+  passed). With mb_phlr beside the latches the same corners read 2.42 and 2.25 ns (below).
+
+## Floorplan
+
+In the array's coordinates (the array at x 0..71.4, y 0..39.28), then moved so that the macro's lower
+left corner is at the origin (the module's docstring has the whole of it):
+
+- word-line drivers in two columns of eight pairs beside the array, 1.4 um away (nwell.2a), their word
+  lines bridged on met1: WWL at the left, RWL at the right (mirrored in X);
+- above the array, pitch-matched to its columns: mb_rbl, mb_rdlat (mirrored in Y), the read decoder,
+  mb_clkd with mb_rdctl, and the five latches with mb_phlr;
+- below: a 0.5 um channel, two strips of mb_wrdrv (even and odd columns), three strips of mb_dff and
+  the write decoder;
+- strips abut in Y and share rails; every met1 rail runs out to two met3 supply spines a side (VDD
+  inner, VSS outer); the array's VDD comes down its strap columns on met2 to the channel's rail; VSS
+  rails go on to the p+ ring, met3 fingers join the VDD spines to the n-well ring;
+- every signal between cells is routed on met3 (vertical) and met4 (horizontal); the ports are met3
+  stubs at the top and bottom edges, labelled there in architecture section 3's order, VDD and VSS
+  labelled on their spines.
+
+## Sign-off figures (signoff/rf16x16.toml)
+
+`signoff run CONFIG --only drc,lvs,pex -v -j 3` (CONFIG: a scratch configuration with the cells
+mb_wwldrv2, mb_phlr and mb_rf16x16 of signoff/rf16x16.toml; the working tree of this issue before its
+commit, the layout as committed): drc, lvs and pex pass for all three. mb_rf16x16: 3,452 devices and
+45 ports match; 3,401 fF of wiring extracted; area 14,110 um2 (119.7 x 117.88 um), the stretch row
+macro_area's figure.
+
+The own checks (`make check`, motif_bank/checks) run on mb_rf16x16's GDS in every `make`, `make test`
+and CI run: the ring check finds both rings closed in tap and met1, contacted beside every edge and
+tied (p_ring to VSS, n_ring to VDD); the strap check finds the array's 64 strap pieces (four strap
+columns x 16 rows), declared again in the macro, drawn and tied.
+
+## Area split
+
+From build/gds/mb_rf16x16.gds: each instance's boundary, summed by part; the ring is the macro's box less
+the box the p+ ring is drawn around; the rest lies inside the ring between the cells (supply spines,
+the gaps beside the array, the routing channel, fillers).
+
+| Part | um2 | share |
+|---|---|---|
+| array (its boundary, 71.4 x 39.28) | 2,804.6 | 19.9 % |
+| write port (flip-flops, decoder, WWL drivers, write drivers) | 2,941.0 | 20.8 % |
+| read port (latches and mb_phlr, decoder, RWL drivers, mb_rdctl, mb_rbl, mb_rdlat) | 2,172.8 | 15.4 % |
+| clock (mb_clkd) | 47.9 | 0.3 % |
+| guard rings (p+ and n-well) | 2,188.6 | 15.5 % |
+| inside the ring, outside the cells (spines, gaps, channel) | 3,955.3 | 28.0 % |
+| macro | 14,110.2 | 100 % |
+
+signoff prints 2,821.0 um2 for mb_array16x16 on its own: its drawn extent, which reaches 0.2 um past
+the boundary at the edge contacts.
+
+## Cost (architecture, section 8; design review B1, B2, R4)
+
+All on this machine (8 cores, 23 GB), /usr/bin/time -v of the whole command (signoff, ngspice, the
+post), on the working tree of this issue before its commit:
+
+| Run | Wall | CPU (user) | Peak memory |
+|---|---|---|---|
+| one extracted transient, access at tt: `signoff sim CONFIG access --corner tt -j 1`, alone on the machine | 1 min 57 s | 113 s | 3.07 GB |
+| access at 21 corners: `signoff sim CONFIG access -j 5` | 8 min 25 s | 2,094 s (34.9 min) | 3.07 GB a run |
+| leakage at tt: `signoff sim CONFIG leakage --corner tt -j 1` | 3 min 14 s | 190 s | 3.08 GB |
+| fault long_read_stack, one corner (ss_1v62_85, patched copy) | 1 min 33 s | 90 s | 3.07 GB |
+
+The one transient is 66 ns of the access deck with KLU and parasitics "c": 1.95 min against the 2-minute
+budget, with 3 s to spare. The fault re-runs the access row at all 21 corners, about the access run's
+35 CPU-min again.
+
+The macro's benches so far, per signoff run: access 34.9 + fault long_read_stack about 35 + leakage 3.2
+= about 73 CPU-min, beside the bitcell benches (a few CPU-min). To come: the cycle bench at 21 corners
+(issue 11; at least 8 cycles of 10 ns, about 90 ns, near 2.5 min a corner at the access deck's rate:
+about 55 CPU-min) and the workload at three corners (issue 12; at its 12-minute ceiling 36 CPU-min, and
+its fault three more runs, 36). The sum, about 200 CPU-min, is about 50 CPU-min over the 150 of
+architecture section 8 (finding R4); on 6 workers it is about 35 min wall, under the 60-minute CI limit
+but over the 30-minute aim. Cuts, in order of what they save for what they give up:
+
+1. swapped_address_lines caught by a [[fault]] command that runs the workload at tt alone, as section 8
+   allows: 24 CPU-min (176 left);
+2. the workload's length set from its measured rate (section 8), not at the 12-minute ceiling: each
+   minute a corner under 12 saves 6 CPU-min with its fault;
+3. the cycle bench held to the 8 cycles the review budgeted (design review B1).
+
+Which of these is needed is known only once the cycle bench and the workload are measured on this
+extraction.
+
+The CI wall time of this issue's commit is in the closing note of issue 10 and docs/review.md (B1).
