@@ -188,6 +188,16 @@ ss_1v62_m20, tt 1.104 ns) the macro is 16 % slower at ss_1v62_m20 and 5 % at tt:
 worst in both, and the macro adds its own wire between the cells (CLK, REN_l, RE and REB across 16
 columns, the word lines from the drivers' columns), which the column bench holds only as 10 fF stand-ins.
 
+## Mismatch draw on the extraction
+
+`signoff sim CONFIG access --samples 200 --seed 1010 -j 6` (the same scratch configuration, committed
+layout of 0b7c944): every one of the 200 tt samples (tt_sample_10100001 to 10100200) gave its figures,
+no run voided and no `access_post:` reason printed (every read returned its word). read_ns: mean
+1.202 ns, standard deviation 0.0285 ns, greatest 1.2920 ns (sample 10100106); energy_pj 2.686 to
+2.823 pJ. The command ran the 21 corners again as well (the figures above, unchanged): 1 h 7 min 51 s
+wall, 23,622 CPU-s user on 6 workers, 3.07 GB peak a run. No draw of the leakage bench was run (200
+runs of 190 CPU-s each, about 106 min on 6 workers).
+
 ## Hand check of energy_pj on the extraction (tt)
 
 The same nodes as the schematic's check above, each node's capacitance now from signoff's pex netlist of
@@ -239,8 +249,25 @@ the working tree of issue 10, built, extracted and run by `signoff sim CONFIG ac
 The read column sweep had found 0.92 um (3.007 ns at ss_1v62_85, lengthening row 5's device of one
 column); in the macro the same length reads 10 ps under the limit, so a device of 0.92 um is no defect
 of the macro that read_access should flag. Architecture section 7 asks that the length put read_ns over
-3 ns at some corner: the patch uses 0.94 um. The fault's whole run (signoff re-runs read_access at all 21
-corners on the patched copy and prints read_ns at each) is in the CI run of issue 10's commit.
+3 ns at some corner: the patch uses 0.94 um. The fault's whole run, in `bash .ci/run` on a clean clone of 0b7c944 (signoff re-runs read_access at
+all 21 corners on the patched copy; build/signoff/rf16x16/faults/long_read_stack/run/spec/access/CORNER/
+post.log): "fail read_access: 3.0082 ns (at most 3) at ss_1v62_85; 21 values from 0.9532 to 3.0082, 1
+outside", so the fault is caught. read_ns at each corner of the faulted run:
+
+| Corner | read_ns | Corner | read_ns | Corner | read_ns |
+|---|---|---|---|---|---|
+| tt | 1.5056 | ss_1v98_m20 | 1.5747 | sf_1v62_m20 | 2.1519 |
+| tt_1v62_m20 | 2.0108 | ss_1v98_85 | 1.8877 | sf_1v62_85 | 1.9581 |
+| tt_1v62_85 | 2.0197 | ff_1v62_m20 | 1.3783 | sf_1v98_m20 | 1.1837 |
+| tt_1v98_m20 | 1.2090 | ff_1v62_85 | 1.4537 | sf_1v98_85 | 1.3290 |
+| tt_1v98_85 | 1.4082 | ff_1v98_m20 | 0.9532 | fs_1v62_m20 | 2.1013 |
+| ss_1v62_m20 | 2.9032 | ff_1v98_85 | 1.1000 | fs_1v62_85 | 2.2658 |
+| ss_1v62_85 | 3.0082 | | | fs_1v98_m20 | 1.2979 |
+| | | | | fs_1v98_85 | 1.5431 |
+
+The faulted read fails at one corner, by 8 ps: the fault is caught by the length the rule picks and no
+more. A later change that speeds this read by 8 ps at ss_1v62_85 (a re-routed RBL, a stronger sense)
+leaves it uncaught; the sweep is then repeated with the same rule, not the limit moved.
 
 ## Time
 

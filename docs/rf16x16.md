@@ -111,4 +111,10 @@ but over the 30-minute aim. Cuts, in order of what they save for what they give 
 Which of these is needed is known only once the cycle bench and the workload are measured on this
 extraction.
 
-The CI wall time of this issue's commit is in the closing note of issue 10 and docs/review.md (B1).
+CI, whole: `bash .ci/run` on a clean clone of 0b7c944 with ../shared beside it and an empty HOME, on
+this machine alone (W = 6 workers): 25 min 54 s wall, 4,667 CPU-s user and 160 s system
+(/usr/bin/time -v of .ci/run): pytest 5 min 24 s (579 tests), signoff's spec check of
+signoff/rf16x16.toml 525 s, its faults check 666 s (the 21 faulted access runs), both signoff runs
+SIGNOFF OPEN with only pending rows open. That is within the 30-minute aim of architecture section 8,
+with 4 min to spare; the cycle bench and the workload will take it past 30 (about 35 min by the
+estimate above) but not past 60.
