@@ -6,11 +6,11 @@ read energy): its clock and input tables at the interface's limits (section 3), 
 import sys
 from pathlib import Path
 
+from stimulus import bit, clk, macro_ports, pwl
+
 E = [2.0, 12.0, 22.0, 37.0, 52.0]     # CLK rising through vdd/2, ns
 F = [7.0, 17.0, 32.0, 47.0, 62.0]     # CLK falling through vdd/2
 STOP = 66.0
-RAMP = 0.25                           # 0-100 % of a linear ramp: 0.2 ns from 10 to 90 %
-SETUP, HOLD, MID = 1.0, 0.3, 2.5      # MID: the outside value moves to the next window's inverse MID before the next edge
 ROW_A, ROW_B = 5, 10
 WORD = 0xA5C3
 NOTW = WORD ^ 0xFFFF
@@ -59,67 +59,23 @@ wrdata access.dat @VECS@
 .end"""
 
 
-def fmt(t):
-    return f"{t:.10g}n"
-
-
-def pwl(vals):
-    """vals: one bit per edge (6, the last an edge after the end). The bit is vals[k] from SETUP before edge k
-    to HOLD after it and its inverse outside: after the hold it moves to !vals[k], MID before the next edge to
-    !vals[k+1], at the set-up to vals[k+1]; each move a RAMP long."""
-    lv = lambda b: "{vdd}" if b else "0"
-    pts = []
-    cur = 1 - vals[0]
-    pts.append((0.0, cur))
-    def move(t_end, new):
-        nonlocal cur
-        if new != cur:
-            pts.append((t_end - RAMP, cur))
-            pts.append((t_end, new))
-            cur = new
-    for k, e in enumerate(E):
-        move(e - SETUP, vals[k])
-        # leave at the hold: ramp starts at e + HOLD
-        if cur != 1 - vals[k]:
-            pts.append((e + HOLD, cur))
-            pts.append((e + HOLD + RAMP, 1 - vals[k]))
-            cur = 1 - vals[k]
-        nxt = E[k + 1] if k + 1 < len(E) else E[-1] + 15.0
-        move(nxt - MID, 1 - vals[k + 1])
-    pts = [(t, v) for t, v in pts if t <= STOP]
-    return "pwl(" + " ".join(f"{fmt(t)} {lv(v)}" for t, v in pts) + ")"
-
-
-def clk():
-    pts = [(0.0, 0)]
-    for e, f in zip(E, F):
-        pts += [(e - RAMP / 2, 0), (e + RAMP / 2, 1), (f - RAMP / 2, 1), (f + RAMP / 2, 0)]
-    return "pwl(" + " ".join(f"{fmt(t)} {'{vdd}' if v else '0'}" for t, v in pts) + ")"
-
-
-def bit(word, i):
-    return (word >> i) & 1
-
-
 def main(path):
     L = []
     a = L.append
     a(HEAD)
     a("vdd vdd 0 {vdd}")
     a("* CLK crosses vdd/2 at " + ", ".join(f"{e:g}" for e in E) + " ns rising and " + ", ".join(f"{f:g}" for f in F) + " ns falling")
-    a("vclk clk 0 " + clk())
-    a("vwen wen 0 " + pwl(WEN))
+    a("vclk clk 0 " + clk(E, F))
+    a("vwen wen 0 " + pwl(WEN, E, STOP, 15.0))
     for i in (3, 2, 1, 0):
-        a(f"vwa{i} wa{i} 0 " + pwl([bit(w, i) for w in WA]))
+        a(f"vwa{i} wa{i} 0 " + pwl([bit(w, i) for w in WA], E, STOP, 15.0))
     for j in range(15, -1, -1):
-        a(f"vwd{j} wd{j} 0 " + pwl([bit(w, j) for w in WD]))
-    a("vren ren 0 " + pwl(REN))
+        a(f"vwd{j} wd{j} 0 " + pwl([bit(w, j) for w in WD], E, STOP, 15.0))
+    a("vren ren 0 " + pwl(REN, E, STOP, 15.0))
     for i in (3, 2, 1, 0):
-        a(f"vra{i} ra{i} 0 " + pwl([bit(w, i) for w in RA]))
+        a(f"vra{i} ra{i} 0 " + pwl([bit(w, i) for w in RA], E, STOP, 15.0))
     a("")
-    ports = ["vdd", "0", "clk", "wen"] + [f"wa{i}" for i in (3, 2, 1, 0)] + [f"wd{j}" for j in range(15, -1, -1)]
-    ports += ["ren"] + [f"ra{i}" for i in (3, 2, 1, 0)] + [f"rd{j}" for j in range(15, -1, -1)]
-    a("xdut " + " ".join(ports) + " mb_rf16x16")
+    a("xdut " + " ".join(macro_ports()) + " mb_rf16x16")
     a("* the interface's load on each RD bit (architecture, section 3)")
     for j in range(16):
         a(f"crd{j} rd{j} 0 20f")

@@ -1,0 +1,246 @@
+"""Post of bench cycle: errors, rd_latch_to_rbl_ns and wwl_fall_to_wbl_ns of mb_rf16x16 from the two files
+that benches/cycle.sp writes in $SIGNOFF_DIR (architecture, section 2: cycle errors). The plan of the deck
+and the words it must give come from benches/cycle_gen.py.
+
+A file that is missing or garbled, a CLK that is not the deck's, an operating point that did not keep the
+storage its .nodeset lines set, or a margin with no crossing to measure fails the run (exit 1): an
+undecided figure is never a pass.
+"""
+import os
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "char"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cycle_gen as plan  # noqa: E402
+from read_column_calc import crossing, level_at  # noqa: E402
+from wrdata import CurveError, blocks  # noqa: E402
+
+WAVEFORM = "cycle.dat"
+OP_FILE = "cycle_op.dat"
+EDGE_SLACK_NS = 0.5          # a CLK crossing must lie this close to its nominal time
+EARLY_SAMPLE_NS = 3.0        # the two sample points of a read (architecture, section 2)
+LATE_SAMPLE_NS = 0.1
+SEARCH_NS = (-0.5, 3.0)      # where a margin's crossings are looked for, about its CLK edge
+BITS = plan.BITS
+
+
+def name(vec):
+    """v(xdut.wbl3) -> wbl3, v(rd0) -> rd0."""
+    inner = vec[2:-1]
+    return inner.split(".", 1)[1] if "." in inner else inner
+
+
+def read_waves(path):
+    """{net: array} of the transient (time in ns), with every vector of the deck's wrdata line."""
+    columns = ["time"] + plan.tran_vectors()
+    (data,) = blocks(path, [columns], min_points=50)
+    t = data[:, 0] * 1e9
+    if np.any(np.diff(t) <= 0):
+        raise CurveError(f"{path}: time does not rise from row to row")
+    if t[0] > 0 or t[-1] < plan.STOP - 1e-3:
+        raise CurveError(f"{path}: covers {t[0]:.3f} to {t[-1]:.3f} ns, not 0 to {plan.STOP:g} ns")
+    waves = {"time": t}
+    for k, vec in enumerate(columns[1:], 1):
+        waves[name(vec)] = data[:, k]
+    return waves
+
+
+def read_op(path):
+    """{net: volts} of the operating point: wrdata's one row, its first column a copy of the first vector."""
+    vecs = plan.op_vectors()
+    try:
+        lines = [l.split() for l in Path(path).read_text().splitlines() if l.strip()]
+    except OSError as exc:
+        raise CurveError(f"{path}: can't read the operating point ({exc.strerror})") from exc
+    if len(lines) != 2 or lines[0][1:] != vecs:
+        raise CurveError(f"{path}: not one row of the deck's {len(vecs)} operating-point vectors")
+    try:
+        values = [float(x) for x in lines[1]]
+    except ValueError as exc:
+        raise CurveError(f"{path}:2: not a number ({exc})") from exc
+    if len(values) != len(vecs) + 1 or not all(np.isfinite(values)):
+        raise CurveError(f"{path}:2: {len(values)} values, or one not finite")
+    return {name(v): x for v, x in zip(vecs, values[1:])}
+
+
+def supply(waves):
+    v = waves["vdd"]
+    if v.min() <= 0 or v.max() - v.min() > 1e-3:
+        raise CurveError(f"v(vdd) is not a steady supply: {v.min():.4f} to {v.max():.4f} V")
+    return float(v.mean())
+
+
+def clock(waves, vdd):
+    """([rise], [fall]) of CLK through vdd/2, each within EDGE_SLACK_NS of the plan's."""
+    found = {}
+    for sense, nominal in (("rise", plan.EDGES), ("fall", plan.FALLS)):
+        found[sense] = []
+        for at in nominal:
+            if at > plan.STOP:
+                continue
+            hit = crossing(waves["time"], waves["clk"], vdd / 2, sense, at - EDGE_SLACK_NS, at + EDGE_SLACK_NS)
+            if hit is None:
+                raise CurveError(f"CLK does not {sense} through vdd/2 near {at:g} ns")
+            found[sense].append(hit)
+    return found["rise"], found["fall"]
+
+
+def word(levels, vdd):
+    """Bits above vdd/2 are 1; at or below, 0."""
+    return sum(1 << j for j, v in enumerate(levels) if v > vdd / 2)
+
+
+def rd_errors(waves, rises, vdd):
+    """(wrong bits, notes): each read compared 3 ns after its edge and 0.1 ns before the next."""
+    reads, _ = plan.model()
+    wrong, notes = 0, []
+    for k, expected in enumerate(reads):
+        if expected is None:
+            continue
+        for label, at in (("+3 ns", rises[k] + EARLY_SAMPLE_NS), ("next -0.1 ns", rises[k + 1] - LATE_SAMPLE_NS)):
+            got = word([level_at(waves["time"], waves[f"rd{j}"], at) for j in range(BITS)], vdd)
+            bad = bin(got ^ expected).count("1")
+            if bad:
+                notes.append(f"edge {k} {label}: RD = {got:04X}, not {expected:04X}")
+            wrong += bad
+    return wrong, notes
+
+
+def stored_errors(waves, vdd):
+    """(wrong bits, notes): each written row at the end of the transient, Q and QB both on the word's side."""
+    _, stored = plan.model()
+    wrong, notes = 0, []
+    for row, expected in sorted(stored.items()):
+        q = [waves[f"xarr_q{row}_{j}"][-1] for j in range(BITS)]
+        qb = [waves[f"xarr_qb{row}_{j}"][-1] for j in range(BITS)]
+        bad = sum(1 for j in range(BITS)
+                  if (q[j] > vdd / 2) != bool((expected >> j) & 1) or (qb[j] > vdd / 2) == bool((expected >> j) & 1))
+        if bad:
+            notes.append(f"row {row}: stores Q = {word(q, vdd):04X}, QB = {word(qb, vdd):04X}, not {expected:04X}")
+        wrong += bad
+    return wrong, notes
+
+
+def op_errors(op, vdd):
+    """(wrong RD bits, least RBL) of the long high phase; CurveError where the storage left its .nodeset."""
+    for r in range(16):
+        q = word([op[f"xarr_q{r}_{j}"] for j in range(BITS)], vdd)
+        if q != (0xFFFF if r == plan.OP_ROW else 0):
+            raise CurveError(f"the operating point stores {q:04X} in row {r}, not what .nodeset set: undecided")
+    rd = word([op[f"rd{j}"] for j in range(BITS)], vdd)
+    return bin(rd ^ 0xFFFF).count("1"), min(op[f"rbl{j}"] for j in range(BITS))
+
+
+def first(waves, net, level, sense, at):
+    hit = crossing(waves["time"], waves[net], level, sense, at + SEARCH_NS[0], at + SEARCH_NS[1])
+    if hit is None:
+        raise CurveError(f"{net} does not {sense} through {level:.3f} V within {SEARCH_NS} ns of {at:.3f} ns")
+    return hit
+
+
+def latch_margins(waves, falls, vdd):
+    """[(edge, ns)]: at the fall of each read cycle, PHLB through 90 % of vdd (precharge starts) less the
+    later of RE through 10 % and REB through 90 % (the RD latch's transmission gate off)."""
+    found = []
+    for k in plan.read_cycles():
+        closed = max(first(waves, "re", 0.1 * vdd, "fall", falls[k]), first(waves, "reb", 0.9 * vdd, "rise", falls[k]))
+        found.append((k, first(waves, "phlb", 0.9 * vdd, "fall", falls[k]) - closed))
+    return found
+
+
+def hold_margins(waves, rises, vdd):
+    """([(edge, ns)], notes): at each edge after a write, the first bit line moving 10 % of vdd less the
+    written row's WWL falling through 10 %; bit lines of the bits that change move, the others stay."""
+    found, notes = [], []
+    for k, row, old, new in plan.write_events():
+        fall = first(waves, f"wwl{row}", 0.1 * vdd, "fall", rises[k])
+        moves = []
+        for j in range(BITS):
+            if not (old ^ new) >> j & 1:
+                continue
+            for net, up in ((f"wbl{j}", (new >> j) & 1), (f"wblb{j}", not (new >> j) & 1)):
+                level, sense = (0.1 * vdd, "rise") if up else (0.9 * vdd, "fall")
+                hit = crossing(waves["time"], waves[net], level, sense, rises[k] + SEARCH_NS[0], rises[k] + SEARCH_NS[1])
+                if hit is None:
+                    notes.append(f"edge {k}: {net} does not {sense} through {level:.3f} V")
+                else:
+                    moves.append(hit)
+        if not moves:
+            raise CurveError(f"edge {k}: no bit line moves, though WD changes")
+        found.append((k, min(moves) - fall))
+    return found, notes
+
+
+def least(pairs):
+    """The (edge, value) with the least value; the first of equal ones."""
+    if not pairs:
+        raise CurveError("no margin to measure")
+    return min(pairs, key=lambda p: p[1])
+
+
+def error_figures(waves, op):
+    """({name: value}, notes, (rises, falls, vdd)): the wrong bits of the transient and of the long high phase."""
+    vdd = supply(waves)
+    rises, falls = clock(waves, vdd)
+    rd, notes = rd_errors(waves, rises, vdd)
+    st, more = stored_errors(waves, vdd)
+    notes += more
+    opw, rbl_min = op_errors(op, vdd)
+    if opw:
+        notes.append(f"long high phase: RD = {word([op[f'rd{j}'] for j in range(BITS)], vdd):04X}, not FFFF")
+    fig = {"rd_errors": rd, "stored_errors": st, "op_errors": opw, "errors": rd + st + opw, "rbl_op_min_v": rbl_min}
+    return fig, notes, (rises, falls, vdd)
+
+
+def margin_figures(waves, rises, falls, vdd):
+    """({name: value}, notes) of the two margins, each the least over the sequence, with its edge."""
+    latch = least(latch_margins(waves, falls, vdd))
+    holds, notes = hold_margins(waves, rises, vdd)
+    hold = least(holds)
+    return {"rd_latch_to_rbl_ns": latch[1], "rd_latch_edge": latch[0],
+            "wwl_fall_to_wbl_ns": hold[1], "wwl_fall_edge": hold[0]}, notes
+
+
+def figures(waves, op):
+    """({name: value}, notes) of both kinds."""
+    fig, notes, clock_vdd = error_figures(waves, op)
+    more, more_notes = margin_figures(waves, *clock_vdd)
+    fig.update(more)
+    return fig, notes + more_notes
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        waves = read_waves(os.path.join(run, WAVEFORM))
+        fig, notes, clock_vdd = error_figures(waves, read_op(os.path.join(run, OP_FILE)))
+    except CurveError as exc:
+        print(f"cycle_post: {exc}", file=sys.stderr)
+        return 1
+    for line in notes:
+        print(f"cycle_post: {line}")
+    for key in ("rd_errors", "stored_errors", "op_errors", "errors"):
+        print(f"{key} = {fig[key]:d}")
+    print(f"rbl_op_min_v = {fig['rbl_op_min_v']:.4f}")
+    # errors stand printed even where a margin can't be measured (a write to another row leaves no WWL to time)
+    try:
+        fig, notes = margin_figures(waves, *clock_vdd)
+    except CurveError as exc:
+        print(f"cycle_post: {exc}", file=sys.stderr)
+        return 1
+    for line in notes:
+        print(f"cycle_post: {line}")
+    print(f"rd_latch_edge = {fig['rd_latch_edge']:d}")
+    print(f"wwl_fall_edge = {fig['wwl_fall_edge']:d}")
+    print(f"rd_latch_to_rbl_ns = {fig['rd_latch_to_rbl_ns']:.4f}")
+    print(f"wwl_fall_to_wbl_ns = {fig['wwl_fall_to_wbl_ns']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""Synthetic waveforms of the cycle bench (benches/cycle.sp, benches/cycle_post.py) in the deck's wrdata
+format, written at test time. Every wave is piecewise linear and written at the union of its breakpoints,
+so each crossing is known by hand. With no change:
+
+- RD shows 0xFFFF from the start and each read's word from 1.0 ns after its edge (0.2 ns ramps centred there).
+- RE rises 0.3 ns after each read edge and falls from 0.2 ns after its CLK fall (10 % at +0.38 ns); REB
+  rises from 0.3 ns after it (90 % at +0.48 ns); PHLB falls from 0.8 ns after every CLK fall (90 % at
+  +0.82 ns): rd_latch_to_rbl_ns = 0.34 at every read.
+- The written row's WWL rises 1.0 ns after CLK falls and falls from 0.3 ns after the next edge (10 % at
+  +0.48 ns); WBL and WBLB of a bit whose WD changes move from 0.9 ns after the edge (10 % of their swing at
+  +0.92 ns): wwl_fall_to_wbl_ns = 0.44 at every write.
+- The written rows store the plan's words from the start; the operating point reads FFFF from row OP_ROW.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import cycle_gen as plan  # noqa: E402
+
+VDD = 1.8
+RAMP = 0.2
+BITS = plan.BITS
+
+
+def _moves(start, moves):
+    """PWL points of a level `start` (0 or 1) that moves to each new level at each (t_begin, new) by a RAMP."""
+    pts, cur = [(0.0, start * VDD)], start
+    for at, new in sorted(moves):
+        if new != cur:
+            pts += [(at, cur * VDD), (at + RAMP, new * VDD)]
+            cur = new
+    return pts + [(plan.STOP, cur * VDD)]
+
+
+def _merge(pts, extra):
+    """PWL points with `extra` (time, volts) points put in; the points of pts inside extra's span go."""
+    if not extra:
+        return pts
+    lo, hi = extra[0][0], extra[-1][0]
+    return sorted([p for p in pts if not lo <= p[0] <= hi] + list(extra))
+
+
+def waves(clk_shift=None, re_start=None, reb_start=None, phlb_start=None, bl_start=None, rd_extra=None,
+          q_end=None, wwl_never_falls=None, line_start=None):
+    """{column: PWL points}. Each change is {edge: value} (clk_shift: ns added to that rising edge; re_start,
+    reb_start, phlb_start: ns after the fall where the ramp begins; bl_start: ns after the edge where the
+    moving bit lines begin), line_start {(edge, net): ns} for one bit line, rd_extra {bit: [(t, v)]}, q_end
+    {(row, bit): (q, qb)}, wwl_never_falls: a row."""
+    re_start, reb_start, phlb_start = re_start or {}, reb_start or {}, phlb_start or {}
+    bl_start, rd_extra, q_end, line_start = bl_start or {}, rd_extra or {}, q_end or {}, line_start or {}
+    edges = [e + (clk_shift or {}).get(k, 0.0) for k, e in enumerate(plan.EDGES)]
+    cols = {"v(vdd)": [(0.0, VDD), (plan.STOP, VDD)]}
+    clk = [(0.0, 0.0)]
+    for e, f in zip(edges, plan.FALLS):
+        clk += [(e - 0.125, 0.0), (e + 0.125, VDD)]
+        if f + 0.125 <= plan.STOP:
+            clk += [(f - 0.125, VDD), (f + 0.125, 0.0)]
+    cols["v(clk)"] = clk + [(plan.STOP, clk[-1][1])]
+    reads, stored = plan.model()
+    for j in range(BITS):
+        moves = [(plan.EDGES[k] + 0.9, (w >> j) & 1) for k, w in enumerate(reads) if w is not None and plan.PLAN[k][3]]
+        cols[f"v(rd{j})"] = _merge(_moves(1, moves), rd_extra.get(j))
+    re, reb, phlb = [], [], []
+    for k, f in enumerate(plan.FALLS):
+        e = plan.EDGES[k]
+        phlb += [(e + 0.2, 1), (f + phlb_start.get(k, 0.8), 0)]
+        if plan.PLAN[k][3]:
+            re += [(e + 0.3, 1), (f + re_start.get(k, 0.2), 0)]
+            reb += [(e + 0.4, 0), (f + reb_start.get(k, 0.3), 1)]
+    cols["v(xdut.re)"], cols["v(xdut.reb)"], cols["v(xdut.phlb)"] = _moves(0, re), _moves(1, reb), _moves(0, phlb)
+    for row in plan.written_rows():
+        moves = []
+        for k in range(len(plan.EDGES) - 1):
+            if plan.PLAN[k][0] and plan.PLAN[k][1] == row:
+                moves.append((plan.FALLS[k] + 1.0, 1))
+                if row != wwl_never_falls:
+                    moves.append((plan.EDGES[k + 1] + 0.3, 0))
+        cols[f"v(xdut.wwl{row})"] = _moves(0, moves)
+    wd = [plan.PLAN[0][2] ^ 0xFFFF] + [row[2] for row in plan.PLAN[:len(plan.EDGES)]]
+    for j in range(BITS):
+        for net, sense in ((f"wbl{j}", 0), (f"wblb{j}", 1)):
+            moves = [(plan.EDGES[k] + line_start.get((k, net), bl_start.get(k, 0.9)), sense ^ ((wd[k + 1] >> j) & 1))
+                     for k in range(len(plan.EDGES))]
+            cols[f"v(xdut.{net})"] = _moves(sense ^ ((wd[0] >> j) & 1), moves)
+    for row in plan.written_rows():
+        for j in range(BITS):
+            b = (stored[row] >> j) & 1
+            q, qb = q_end.get((row, j), (b * VDD, (1 - b) * VDD))
+            cols[f"v(xdut.xarr_q{row}_{j})"] = [(0.0, q), (plan.STOP, q)]
+            cols[f"v(xdut.xarr_qb{row}_{j})"] = [(0.0, qb), (plan.STOP, qb)]
+    return cols
+
+
+def text(cols):
+    """The wrdata file of the case: time in seconds, then every column of the deck's wrdata line."""
+    names = plan.tran_vectors()
+    t = sorted({round(p[0], 6) for n in names for p in cols[n]})
+    data = [np.array(t) * 1e-9] + [np.interp(t, *zip(*cols[n])) for n in names]
+    lines = [" ".join(["time"] + names)]
+    lines += [" ".join(f"{x:.9e}" for x in row) for row in np.array(data).T]
+    return "\n".join(lines) + "\n"
+
+
+def op_text(change=None):
+    """The operating point's wrdata file: RD and RBL at vdd, row OP_ROW storing ones; change {net: volts}."""
+    vals = []
+    for vec in plan.op_vectors():
+        net = vec[2:-1].split(".")[-1]
+        if net.startswith("xarr_q"):
+            v = VDD if int(net[6:].split("_")[0]) == plan.OP_ROW else 0.0
+        else:
+            v = VDD
+        vals.append((change or {}).get(net, v))
+    return (" ".join(["rd0"] + plan.op_vectors()) + "\n" + " ".join(f"{x:.9e}" for x in [vals[0]] + vals) + "\n")

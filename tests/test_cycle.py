@@ -1,0 +1,361 @@
+"""The cycle bench: benches/cycle_gen.py (the plan and the deck it writes) and benches/cycle_post.py (its
+figures), on the synthetic waveforms of tests/cases/cycle_cases.py. No simulation."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "cycle.sp"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import cycle_cases as cases  # noqa: E402
+import cycle_gen as plan  # noqa: E402
+import cycle_post as post  # noqa: E402
+import stimulus  # noqa: E402
+from bench_post import figures as printed, run_post  # noqa: E402
+from wrdata import CurveError  # noqa: E402
+
+VDD = cases.VDD
+HALF = VDD / 2
+
+
+def figs(tmp_path, op=None, **change):
+    (tmp_path / "w.dat").write_text(cases.text(cases.waves(**change)))
+    (tmp_path / "op.dat").write_text(cases.op_text(op))
+    return post.figures(post.read_waves(tmp_path / "w.dat"), post.read_op(tmp_path / "op.dat"))
+
+
+def run_case(tmp_path, wave=None, op=None):
+    if wave is not None:
+        (tmp_path / post.WAVEFORM).write_text(wave)
+    if op is not None:
+        (tmp_path / post.OP_FILE).write_text(op)
+    return run_post("cycle_post.py", tmp_path)
+
+
+def dip(at, level):
+    """A narrow excursion of an RD bit to LEVEL at time AT (ns)."""
+    return [(at - 0.05, None), (at, level), (at + 0.05, None)]
+
+
+def rd_dip(j, at, level, high):
+    base = VDD if high else 0.0
+    return {j: [(t, base if v is None else v) for t, v in dip(at, level)]}
+
+
+# --- the plan (architecture, section 2: cycle errors)
+
+def test_plan_holds_what_the_definition_asks():
+    reads, stored = plan.model()
+    edges = len(plan.EDGES)
+    assert edges - 1 >= 8 and all(b - a == 10 for a, b in zip(plan.EDGES, plan.EDGES[1:]))
+    assert all(f - e == 5 for e, f in zip(plan.EDGES, plan.FALLS))
+    rows = plan.PLAN[:edges - 1]
+    assert sum(1 for r in rows if r[0] and r[3]) > len(rows) / 2            # a write and a read in most cycles
+    words = [r[2] for r in plan.PLAN[:edges]]
+    assert len(set(words)) == len(words) and not {0, 0xFFFF} & set(words)
+    # same-address read-during-write: the old word in that cycle, the new one in the next
+    k = next(k for k, r in enumerate(rows) if r[0] and r[3] and r[1] == r[4])
+    old = next(r[2] for r in reversed(rows[:k]) if r[0] and r[1] == rows[k][1])
+    assert reads[k] == old and reads[k + 1] == rows[k][2] != old
+    # a write followed by a write of its complement to the next row
+    assert any(a[0] and b[0] and b[1] == a[1] + 1 and b[2] == a[2] ^ 0xFFFF for a, b in zip(rows, rows[1:]))
+    # an idle read cycle after a read: REN 1, 0, 1, and RD holds through it
+    k = next(k for k in range(1, len(rows) - 1) if [r[3] for r in rows[k - 1:k + 2]] == [1, 0, 1])
+    assert reads[k] == reads[k - 1] and reads[k + 1] != reads[k]
+    # each read differs from what RD showed before it, so a stale RD shows
+    shown = [w for w in reads if w is not None]
+    assert all(bin(a ^ b).count("1") >= 8 for a, b in zip(shown, shown[1:]) if a != b)
+    # a cycle with WEN low leaves the row it names alone
+    k = next(k for k, r in enumerate(rows) if not r[0])
+    assert stored[rows[k][1]] != rows[k][2]
+
+
+def test_model_in_a_small_plan(monkeypatch):
+    monkeypatch.setattr(plan, "EDGES", [2.0, 12.0, 22.0, 32.0])
+    monkeypatch.setattr(plan, "PLAN", [(1, 3, 0x1111, 0, 0), (1, 3, 0x2222, 1, 3), (0, 3, 0x3333, 1, 3),
+                                       (1, 4, 0x4444, 0, 0), (0, 0, 0, 0, 0)])
+    assert plan.model() == ([None, 0x1111, 0x2222], {3: 0x2222, 4: 0x4444})
+    assert plan.write_events() == [(1, 3, 0x1111, 0x2222), (2, 3, 0x2222, 0x3333)]
+    monkeypatch.setattr(plan, "PLAN", [(0, 3, 1, 1, 3), (0, 0, 0, 0, 0), (0, 0, 0, 0, 0), (0, 0, 0, 0, 0),
+                                       (0, 0, 0, 0, 0)])
+    with pytest.raises(ValueError, match="never written"):
+        plan.model()
+
+
+# --- the deck
+
+def deck_lines():
+    return DECK.read_text().splitlines()
+
+
+def source_points(source):
+    line = next(l for l in deck_lines() if l.split()[:1] == [source])
+    body = re.search(r"pwl\((.*)\)", line).group(1).split()
+    return [(float(t.rstrip("n")), 1.0 if v == "{vdd}" else float(v)) for t, v in zip(body[::2], body[1::2])]
+
+
+def level(pts, t):
+    return float(np.interp(t, *zip(*pts)))
+
+
+def test_committed_deck_is_what_its_generator_writes(tmp_path):
+    out = tmp_path / "cycle.sp"
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "cycle_gen.py"), str(out)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == DECK.read_text()
+
+
+def test_deck_inputs_at_the_interface_limits():
+    sources = [l.split()[0] for l in deck_lines() if re.match(r"v(wen|wa\d|wd\d+|ren|ra\d) ", l)]
+    assert len(sources) == 26
+    for source in sources:
+        pts = source_points(source)
+        ramps = [(a, b) for a, b in zip(pts, pts[1:]) if a[1] != b[1]]
+        assert all(b[0] - a[0] == pytest.approx(0.25) for a, b in ramps), source
+        for e in plan.EDGES:
+            inside = level(pts, e)
+            assert level(pts, e - 1.0) == inside == level(pts, e + 0.3), (source, e)
+            assert level(pts, e - 1.25) == 1 - inside and (e + 0.55 > plan.STOP or level(pts, e + 0.55) == 1 - inside)
+
+
+def test_deck_sequence_is_the_plan():
+    def word(prefix, bits, t):
+        return sum(1 << i for i in range(bits) if level(source_points(f"v{prefix}{i}"), t) > 0.5)
+
+    for k, e in enumerate(plan.EDGES):
+        wen, wa, wd, ren, ra = plan.PLAN[k]
+        assert level(source_points("vwen"), e) == wen and level(source_points("vren"), e) == ren
+        assert (word("wa", 4, e), word("wd", 16, e), word("ra", 4, e)) == (wa, wd, ra)
+    clk = source_points("vclk")
+    for e, f in zip(plan.EDGES, plan.FALLS):
+        assert level(clk, e) == 0.5 and (f > plan.STOP or level(clk, f) == 0.5)
+    assert re.search(rf"^tran 10p {plan.STOP:g}n 0 100p$", DECK.read_text(), re.M)
+
+
+def test_deck_operating_point_and_load():
+    text = DECK.read_text()
+    dc = {l.split()[0]: l.split()[4] for l in deck_lines() if re.match(r"v(clk|ren|wen|ra\d) \w+ 0 dc ", l)}
+    assert dc["vclk"] == dc["vren"] == "{vdd}" and dc["vwen"] == "0"
+    assert [dc[f"vra{i}"] == "{vdd}" for i in range(4)] == [bool(plan.OP_ROW >> i & 1) for i in range(4)]
+    # the transient starts where the operating point's latches are: RA's value at t = 0 is OP_ROW, REN high
+    assert sum(1 << i for i in range(4) if source_points(f"vra{i}")[0][1]) == plan.OP_ROW
+    assert source_points("vren")[0][1] == 1
+    nodeset = dict(p.split("=") for l in deck_lines() if l.startswith(".nodeset ") for p in l.split()[1:])
+    for r in range(16):
+        for j in range(16):
+            one = "{vdd}" if r == plan.OP_ROW else "0"
+            assert nodeset[f"v(xdut.xarr_q{r}_{j})"] == one
+            assert nodeset[f"v(xdut.xarr_qb{r}_{j})"] == ("0" if one != "0" else "{vdd}")
+    assert all(nodeset[f"v(xdut.rbl{j})"] == "{vdd}" and nodeset[f"v(rd{j})"] == "{vdd}" for j in range(16))
+    xdut = next(l for l in deck_lines() if l.startswith("xdut ")).split()
+    assert xdut[1:-1] == stimulus.macro_ports() and xdut[-1] == "mb_rf16x16"
+    for j in range(16):
+        assert re.search(rf"^crd{j} rd{j} 0 20f$", text, re.M)
+    assert not re.search(r"^\s*\.ic\b", text, re.M | re.I)
+
+
+def test_deck_saves_only_what_the_post_reads():
+    text = DECK.read_text()
+    saved = re.search(r"^save (.*)$", text, re.M).group(1).split()
+    written = dict(re.findall(r"^wrdata (\S+) (.*)$", text, re.M))
+    assert written[post.WAVEFORM].split() == plan.tran_vectors()
+    assert written[post.OP_FILE].split() == plan.op_vectors()
+    assert sorted(saved) == sorted(set(plan.tran_vectors()) | set(plan.op_vectors()))
+
+
+def test_pwl_needs_a_value_past_the_last_edge():
+    with pytest.raises(ValueError, match="one more"):
+        stimulus.pwl([1, 0], [2.0, 12.0], 20.0, 10.0)
+
+
+# --- the figures
+
+def test_nominal_by_hand(tmp_path):
+    fig, notes = figs(tmp_path)
+    assert notes == [] and fig["errors"] == 0
+    assert fig["rd_latch_to_rbl_ns"] == pytest.approx(0.34, abs=1e-6)
+    assert fig["wwl_fall_to_wbl_ns"] == pytest.approx(0.44, abs=1e-6)
+    assert fig["rbl_op_min_v"] == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("sample", ["early", "late"])
+def test_rd_bit_just_either_side_of_half(tmp_path, sample):
+    reads, _ = plan.model()
+    k = 4                                         # reads C
+    j = next(j for j in range(16) if reads[k] >> j & 1)
+    at = plan.EDGES[k] + 3.0 if sample == "early" else plan.EDGES[k + 1] - 0.1
+    for lev, wrong in ((HALF + 1e-3, 0), (HALF, 1), (HALF - 1e-3, 1)):
+        fig, notes = figs(tmp_path, rd_extra=rd_dip(j, at, lev, True))
+        assert (fig["rd_errors"], fig["errors"]) == (wrong, wrong), lev
+        assert len(notes) == wrong
+    j = next(j for j in range(16) if not reads[k] >> j & 1)
+    for lev, wrong in ((HALF - 1e-3, 0), (HALF + 1e-3, 1)):
+        fig, _ = figs(tmp_path, rd_extra=rd_dip(j, at, lev, False))
+        assert fig["rd_errors"] == wrong, lev
+
+
+def test_rd_errors_add_up(tmp_path):
+    reads, _ = plan.model()
+    extra = {}
+    for j in (0, 5, 9):
+        high = bool(reads[2] >> j & 1)
+        extra.update(rd_dip(j, plan.EDGES[2] + 3.0, 0.0 if high else VDD, high))
+    fig, notes = figs(tmp_path, rd_extra=extra)
+    assert fig["rd_errors"] == 3 and len(notes) == 1 and "edge 2 +3 ns" in notes[0]
+
+
+def test_stored_bit_wrong(tmp_path):
+    _, stored = plan.model()
+    b = stored[5] & 1
+    wrong_q = ((1 - b) * VDD, (1 - b) * VDD)
+    wrong_qb = (b * VDD, b * VDD)
+    both = ((1 - b) * VDD, b * VDD)
+    for q_end in ({(5, 0): wrong_q}, {(5, 0): wrong_qb}, {(5, 0): both}):
+        fig, notes = figs(tmp_path, q_end=q_end)
+        assert fig["stored_errors"] == fig["errors"] == 1 and "row 5" in notes[0]
+    c = stored[15] >> 3 & 1
+    fig, _ = figs(tmp_path, q_end={(5, 0): both, (15, 3): ((1 - c) * VDD, c * VDD)})
+    assert fig["stored_errors"] == 2
+
+
+def test_long_high_phase(tmp_path):
+    for lev, wrong in ((HALF + 1e-3, 0), (HALF - 1e-3, 1)):
+        fig, notes = figs(tmp_path, op={"rd7": lev, "rbl7": 0.2})
+        assert fig["op_errors"] == fig["errors"] == wrong and fig["rbl_op_min_v"] == pytest.approx(0.2)
+    with pytest.raises(CurveError, match="undecided"):
+        figs(tmp_path, op={"xarr_q3_0": VDD})
+    with pytest.raises(CurveError, match="undecided"):
+        figs(tmp_path, op={f"xarr_q{plan.OP_ROW}_15": 0.0})
+
+
+def test_errors_sum_the_three_parts(tmp_path):
+    reads, _ = plan.model()
+    high = bool(reads[1] >> 2 & 1)
+    fig, _ = figs(tmp_path, op={"rd0": 0.0}, q_end={(6, 1): (HALF, HALF)},
+                  rd_extra=rd_dip(2, plan.EDGES[2] - 0.1, 0.0 if high else VDD, high))
+    assert (fig["rd_errors"], fig["stored_errors"], fig["op_errors"], fig["errors"]) == (1, 1, 1, 3)
+
+
+def test_latch_margin_just_either_side_of_zero(tmp_path):
+    # PHLB's 90 % point 0.02 ns after its ramp starts; the latch closed at +0.48 (REB)
+    for start, margin in ((0.461, 1e-3), (0.459, -1e-3)):
+        fig, _ = figs(tmp_path, phlb_start={2: start})
+        assert fig["rd_latch_to_rbl_ns"] == pytest.approx(margin, abs=1e-6) and fig["rd_latch_edge"] == 2
+
+
+def test_latch_closed_is_the_later_of_re_and_reb(tmp_path):
+    for re_start, reb_start in (({2: 0.6}, {2: 0.5}), ({2: 0.5}, {2: 0.6})):
+        fig, _ = figs(tmp_path, re_start=re_start, reb_start=reb_start)
+        # the later one at 0.6 + 0.18 = 0.78; PHLB at 0.82
+        assert fig["rd_latch_to_rbl_ns"] == pytest.approx(0.04, abs=1e-6) and fig["rd_latch_edge"] == 2
+
+
+def test_least_latch_margin_in_both_orders(tmp_path):
+    fig, _ = figs(tmp_path, phlb_start={2: 0.7, 4: 0.75})
+    assert (fig["rd_latch_edge"], round(fig["rd_latch_to_rbl_ns"], 6)) == (2, 0.24)
+    fig, _ = figs(tmp_path, phlb_start={2: 0.75, 4: 0.7})
+    assert (fig["rd_latch_edge"], round(fig["rd_latch_to_rbl_ns"], 6)) == (4, 0.24)
+
+
+def test_hold_margin_just_either_side_of_zero(tmp_path):
+    # the bit lines' 10 % point 0.02 ns after their ramp starts; WWL through 10 % at +0.48
+    for start, margin in ((0.461, 1e-3), (0.459, -1e-3)):
+        fig, _ = figs(tmp_path, bl_start={3: start})
+        assert fig["wwl_fall_to_wbl_ns"] == pytest.approx(margin, abs=1e-6) and fig["wwl_fall_edge"] == 3
+
+
+def test_least_hold_margin_in_both_orders(tmp_path):
+    fig, _ = figs(tmp_path, bl_start={2: 0.8, 5: 0.85})
+    assert (fig["wwl_fall_edge"], round(fig["wwl_fall_to_wbl_ns"], 6)) == (2, 0.34)
+    fig, _ = figs(tmp_path, bl_start={2: 0.85, 5: 0.8})
+    assert (fig["wwl_fall_edge"], round(fig["wwl_fall_to_wbl_ns"], 6)) == (5, 0.34)
+
+
+def test_first_bit_line_in_both_orders(tmp_path):
+    old, new = plan.PLAN[0][2], plan.PLAN[1][2]
+    j = next(j for j in range(16) if (old ^ new) >> j & 1)
+    for net in (f"wbl{j}", f"wblb{j}"):
+        fig, _ = figs(tmp_path, line_start={(1, net): 0.6})
+        assert (fig["wwl_fall_edge"], round(fig["wwl_fall_to_wbl_ns"], 6)) == (1, 0.14), net
+
+
+def test_bit_line_that_does_not_move_is_noted(tmp_path):
+    old, new = plan.PLAN[0][2], plan.PLAN[1][2]
+    j = next(j for j in range(16) if (old ^ new) >> j & 1)
+    fig, notes = figs(tmp_path, line_start={(1, f"wbl{j}"): 20.0})
+    assert any(f"edge 1: wbl{j} does not" in n for n in notes) and fig["wwl_fall_to_wbl_ns"] == pytest.approx(0.44)
+
+
+def test_margin_without_a_crossing_fails(tmp_path):
+    with pytest.raises(CurveError, match="wwl15 does not fall"):
+        figs(tmp_path, wwl_never_falls=15)
+    with pytest.raises(CurveError, match="phlb does not fall"):
+        figs(tmp_path, phlb_start={3: 3.5})
+
+
+def test_post_prints_errors_before_a_margin_it_cannot_measure(tmp_path):
+    _, stored = plan.model()
+    b = stored[15] & 1
+    done = run_case(tmp_path, cases.text(cases.waves(wwl_never_falls=15, q_end={(15, 0): ((1 - b) * VDD, b * VDD)})),
+                    cases.op_text())
+    assert done.returncode == 1 and "wwl15 does not fall" in done.stderr
+    assert printed(done.stdout, "errors") == ["errors = 1"] and printed(done.stdout, "wwl_fall_to_wbl_ns") == []
+
+
+def test_clock_just_inside_and_past_its_slack(tmp_path):
+    figs(tmp_path, clk_shift={4: 0.49})
+    with pytest.raises(CurveError, match="CLK does not rise"):
+        figs(tmp_path, clk_shift={4: 0.51})
+
+
+# --- the post as signoff runs it
+
+def test_post_prints_the_figures(tmp_path):
+    done = run_case(tmp_path, cases.text(cases.waves(bl_start={2: 0.8})), cases.op_text())
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout, "errors") == ["errors = 0"]
+    assert printed(done.stdout, "rd_latch_to_rbl_ns") == ["rd_latch_to_rbl_ns = 0.3400"]
+    assert printed(done.stdout, "wwl_fall_to_wbl_ns") == ["wwl_fall_to_wbl_ns = 0.3400"]
+
+
+def test_post_prints_errors(tmp_path):
+    done = run_case(tmp_path, cases.text(cases.waves()), cases.op_text({"rd3": 0.0}))
+    assert done.returncode == 0 and printed(done.stdout, "errors") == ["errors = 1"]
+    assert "cycle_post: long high phase: RD = FFF7, not FFFF" in done.stdout
+
+
+def bad_cases():
+    good = cases.text(cases.waves())
+    lines = good.splitlines()
+    garbled = "\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n"
+    short = "\n".join(lines[:len(lines) // 2]) + "\n"
+    swapped = lines[0].split()
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    renamed = "\n".join([" ".join(swapped)] + lines[1:]) + "\n"
+    op = cases.op_text().splitlines()
+    return {
+        "missing waveform": (None, cases.op_text(), "can't read"),
+        "missing op": (good, None, "can't read"),
+        "garbled waveform": (garbled, cases.op_text(), "not a number"),
+        "short waveform": (short, cases.op_text(), "not 0 to"),
+        "columns": (renamed, cases.op_text(), "columns"),
+        "garbled op": (good, op[0] + "\n" + op[1].replace("e", "x", 1) + "\n", "not a number"),
+        "op of other vectors": (good, "rd0 v(rd0)\n1.8 1.8\n", "operating-point"),
+        "empty op": (good, "", "operating-point"),
+    }
+
+
+@pytest.mark.parametrize("case", list(bad_cases()))
+def test_post_fails_on_a_bad_file(tmp_path, case):
+    wave, op, why = bad_cases()[case]
+    done = run_case(tmp_path, wave, op)
+    assert done.returncode == 1 and why in done.stderr, done.stderr
+    assert printed(done.stdout, "errors") == []

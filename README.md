@@ -33,10 +33,11 @@ mb_rbl (precharge, keeper, sense) and mb_rdlat (RD latch and driver), both one b
 drc, lvs and pex in signoff/rf16x16.toml; and the macro mb_rf16x16 laid out whole (array, both
 ports, the clock cell, the read latches' enable mb_phlr, the write word-line pair mb_wwldrv2, a p+
 and an n-well guard ring; signals routed on met3 and met4 by motif_bank/primitives/router.py), with
-its benches access (read_ns, energy_pj) and leakage (array_ua) and the fault long_read_stack
-(docs/rf16x16.md, docs/access.md, docs/leakage.md). The cycle bench, the controller and its
-co-simulated workload, and the hand-over views are not built yet; signoff/pending lists each of
-them, so `make` ends with SIGNOFF OPEN, not PASS.
+its benches access (read_ns, energy_pj), leakage (array_ua) and cycle (errors, with the two timing
+margins rd_latch_to_rbl_ns and wwl_fall_to_wbl_ns) and the fault long_read_stack (docs/rf16x16.md,
+docs/access.md, docs/leakage.md, docs/cycle.md). The controller and its co-simulated workload, and
+the hand-over views are not built yet; signoff/pending lists each of them, so `make` ends with
+SIGNOFF OPEN, not PASS.
 
 ## Commands
 
