@@ -31,6 +31,9 @@ PLAN = [
 # 0's, OP_ROW, so that the transient's own operating point agrees with the .nodeset lines
 OP_ROW = 5
 BITS = 16
+# mb_rf16x16's write flip-flops and their outputs (motif_bank/netlist/templates/mb_rf16x16.spice.j2)
+WRITE_FLOPS = [("xdwen", "wen_q")] + [(f"xdwa{k}", f"wa_q{k}") for k in range(4)] + \
+              [(f"xdwd{c}", f"wd_q{c}") for c in range(BITS)]
 
 
 def column(field):
@@ -98,6 +101,10 @@ def nodesets():
     lines.append(".nodeset " + " ".join(f"v(xdut.ra_l{i})={v(bit(OP_ROW, i))} v(xdut.xlra{i}_m)={v(bit(OP_ROW, i))} "
                                         f"v(xdut.xlra{i}_mb)={v(not bit(OP_ROW, i))}" for i in range(4)))
     lines.append(".nodeset v(xdut.ren_l)={vdd} v(xdut.xlren_m)={vdd} v(xdut.xlren_mb)=0")
+    # the write flip-flops' masters hold with CLK high; without a state of their own the solve falls back
+    # to gmin stepping under mismatch, which loses every .nodeset (docs/cycle.md)
+    lines.append(".nodeset " + " ".join(f"v(xdut.{dff}_m)=0 v(xdut.{dff}_mb)={{vdd}} v(xdut.{dff}_s)={{vdd}} v(xdut.{q})=0"
+                                        for dff, q in WRITE_FLOPS))
     return lines
 
 

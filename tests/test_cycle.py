@@ -162,6 +162,28 @@ def test_deck_operating_point_and_load():
     assert not re.search(r"^\s*\.ic\b", text, re.M | re.I)
 
 
+def test_every_state_of_the_macro_has_a_nodeset():
+    """The long high phase's solve keeps its .nodeset only by plain Newton iteration (docs/cycle.md): every
+    bistable instance of mb_rf16x16's schematic needs its state set, a flip-flop added later too."""
+    sys.path.insert(0, str(ROOT))
+    from motif_bank.cells import rf16x16
+    nodeset = {p.split("=")[0] for l in deck_lines() if l.startswith(".nodeset ") for p in l.split()[1:]}
+    body = rf16x16.schematic().split(".subckt mb_rf16x16", 1)[1]
+    states = {"mb_dff": ("m", "mb", "s"), "mb_latch": ("m", "mb"), "mb_rdlat": ("m",), "mb_rbl": ()}
+    seen = 0
+    for line in body.splitlines():
+        f = line.split()
+        if f and f[0].startswith("x") and f[-1] in states:
+            seen += 1
+            for node in states[f[-1]]:
+                assert f"v(xdut.{f[0]}_{node})" in nodeset, (f[0], node)
+            out = {"mb_dff": 3, "mb_latch": 3, "mb_rdlat": 4, "mb_rbl": 1}[f[-1]]
+            net = f[out]
+            assert f"v(xdut.{net})" in nodeset or f"v({net.lower()})" in nodeset, (f[0], net)
+    assert seen == 21 + 5 + 16 + 16
+    assert all(f"v(xdut.xarr_{n}{r}_{j})" in nodeset for n in ("q", "qb") for r in range(16) for j in range(16))
+
+
 def test_deck_saves_only_what_the_post_reads():
     text = DECK.read_text()
     saved = re.search(r"^save (.*)$", text, re.M).group(1).split()

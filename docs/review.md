@@ -1,12 +1,12 @@
 # motif-bank: review table
 
 One row for each finding of the design review, naming what the project has that shows it. Parts of
-release 0.1 (the cycle bench, the controller, the workload) are not built yet; those rows
+release 0.1 (the controller, the workload) are not built yet; those rows
 say so. Findings of the project's own issues follow their sections (P1 to P4: layout primitives). The status is that of the runs named in this file, and of nothing else.
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
-| O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | partly: the clock cell mb_clkd (CLKD, PHL = !CLK & !CLKD) is built (issue 4); the write bench shows WWL rising 1.01 to 2.05 ns after CLK falls and falling 0.31 to 0.59 ns after it rises, at 21 corners; the margin itself: the cycle bench, not built yet; issue 10 (docs/rf16x16.md): the read input latches take their own enable mb_phlr = NOR(CLK, CLKD) beside them, since mb_clkd's PHL, loaded by the 16 WWL drivers across the macro, held the RA latches open past the 0.3 ns hold at ss_1v62_85 and ss_1v62_m20 (access read 0xFFFF, read_ns 10 ns there); with mb_phlr the access bench reads every word at 21 corners on the extraction (docs/access.md). The margin: the cycle bench (issue 11) |
+| O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | partly: the clock cell mb_clkd (CLKD, PHL = !CLK & !CLKD) is built (issue 4); the write bench shows WWL rising 1.01 to 2.05 ns after CLK falls and falling 0.31 to 0.59 ns after it rises, at 21 corners; issue 10 (docs/rf16x16.md): the read input latches take their own enable mb_phlr = NOR(CLK, CLKD) beside them, since mb_clkd's PHL, loaded by the 16 WWL drivers across the macro, held the RA latches open past the 0.3 ns hold at ss_1v62_85 and ss_1v62_m20 (access read 0xFFFF, read_ns 10 ns there); with mb_phlr the access bench reads every word at 21 corners on the extraction (docs/access.md). The margin: cycle bench (issue 11): section "Cycle bench (issue 11)" below |
 | O2, L2 | One decoder for both ports hides an address swap | [[fault]] swapped_address_lines at the write decoder's inputs, to fail spec:workload_errors | not built yet (no decoders; todo:fault:swapped_address_lines on signoff/pending) |
 | O3, L4 | A missing default pattern loads zeros and passes | make's hex-to-include step and the harness's distinct-words check; pytest cases: missing file, garbled line, 15 lines, two equal words | not built yet (no rtl/, no co-simulation) |
 | O4, L5 | The first poll after reset reads never-written content | Icarus test of the reset sequence (KNOB never x, equal to pattern word 0); workload from a random initial state | not built yet |
@@ -196,7 +196,7 @@ Finding of this issue:
 
 | ID | Finding | Failing case | What follows | Shown by |
 |---|---|---|---|---|
-| W1 | The write flip-flops' new data outrun WWL's fall (design review, R5) | with the write driver as three plain inverters, the bit lines moved 0.16 ns before the written row's WWL fell through 10 % (schematic, tt): the row starts to take the next cycle's word | mb_wrdrv passes D through two inverters of L = 0.8 um first: the margin is 0.25 ns at ff_1v98_m20 on the schematic (0.077 ns with L = 0.5) and 0.362 ns extracted; the data still has the high phase to settle | wwl_fall_to_wbl_ns of the write bench above; the cycle bench (issue 11) holds it by a row |
+| W1 | The write flip-flops' new data outrun WWL's fall (design review, R5) | with the write driver as three plain inverters, the bit lines moved 0.16 ns before the written row's WWL fell through 10 % (schematic, tt): the row starts to take the next cycle's word | mb_wrdrv passes D through two inverters of L = 0.8 um first: the margin is 0.25 ns at ff_1v98_m20 on the schematic (0.077 ns with L = 0.5) and 0.362 ns extracted; the data still has the high phase to settle | wwl_fall_to_wbl_ns of the write bench above; the cycle bench holds it by the row wwl_hold_margin (section "Cycle bench (issue 11)" below) |
 
 Run time and memory on the real extraction (architecture, section 8; design review B2, B4): the write half
 of mb_rf16x16, the extracted array with its extracted write port (3,124 transistors, 10,742 capacitors,
@@ -243,13 +243,27 @@ Review rows of this issue (second review S, read-port review R; the runs named a
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
-| S1 | An idle read cycle corrupts RD | REN passes mb_latch (REN_l, EN = PHL); RWL = DEC & CLK & REN_l (mb_wldrv2), RE = CLK & REN_l (mb_rdctl); the read column bench's idle cycle and first read after it (docs/read_column.md) | built in cells, drc/lvs/pex pass (f17466f); read column bench, run final at 21 corners: no RWL above 4.4 mV in the idle cycle, RD moves at most 8.7 mV (sf_1v98_m20), first read after idle 2.084 ns worst (ss_1v62_m20). Cycle bench (REN 1, 0, 1): not built yet; issue 10: the access bench's first read after an idle cycle on the extracted macro, worst 2.3102 ns at ss_1v62_m20 (docs/access.md) |
-| S2 | A high RBL floats for the whole high phase | keeper in mb_rbl (pfet 0.84/1.0, gate SB); the read column bench's long high phase with and without it | built; read column bench, run final: RBL and RD at vdd after 1 s at all 21 corners with the keeper; without it RD = 0 at all ten -20 C corners (RBL 0.097 V at sf_1v62_m20). Cycle bench's operating point: not built yet |
+| S1 | An idle read cycle corrupts RD | REN passes mb_latch (REN_l, EN = PHL); RWL = DEC & CLK & REN_l (mb_wldrv2), RE = CLK & REN_l (mb_rdctl); the read column bench's idle cycle and first read after it (docs/read_column.md) | built in cells, drc/lvs/pex pass (f17466f); read column bench, run final at 21 corners: no RWL above 4.4 mV in the idle cycle, RD moves at most 8.7 mV (sf_1v98_m20), first read after idle 2.084 ns worst (ss_1v62_m20). Cycle bench (REN 1, 0, 1): cycle bench (issue 11): section "Cycle bench (issue 11)" below; issue 10: the access bench's first read after an idle cycle on the extracted macro, worst 2.3102 ns at ss_1v62_m20 (docs/access.md) |
+| S2 | A high RBL floats for the whole high phase | keeper in mb_rbl (pfet 0.84/1.0, gate SB); the read column bench's long high phase with and without it | built; read column bench, run final: RBL and RD at vdd after 1 s at all 21 corners with the keeper; without it RD = 0 at all ten -20 C corners (RBL 0.097 V at sf_1v62_m20). Cycle bench's operating point: cycle bench (issue 11): section "Cycle bench (issue 11)" below |
 | S5 | Read access has no load, slew or set-up | the read column bench applies 0.2 ns transitions, RA/REN valid from 1.0 ns before to 0.3 ns after each edge, 20 fF on RD | read column bench, run final: read_ns 2.084 ns worst (ss_1v62_m20), no second RWL above 4.4 mV. Access and cycle benches on the macro: not built yet; issue 10: the access bench on the extracted macro applies the same interface (0.2 ns transitions, 1.0 ns set-up, 0.3 ns hold, 20 fF on each RD bit): read_ns 2.4229 ns worst (ss_1v62_m20) |
-| R1 | A 1 us long read cannot fail, and costs 100,000 time points | the long high phase as a 1 s transient from the precharged state (about 120 points; an .op lands on either of two states), with and without the keeper | read column bench, run final: with the keeper RD = 1 at all 21 corners; without it RD = 0 at the ten -20 C corners (not at 85 C: the precharge pfet's off current wins there). Cycle bench: not built yet |
+| R1 | A 1 us long read cannot fail, and costs 100,000 time points | the long high phase as a 1 s transient from the precharged state (about 120 points; an .op lands on either of two states), with and without the keeper | read column bench, run final: with the keeper RD = 1 at all 21 corners; without it RD = 0 at the ten -20 C corners (not at 85 C: the precharge pfet's off current wins there). Cycle bench: cycle bench (issue 11): section "Cycle bench (issue 11)" below |
 | R2 | The keeper turns long_read_stack into a void run | read column bench --sweep: read-stack QB device of one cell lengthened, keeper in place | threshold on one column 0.92 um (ss_1v62_85, 3.007 ns, RD crossing; 0.90 um: 2.963 ns, every corner under 3 ns); past about 2 um RD never crosses. Issue 10: the access bench prints the window's length where a bit never crosses; on the extracted macro the same rule gives 0.94 um (0.92 um: 2.9902 ns, under the limit; 0.94 um: 3.0082 ns at ss_1v62_85), the length of tests/faults/long_read_stack.patch (docs/access.md) |
-| R3 | What CLKD starts also ends late | RA/REN latches and precharge on !CLK & !CLKD (mb_latch EN = PHL; mb_rdctl PHLB = CLK | CLKD) | read column bench, run final: RA changes at the 0.3 ns hold and no other RWL rises above 4.4 mV at any corner (ss_1v62_85). Cycle bench: not built yet |
+| R3 | What CLKD starts also ends late | RA/REN latches and precharge on !CLK & !CLKD (mb_latch EN = PHL; mb_rdctl PHLB = CLK | CLKD) | read column bench, run final: RA changes at the 0.3 ns hold and no other RWL rises above 4.4 mV at any corner (ss_1v62_85). Cycle bench: cycle bench (issue 11): section "Cycle bench (issue 11)" below |
 | R4 | The budgets do not add up | CPU time per bench and per fault in each closing note; CI wall time | issue 10 (docs/rf16x16.md, Cost): access 34.9 CPU-min at 21 corners, its fault about as much again, leakage 3.2; with the cycle bench (about 55) and the workload with its fault (72 at the 12-minute ceiling) the sum comes to about 200 CPU-min against 150; the cuts are listed there, first swapped_address_lines at tt alone |
+
+## Cycle bench (issue 11)
+
+The bench cycle on the extracted mb_rf16x16 (docs/cycle.md), `signoff sim signoff/rf16x16.toml cycle -j 6`
+on the working tree that became aba530a: errors = 0 at all 21 corners.
+
+| ID | Finding | What shows it | Status |
+|---|---|---|---|
+| O1 | Falling CLK edge races | cycle bench: a same-address read-during-write at edge 3 returns the old word, the next read the new; rd_latch_to_rbl_ns at every read, held above 0 by the row rd_latch_margin | met: least 0.2872 ns at ff_1v98_m20 |
+| S1 | An idle read cycle corrupts RD | cycle bench: REN 1, 0, 1 at edges 4 to 6; RD compared twice in the idle cycle | met: RD holds 5B3D at both points, 21 corners |
+| S4 | The cycle bench's sample point is undefined | cycle bench: every read compared 3 ns after its edge and 0.1 ns before the next | met: 14 sample points, 0 wrong bits, 21 corners |
+| R1 | A 1 us long read cannot fail | cycle bench: the long high phase as an operating point, row 5 ones and the 15 others zeros from .nodeset, every RD bit 1 | met: RBL at vdd at all 21 corners; without the keeper (sf_1v62_m20, a scratch copy) all 16 bits read 0, RBL 0.0968 V |
+| R3 | What CLKD starts also ends late | cycle bench: RA, REN, WA, WD and WEN change at the 0.3 ns hold at every edge | met: no wrong bit at 21 corners |
+| R5 | The write port's hold margin is never printed | cycle bench: wwl_fall_to_wbl_ns at every edge after a write, a write of ~A to the next row among them; held above 0 by the row wwl_hold_margin | met: least 0.2429 ns at fs_1v98_m20 |
 
 ## Hold SNM post at the rail corner (issue 8)
 

@@ -1,0 +1,153 @@
+# Cycle bench
+
+The signoff bench `cycle` of signoff/rf16x16.toml runs both ports of the extracted mb_rf16x16 at a
+10 ns cycle and holds the row cycle_errors (architecture, section 2: cycle errors). It also prints
+the two timing margins of findings O1 and R5, each held above 0 at every corner by a row of the
+project's own configuration (rd_latch_margin, wwl_hold_margin).
+
+| File | What |
+|---|---|
+| benches/cycle_gen.py | the plan (the table below) and the deck's generator; the post reads the plan from it |
+| benches/cycle.sp | the deck, generated: `python3 benches/cycle_gen.py benches/cycle.sp` |
+| benches/cycle_post.py | the figures, from the two files the deck writes (cycle.dat, cycle_op.dat) |
+| benches/stimulus.py | the interface's sources, shared with benches/access_gen.py |
+| tests/test_cycle.py | the plan, the deck and the post on synthetic waveforms (tests/cases/cycle_cases.py) |
+
+## Sequence
+
+CLK rises through vdd/2 at 2, 12, ..., 82 ns (edges 0 to 8) with a 50 % duty cycle. Every input
+holds its edge's value from 1.0 ns before to 0.3 ns after the edge and the inverse outside it, with
+0.2 ns transitions; each RD bit carries 20 fF (architecture, section 3). The transient stops at 85 ns.
+
+| Edge | Write | Read | RD until the next edge |
+|---|---|---|---|
+| 0 | row 5 = A = A5C3 | idle | not compared |
+| 1 | row 6 = ~A = 5A3C (the complement, next row) | row 5 | A5C3 |
+| 2 | row 10 = ACD2 | row 6 | 5A3C |
+| 3 | row 5 = 5B3D | row 5 (same-address read-during-write) | A5C3, the old word |
+| 4 | row 9 = 132F | row 5 | 5B3D, the new word |
+| 5 | row 3 = 6996 | idle (REN 1, 0, 1) | 5B3D held |
+| 6 | none: WEN low, WA = 5, WD = A4C2 | row 10, first read after idle | ACD2 |
+| 7 | row 15 = 0FF0 | row 9 | 132F |
+| 8 | none | idle | not compared |
+
+Each read differs from the word RD showed before it in at least 14 bits, and the cycle with WEN low
+names row 5 with other data, which row 5 must not take. Every read is compared at two sample
+points, 3 ns after its edge and 0.1 ns before the next edge (finding S4); a bit above vdd/2 is 1. At
+85 ns the six written rows (3, 5, 6, 9, 10, 15) must store their last word, Q and QB each on the
+word's side of vdd/2.
+
+## Long high phase
+
+An operating point of the macro with CLK and REN held high (the sources' dc values): RA_l selects
+row 5, which stores ones, and the 15 other rows store zeros, so each RBL meets the leakage of 15
+read stacks with QB high while only its keeper holds it (findings S2 and R1). .nodeset lines set the
+storage, RBL at vdd with SB low, the RD latches at 1 and the RA and REN latches. Every RD bit must be
+1. The post also checks that the solution kept every stored bit of the .nodeset lines; if not, the
+run fails as undecided.
+
+In the 21-corner run below the operating point converged by plain Newton iteration at every corner.
+The read column bench's operating point, with a .nodeset on RBL alone, had needed gmin stepping and
+lost it at cold corners (docs/read_column.md); here every state node of the read path has one.
+The transient's own initial operating point starts from the same .nodeset lines but with CLK low;
+it needed gmin stepping at ff_1v62_85, sf_1v62_m20, sf_1v98_85 and tt_1v98_85. Gmin stepping may
+lose a .nodeset, which is harmless there, because the transient compares only words it has written
+through the write port.
+
+## Figures
+
+| Figure | What |
+|---|---|
+| rd_errors | wrong RD bits at the 14 sample points (edges 1 to 7) |
+| stored_errors | wrong stored bits of the written rows at 85 ns |
+| op_errors | RD bits that are not 1 in the long high phase |
+| errors | the sum: cycle.errors, the figure of cycle_errors (limit 0 bits) |
+| rbl_op_min_v | the lowest RBL in the long high phase |
+| rd_latch_to_rbl_ns | least, over the six read cycles, of PHLB falling through 90 % of vdd (precharge starts) less the later of RE falling through 10 % and REB rising through 90 % (the RD latch's transmission gate off) |
+| wwl_fall_to_wbl_ns | least, over the seven edges that follow a write, of the first bit line moving 10 % of vdd (a low WBL or WBLB rising through 10 %, a high one falling through 90 %) less the written row's WWL falling through 10 % |
+| rd_latch_edge, wwl_fall_edge | the edge of each least margin |
+
+Both margins take the conservative threshold on each side: the latch counts as closed only when
+both halves of its gate are off, and precharge as started when PHLB has left the rail by 10 %.
+
+A missing or garbled file, a CLK that is not the deck's, or a margin with a crossing missing fails
+the run. The error figures are printed before the margins, so that a write into the wrong row still
+prints its error count before the run fails on a WWL that never falls.
+
+## Results at 21 corners
+
+`signoff sim signoff/rf16x16.toml cycle -j 6`, on the working tree that became aba530a (the same deck
+and figures):
+
+| Corner | errors | rd_latch_to_rbl_ns (edge) | wwl_fall_to_wbl_ns (edge) |
+|---|---|---|---|
+| tt | 0 | 0.5136 (3) | 0.4008 (2) |
+| tt_1v62_m20 | 0 | 0.7436 (7) | 0.5817 (1) |
+| tt_1v62_85 | 0 | 0.7341 (1) | 0.5807 (4) |
+| tt_1v98_m20 | 0 | 0.3474 (2) | 0.2566 (2) |
+| tt_1v98_85 | 0 | 0.4393 (3) | 0.3345 (4) |
+| ss_1v62_m20 | 0 | 0.8186 (6) | 0.5962 (2) |
+| ss_1v62_85 | 0 | 0.8286 (7) | 0.5976 (2) |
+| ss_1v98_m20 | 0 | 0.3901 (3) | 0.2595 (1) |
+| ss_1v98_85 | 0 | 0.4748 (2) | 0.3421 (1) |
+| ff_1v62_m20 | 0 | 0.6307 (1) | 0.5891 (1) |
+| ff_1v62_85 | 0 | 0.6459 (3) | 0.5686 (2) |
+| ff_1v98_m20 | 0 | 0.2872 (2) | 0.2500 (2) |
+| ff_1v98_85 | 0 | 0.3827 (6) | 0.3197 (2) |
+| sf_1v62_m20 | 0 | 0.7830 (4) | 0.5861 (2) |
+| sf_1v62_85 | 0 | 0.7723 (4) | 0.6030 (4) |
+| sf_1v98_m20 | 0 | 0.3586 (7) | 0.2729 (2) |
+| sf_1v98_85 | 0 | 0.4317 (4) | 0.3332 (4) |
+| fs_1v62_m20 | 0 | 0.6836 (3) | 0.5374 (4) |
+| fs_1v62_85 | 0 | 0.7063 (2) | 0.5352 (1) |
+| fs_1v98_m20 | 0 | 0.3443 (4) | 0.2429 (2) |
+| fs_1v98_85 | 0 | 0.4431 (7) | 0.3205 (2) |
+
+cycle_errors is met at all 21 corners (0 bits). The least rd_latch_to_rbl_ns is 0.2872 ns at
+ff_1v98_m20 and the least wwl_fall_to_wbl_ns 0.2429 ns at fs_1v98_m20. rbl_op_min_v is vdd to the
+fourth decimal at every corner. Both margins shrink with supply: at 1.98 V the clock cell's delay
+chain (gate length 0.5 um) and the write flip-flops are fastest against the word-line gates.
+Edge 2, the worst hold margin at most corners, follows the write of ~A to row 6: every bit line
+moves.
+
+## Second readings
+
+Margins, by hand at ff_1v98_m20 (a run of the committed deck with benches/run_deck.py on the
+extraction, which gives the same two figures as signoff's run there). The waveform points on either
+side of each crossing, interpolated linearly:
+
+| Crossing | Points (ns, V) | Crossing at |
+|---|---|---|
+| RE falling through 0.198 V | 27.2369, 0.5922 and 27.2879, 0.1438 | 27.2817 ns |
+| REB rising through 1.782 V | 27.4677, 1.6017 and 27.5677, 1.9037 | 27.5274 ns |
+| PHLB falling through 1.782 V | 27.7626, 1.9955 and 27.8626, 1.5853 | 27.8147 ns |
+| WWL6 falling through 0.198 V | 22.4129, 0.7092 and 22.4767, 0.0918 | 22.4657 ns |
+| WBLB15 falling through 1.782 V, the first of 24 lines | 22.6618, 1.9854 and 22.7506, 1.6509 | 22.7158 ns |
+
+So rd_latch_to_rbl_ns = 27.8147 - 27.5274 = 0.2873 ns (the post: 0.2872) and wwl_fall_to_wbl_ns =
+22.7158 - 22.4657 = 0.2501 ns (the post: 0.2500).
+
+Error count, against a hand count on two faulted copies of signoff's extracted netlist (scratch
+runs of signoff's own run.sp for the corner):
+
+- WA0 and WA1 swapped at the write decoder's twelve input gates, tt. The swap exchanges rows 5 and
+  6 and rows 9 and 10 and leaves 3 and 15, so the words land in other written rows, and row 5 keeps
+  the .nodeset's FFFF until edge 1's write of ~A. Counted from the plan: the reads at edges 1 to 7
+  are wrong in 8, 16, 16, 2, 2, 14 and 14 bits, twice each (144), and rows 5, 6, 9 and 10 store the
+  wrong word in 2, 2, 14 and 14 bits (32): 176. The post printed rd_errors = 144, stored_errors = 32,
+  errors = 176, and each wrong word it named is the one counted. It then failed the run, as it
+  should: WWL5 never falls after edge 0's write, which went to row 6.
+- The keeper's pfet moved off RBL (its RBL terminal on VDD, gate still on SB), sf_1v62_m20: every RBL
+  leaks down in the operating point, so all 16 RD bits read 0. The post printed op_errors = 16 and
+  rbl_op_min_v = 0.0968 V; the read column bench found 0.097 V there without the keeper
+  (docs/read_column.md).
+
+## Cost
+
+| Run | CPU | Wall |
+|---|---|---|
+| one corner (tt, ss_1v62_m20, ff_1v98_m20, three at once; benches/run_deck.py, the run's own CPU time) | 253, 212 and 241 s | the same |
+| 21 corners: `signoff sim signoff/rf16x16.toml cycle -j 6` (/usr/bin/time, signoff and every child) | 5,329 s user (88.8 min) | 17 min 23 s |
+
+A run holds the operating point (alone, in a trial deck at sf_1v62_m20: 70 Newton iterations, 32 s) and 85 ns
+of transient; it peaks at 3,076 MB (/usr/bin/time), as the access run does.
