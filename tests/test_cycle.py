@@ -160,6 +160,8 @@ def test_deck_operating_point_and_load():
     for j in range(16):
         assert re.search(rf"^crd{j} rd{j} 0 20f$", text, re.M)
     assert not re.search(r"^\s*\.ic\b", text, re.M | re.I)
+    # the shunt that keeps the long high phase's solve in plain Newton iteration (docs/cycle.md)
+    assert re.search(r"^\.option rshunt=1e12$", text, re.M)
 
 
 def test_every_state_of_the_macro_has_a_nodeset():

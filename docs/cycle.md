@@ -42,17 +42,25 @@ word's side of vdd/2.
 An operating point of the macro with CLK and REN held high (the sources' dc values): RA_l selects
 row 5, which stores ones, and the 15 other rows store zeros, so each RBL meets the leakage of 15
 read stacks with QB high while only its keeper holds it (findings S2 and R1). .nodeset lines set the
-storage, RBL at vdd with SB low, the RD latches at 1 and the RA and REN latches. Every RD bit must be
-1. The post also checks that the solution kept every stored bit of the .nodeset lines; if not, the
-run fails as undecided.
+state of every bistable part of the macro: the storage, RBL at vdd with SB low, the RD latches at 1,
+the RA and REN latches, and the 21 write flip-flops (their masters hold while CLK is high). Every RD
+bit must be 1. The post also checks that the solution kept every stored bit of the .nodeset lines;
+if not, the run fails as undecided.
 
-In the 21-corner run below the operating point converged by plain Newton iteration at every corner.
-The read column bench's operating point, with a .nodeset on RBL alone, had needed gmin stepping and
-lost it at cold corners (docs/read_column.md); here every state node of the read path has one.
-The transient's own initial operating point starts from the same .nodeset lines but with CLK low;
-it needed gmin stepping at ff_1v62_85, sf_1v62_m20, sf_1v98_85 and tt_1v98_85. Gmin stepping may
-lose a .nodeset, which is harmless there, because the transient compares only words it has written
-through the write port.
+A .nodeset holds only while ngspice solves by plain Newton iteration; when that fails it falls back
+to gmin stepping, which pulls every node towards ground and leaves the cells where the circuit puts
+them. On aba530a, 5 of the first 89 mismatch samples of seed 1131 at tt took that path and stored
+mid-rail levels near 0.8 V, which the post refused as undecided (samples 11310030, 42, 48, 68, 80).
+Setting the flip-flops too (2662eec) mended those five but not the cause: at sf_1v98_m20 the
+iteration then needed 374 steps, and sample 11310010 did not converge in 2,327 (itl1 raised to 500),
+fell back to gmin stepping and lost row 5. With KLU the iteration wanders on an ill-conditioned
+matrix; the sparse solver (54 steps) and 1 pS from every node to ground (`.option rshunt=1e12`,
+52 steps) both converge on that sample. The deck keeps KLU and takes the shunt: with it the
+operating point alone (op-only copies of signoff's run decks) converged by plain Newton iteration in
+47 to 70 steps at sf_1v98_m20 and at 20 samples of seed 1131 (10, 16 to 30, 42, 48, 68, 80) and kept
+every stored bit. The shunt adds 1.8 pA to RBL's pull-down, against the keeper; RBL moves by under
+1 uV. tests/test_cycle.py checks that the deck has the shunt and that every bistable instance of the
+macro's schematic has its .nodeset.
 
 ## Figures
 

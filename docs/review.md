@@ -263,6 +263,7 @@ on the working tree that became aba530a: errors = 0 at all 21 corners.
 | S4 | The cycle bench's sample point is undefined | cycle bench: every read compared 3 ns after its edge and 0.1 ns before the next | met: 14 sample points, 0 wrong bits, 21 corners |
 | R1 | A 1 us long read cannot fail | cycle bench: the long high phase as an operating point, row 5 ones and the 15 others zeros from .nodeset, every RD bit 1 | met: RBL at vdd at all 21 corners; without the keeper (sf_1v62_m20, a scratch copy) all 16 bits read 0, RBL 0.0968 V |
 | R3 | What CLKD starts also ends late | cycle bench: RA, REN, WA, WD and WEN change at the 0.3 ns hold at every edge | met: no wrong bit at 21 corners |
+| C1 | The long high phase loses its .nodeset under mismatch | 5 of 89 samples (seed 1131, tt, aba530a): plain Newton iteration failed, gmin stepping left the storage near 0.8 V, the post refused the run as undecided | .nodeset on the 21 write flip-flops as well (2662eec); a test that every bistable instance has one | the three voided samples re-solved alone keep the storage; the 200-sample draw below |
 | R5 | The write port's hold margin is never printed | cycle bench: wwl_fall_to_wbl_ns at every edge after a write, a write of ~A to the next row among them; held above 0 by the row wwl_hold_margin | met: least 0.2429 ns at fs_1v98_m20 |
 
 ## Hold SNM post at the rail corner (issue 8)
