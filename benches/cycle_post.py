@@ -2,9 +2,9 @@
 that benches/cycle.sp writes in $SIGNOFF_DIR (architecture, section 2: cycle errors). The plan of the deck
 and the words it must give come from benches/cycle_gen.py.
 
-A file that is missing or garbled, a CLK that is not the deck's, an operating point that did not keep the
-storage its .nodeset lines set, or a margin with no crossing to measure fails the run (exit 1): an
-undecided figure is never a pass.
+A file that is missing or garbled, a CLK that is not the deck's, a long high phase that did not start
+from the .ic state or had not settled, or a margin with no crossing to measure fails the run (exit 1):
+an undecided figure is never a pass.
 """
 import os
 import sys
@@ -21,7 +21,8 @@ from read_column_calc import crossing, level_at  # noqa: E402
 from wrdata import CurveError, blocks  # noqa: E402
 
 WAVEFORM = "cycle.dat"
-OP_FILE = "cycle_op.dat"
+LONG_FILE = "cycle_long.dat"
+SETTLED_V = 1e-3             # RBL's largest move over the long high phase's last tenth
 EDGE_SLACK_NS = 0.5          # a CLK crossing must lie this close to its nominal time
 EARLY_SAMPLE_NS = 3.0        # the two sample points of a read (architecture, section 2)
 LATE_SAMPLE_NS = 0.1
@@ -50,22 +51,19 @@ def read_waves(path):
     return waves
 
 
-def read_op(path):
-    """{net: volts} of the operating point: wrdata's one row, its first column a copy of the first vector."""
-    vecs = plan.op_vectors()
-    try:
-        lines = [l.split() for l in Path(path).read_text().splitlines() if l.strip()]
-    except OSError as exc:
-        raise CurveError(f"{path}: can't read the operating point ({exc.strerror})") from exc
-    if len(lines) != 2 or lines[0][1:] != vecs:
-        raise CurveError(f"{path}: not one row of the deck's {len(vecs)} operating-point vectors")
-    try:
-        values = [float(x) for x in lines[1]]
-    except ValueError as exc:
-        raise CurveError(f"{path}:2: not a number ({exc})") from exc
-    if len(values) != len(vecs) + 1 or not all(np.isfinite(values)):
-        raise CurveError(f"{path}:2: {len(values)} values, or one not finite")
-    return {name(v): x for v, x in zip(vecs, values[1:])}
+def read_long(path):
+    """{net: array} of the long high phase (time in s), with every vector of the deck's wrdata line."""
+    columns = ["time"] + plan.long_vectors()
+    (data,) = blocks(path, [columns], min_points=20)
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise CurveError(f"{path}: time does not rise from row to row")
+    if t[0] > 0 or t[-1] < plan.LONG_S * (1 - 1e-6):
+        raise CurveError(f"{path}: covers {t[0]:g} to {t[-1]:g} s, not 0 to {plan.LONG_S:g} s")
+    long = {"time": t}
+    for k, vec in enumerate(columns[1:], 1):
+        long[name(vec)] = data[:, k]
+    return long
 
 
 def supply(waves):
@@ -126,14 +124,26 @@ def stored_errors(waves, vdd):
     return wrong, notes
 
 
-def op_errors(op, vdd):
-    """(wrong RD bits, least RBL) of the long high phase; CurveError where the storage left its .nodeset."""
-    for r in range(16):
-        q = word([op[f"xarr_q{r}_{j}"] for j in range(BITS)], vdd)
-        if q != (0xFFFF if r == plan.OP_ROW else 0):
-            raise CurveError(f"the operating point stores {q:04X} in row {r}, not what .nodeset set: undecided")
-    rd = word([op[f"rd{j}"] for j in range(BITS)], vdd)
-    return bin(rd ^ 0xFFFF).count("1"), min(op[f"rbl{j}"] for j in range(BITS))
+def long_errors(long, vdd):
+    """(wrong bits, least RBL at the end) of the long high phase: RD bits that are not 1 at its end, and
+    stored bits that left the .ic state; CurveError where it did not start from that state or RBL still
+    moves in its last tenth (not yet the limit of an infinitely long high phase)."""
+    set_state = {r: 0xFFFF if r == plan.OP_ROW else 0 for r in range(16)}
+    for r, expected in set_state.items():
+        q = word([long[f"xarr_q{r}_{j}"][0] for j in range(BITS)], vdd)
+        if q != expected:
+            raise CurveError(f"the long high phase starts with {q:04X} in row {r}, not the .ic state: undecided")
+    t = long["time"]
+    late = t >= plan.SETTLED_FROM_S
+    for j in range(BITS):
+        rbl = long[f"rbl{j}"][late]
+        if rbl.max() - rbl.min() > SETTLED_V:
+            raise CurveError(f"RBL{j} moves {1e3 * (rbl.max() - rbl.min()):.2f} mV after {plan.SETTLED_FROM_S:g} s: "
+                             "not settled")
+    wrong = bin(word([long[f"rd{j}"][-1] for j in range(BITS)], vdd) ^ 0xFFFF).count("1")
+    for r, expected in set_state.items():
+        wrong += bin(word([long[f"xarr_q{r}_{j}"][-1] for j in range(BITS)], vdd) ^ expected).count("1")
+    return wrong, min(long[f"rbl{j}"][-1] for j in range(BITS))
 
 
 def first(waves, net, level, sense, at):
@@ -183,17 +193,18 @@ def least(pairs):
     return min(pairs, key=lambda p: p[1])
 
 
-def error_figures(waves, op):
+def error_figures(waves, long):
     """({name: value}, notes, (rises, falls, vdd)): the wrong bits of the transient and of the long high phase."""
     vdd = supply(waves)
     rises, falls = clock(waves, vdd)
     rd, notes = rd_errors(waves, rises, vdd)
     st, more = stored_errors(waves, vdd)
     notes += more
-    opw, rbl_min = op_errors(op, vdd)
-    if opw:
-        notes.append(f"long high phase: RD = {word([op[f'rd{j}'] for j in range(BITS)], vdd):04X}, not FFFF")
-    fig = {"rd_errors": rd, "stored_errors": st, "op_errors": opw, "errors": rd + st + opw, "rbl_op_min_v": rbl_min}
+    lw, rbl_min = long_errors(long, vdd)
+    if lw:
+        notes.append(f"long high phase: RD = {word([long[f'rd{j}'][-1] for j in range(BITS)], vdd):04X} at its end, "
+                     f"{lw} wrong bits with the storage")
+    fig = {"rd_errors": rd, "stored_errors": st, "long_errors": lw, "errors": rd + st + lw, "rbl_long_min_v": rbl_min}
     return fig, notes, (rises, falls, vdd)
 
 
@@ -206,9 +217,9 @@ def margin_figures(waves, rises, falls, vdd):
             "wwl_fall_to_wbl_ns": hold[1], "wwl_fall_edge": hold[0]}, notes
 
 
-def figures(waves, op):
+def figures(waves, long):
     """({name: value}, notes) of both kinds."""
-    fig, notes, clock_vdd = error_figures(waves, op)
+    fig, notes, clock_vdd = error_figures(waves, long)
     more, more_notes = margin_figures(waves, *clock_vdd)
     fig.update(more)
     return fig, notes + more_notes
@@ -218,15 +229,15 @@ def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     try:
         waves = read_waves(os.path.join(run, WAVEFORM))
-        fig, notes, clock_vdd = error_figures(waves, read_op(os.path.join(run, OP_FILE)))
+        fig, notes, clock_vdd = error_figures(waves, read_long(os.path.join(run, LONG_FILE)))
     except CurveError as exc:
         print(f"cycle_post: {exc}", file=sys.stderr)
         return 1
     for line in notes:
         print(f"cycle_post: {line}")
-    for key in ("rd_errors", "stored_errors", "op_errors", "errors"):
+    for key in ("rd_errors", "stored_errors", "long_errors", "errors"):
         print(f"{key} = {fig[key]:d}")
-    print(f"rbl_op_min_v = {fig['rbl_op_min_v']:.4f}")
+    print(f"rbl_long_min_v = {fig['rbl_long_min_v']:.4f}")
     # errors stand printed even where a margin can't be measured (a write to another row leaves no WWL to time)
     try:
         fig, notes = margin_figures(waves, *clock_vdd)

@@ -25,17 +25,17 @@ VDD = cases.VDD
 HALF = VDD / 2
 
 
-def figs(tmp_path, op=None, **change):
+def figs(tmp_path, long=None, **change):
     (tmp_path / "w.dat").write_text(cases.text(cases.waves(**change)))
-    (tmp_path / "op.dat").write_text(cases.op_text(op))
-    return post.figures(post.read_waves(tmp_path / "w.dat"), post.read_op(tmp_path / "op.dat"))
+    (tmp_path / "long.dat").write_text(cases.long_text(**(long or {})))
+    return post.figures(post.read_waves(tmp_path / "w.dat"), post.read_long(tmp_path / "long.dat"))
 
 
-def run_case(tmp_path, wave=None, op=None):
+def run_case(tmp_path, wave=None, long=None):
     if wave is not None:
         (tmp_path / post.WAVEFORM).write_text(wave)
-    if op is not None:
-        (tmp_path / post.OP_FILE).write_text(op)
+    if long is not None:
+        (tmp_path / post.LONG_FILE).write_text(long)
     return run_post("cycle_post.py", tmp_path)
 
 
@@ -140,50 +140,57 @@ def test_deck_sequence_is_the_plan():
     assert re.search(rf"^tran 10p {plan.STOP:g}n 0 100p$", DECK.read_text(), re.M)
 
 
-def test_deck_operating_point_and_load():
+def test_deck_long_high_phase_and_load():
     text = DECK.read_text()
-    dc = {l.split()[0]: l.split()[4] for l in deck_lines() if re.match(r"v(clk|ren|wen|ra\d) \w+ 0 dc ", l)}
-    assert dc["vclk"] == dc["vren"] == "{vdd}" and dc["vwen"] == "0"
-    assert [dc[f"vra{i}"] == "{vdd}" for i in range(4)] == [bool(plan.OP_ROW >> i & 1) for i in range(4)]
-    # the transient starts where the operating point's latches are: RA's value at t = 0 is OP_ROW, REN high
+    # the sequence starts where the long high phase's .ic lines put the latches: RA at OP_ROW, REN high
     assert sum(1 << i for i in range(4) if source_points(f"vra{i}")[0][1]) == plan.OP_ROW
     assert source_points("vren")[0][1] == 1
-    nodeset = dict(p.split("=") for l in deck_lines() if l.startswith(".nodeset ") for p in l.split()[1:])
+    ic = dict(p.split("=") for l in deck_lines() if l.startswith(".ic ") for p in l.split()[1:])
     for r in range(16):
         for j in range(16):
             one = "{vdd}" if r == plan.OP_ROW else "0"
-            assert nodeset[f"v(xdut.xarr_q{r}_{j})"] == one
-            assert nodeset[f"v(xdut.xarr_qb{r}_{j})"] == ("0" if one != "0" else "{vdd}")
-    assert all(nodeset[f"v(xdut.rbl{j})"] == "{vdd}" and nodeset[f"v(rd{j})"] == "{vdd}" for j in range(16))
+            assert ic[f"v(xdut.xarr_q{r}_{j})"] == one
+            assert ic[f"v(xdut.xarr_qb{r}_{j})"] == ("0" if one != "0" else "{vdd}")
+    assert all(ic[f"v(xdut.rbl{j})"] == "{vdd}" and ic[f"v(rd{j})"] == "{vdd}" for j in range(16))
+    assert not re.search(r"^\s*\.nodeset\b", text, re.M | re.I)
+    # then CLK, REN and RA held at OP_ROW's read for LONG_S, after the sequence
+    held = dict(re.findall(r"^alter @(\w+)\[pwl\] = \[ 0 (\S+) 1 \S+ \]$", text, re.M))
+    assert held["vclk"] == held["vren"] == "$vtop" and held["vwen"] == "0"
+    assert [held[f"vra{i}"] == "$vtop" for i in range(4)] == [bool(plan.OP_ROW >> i & 1) for i in range(4)]
+    order = [l.split()[0] for l in deck_lines() if re.match(r"(tran|alter|option|wrdata) ", l)]
+    assert order.index("alter") > order.index("tran") and order[-2:] == ["tran", "wrdata"]
+    assert re.search(rf"^tran 1u {plan.LONG_S:g} 0 10m$", text, re.M)
     xdut = next(l for l in deck_lines() if l.startswith("xdut ")).split()
     assert xdut[1:-1] == stimulus.macro_ports() and xdut[-1] == "mb_rf16x16"
     for j in range(16):
         assert re.search(rf"^crd{j} rd{j} 0 20f$", text, re.M)
-    assert not re.search(r"^\s*\.ic\b", text, re.M | re.I)
-    # the shunt that keeps the long high phase's solve in plain Newton iteration (docs/cycle.md)
-    assert re.search(r"^\.option rshunt=1e12$", text, re.M)
+    # every word the sequence compares is written through the write port (architecture, section 7)
+    reads, stored = plan.model()
+    written = {r[1] for r in plan.PLAN[:len(plan.EDGES)] if r[0]}
+    assert set(stored) <= written
 
 
-def test_every_state_of_the_macro_has_a_nodeset():
-    """The long high phase's solve keeps its .nodeset only by plain Newton iteration (docs/cycle.md): every
-    bistable instance of mb_rf16x16's schematic needs its state set, a flip-flop added later too."""
+def test_every_state_of_the_read_path_is_set():
+    """The long high phase starts from a state that .ic clamps in the transient's first solution: every
+    bistable instance of mb_rf16x16's read path and array needs its state there (a cell added later too).
+    The write flip-flops hold only what WEN_q keeps off while CLK is high."""
     sys.path.insert(0, str(ROOT))
     from motif_bank.cells import rf16x16
-    nodeset = {p.split("=")[0] for l in deck_lines() if l.startswith(".nodeset ") for p in l.split()[1:]}
+    ic = {p.split("=")[0] for l in deck_lines() if l.startswith(".ic ") for p in l.split()[1:]}
     body = rf16x16.schematic().split(".subckt mb_rf16x16", 1)[1]
-    states = {"mb_dff": ("m", "mb", "s"), "mb_latch": ("m", "mb"), "mb_rdlat": ("m",), "mb_rbl": ()}
+    states = {"mb_latch": ("m", "mb"), "mb_rdlat": ("m",), "mb_rbl": ()}
+    out = {"mb_latch": 3, "mb_rdlat": 4, "mb_rbl": 1}
     seen = 0
     for line in body.splitlines():
         f = line.split()
         if f and f[0].startswith("x") and f[-1] in states:
             seen += 1
             for node in states[f[-1]]:
-                assert f"v(xdut.{f[0]}_{node})" in nodeset, (f[0], node)
-            out = {"mb_dff": 3, "mb_latch": 3, "mb_rdlat": 4, "mb_rbl": 1}[f[-1]]
-            net = f[out]
-            assert f"v(xdut.{net})" in nodeset or f"v({net.lower()})" in nodeset, (f[0], net)
-    assert seen == 21 + 5 + 16 + 16
-    assert all(f"v(xdut.xarr_{n}{r}_{j})" in nodeset for n in ("q", "qb") for r in range(16) for j in range(16))
+                assert f"v(xdut.{f[0]}_{node})" in ic, (f[0], node)
+            net = f[out[f[-1]]]
+            assert f"v(xdut.{net})" in ic or f"v({net.lower()})" in ic, (f[0], net)
+    assert seen == 5 + 16 + 16
+    assert all(f"v(xdut.xarr_{n}{r}_{j})" in ic for n in ("q", "qb") for r in range(16) for j in range(16))
 
 
 def test_deck_saves_only_what_the_post_reads():
@@ -191,8 +198,8 @@ def test_deck_saves_only_what_the_post_reads():
     saved = re.search(r"^save (.*)$", text, re.M).group(1).split()
     written = dict(re.findall(r"^wrdata (\S+) (.*)$", text, re.M))
     assert written[post.WAVEFORM].split() == plan.tran_vectors()
-    assert written[post.OP_FILE].split() == plan.op_vectors()
-    assert sorted(saved) == sorted(set(plan.tran_vectors()) | set(plan.op_vectors()))
+    assert written[post.LONG_FILE].split() == plan.long_vectors()
+    assert sorted(saved) == sorted(set(plan.tran_vectors()) | set(plan.long_vectors()))
 
 
 def test_pwl_needs_a_value_past_the_last_edge():
@@ -207,7 +214,7 @@ def test_nominal_by_hand(tmp_path):
     assert notes == [] and fig["errors"] == 0
     assert fig["rd_latch_to_rbl_ns"] == pytest.approx(0.34, abs=1e-6)
     assert fig["wwl_fall_to_wbl_ns"] == pytest.approx(0.44, abs=1e-6)
-    assert fig["rbl_op_min_v"] == pytest.approx(VDD)
+    assert fig["rbl_long_min_v"] == pytest.approx(VDD)
 
 
 @pytest.mark.parametrize("sample", ["early", "late"])
@@ -252,20 +259,33 @@ def test_stored_bit_wrong(tmp_path):
 
 def test_long_high_phase(tmp_path):
     for lev, wrong in ((HALF + 1e-3, 0), (HALF - 1e-3, 1)):
-        fig, notes = figs(tmp_path, op={"rd7": lev, "rbl7": 0.2})
-        assert fig["op_errors"] == fig["errors"] == wrong and fig["rbl_op_min_v"] == pytest.approx(0.2)
+        fig, notes = figs(tmp_path, long={"end": {"rd7": lev}, "rbl_drift": {7: 0.5e-3}})
+        assert fig["long_errors"] == fig["errors"] == wrong and fig["rbl_long_min_v"] == pytest.approx(VDD - 0.5e-3)
+        assert len(notes) == wrong
+    # a cell that flips during the long high phase is a wrong bit, in either sense
+    fig, _ = figs(tmp_path, long={"end": {"xarr_q3_0": VDD, f"xarr_q{plan.OP_ROW}_15": 0.0}})
+    assert fig["long_errors"] == 2
+
+
+def test_long_high_phase_must_start_from_the_ic_state(tmp_path):
     with pytest.raises(CurveError, match="undecided"):
-        figs(tmp_path, op={"xarr_q3_0": VDD})
+        figs(tmp_path, long={"start": {"xarr_q3_0": VDD}})
     with pytest.raises(CurveError, match="undecided"):
-        figs(tmp_path, op={f"xarr_q{plan.OP_ROW}_15": 0.0})
+        figs(tmp_path, long={"start": {f"xarr_q{plan.OP_ROW}_15": 0.0}})
+
+
+def test_long_high_phase_must_have_settled(tmp_path):
+    figs(tmp_path, long={"rbl_drift": {4: 0.99e-3}})
+    with pytest.raises(CurveError, match="RBL4 moves 1.01 mV"):
+        figs(tmp_path, long={"rbl_drift": {4: 1.01e-3}})
 
 
 def test_errors_sum_the_three_parts(tmp_path):
     reads, _ = plan.model()
     high = bool(reads[1] >> 2 & 1)
-    fig, _ = figs(tmp_path, op={"rd0": 0.0}, q_end={(6, 1): (HALF, HALF)},
+    fig, _ = figs(tmp_path, long={"end": {"rd0": 0.0}}, q_end={(6, 1): (HALF, HALF)},
                   rd_extra=rd_dip(2, plan.EDGES[2] - 0.1, 0.0 if high else VDD, high))
-    assert (fig["rd_errors"], fig["stored_errors"], fig["op_errors"], fig["errors"]) == (1, 1, 1, 3)
+    assert (fig["rd_errors"], fig["stored_errors"], fig["long_errors"], fig["errors"]) == (1, 1, 1, 3)
 
 
 def test_latch_margin_just_either_side_of_zero(tmp_path):
@@ -329,7 +349,7 @@ def test_post_prints_errors_before_a_margin_it_cannot_measure(tmp_path):
     _, stored = plan.model()
     b = stored[15] & 1
     done = run_case(tmp_path, cases.text(cases.waves(wwl_never_falls=15, q_end={(15, 0): ((1 - b) * VDD, b * VDD)})),
-                    cases.op_text())
+                    cases.long_text())
     assert done.returncode == 1 and "wwl15 does not fall" in done.stderr
     assert printed(done.stdout, "errors") == ["errors = 1"] and printed(done.stdout, "wwl_fall_to_wbl_ns") == []
 
@@ -343,7 +363,7 @@ def test_clock_just_inside_and_past_its_slack(tmp_path):
 # --- the post as signoff runs it
 
 def test_post_prints_the_figures(tmp_path):
-    done = run_case(tmp_path, cases.text(cases.waves(bl_start={2: 0.8})), cases.op_text())
+    done = run_case(tmp_path, cases.text(cases.waves(bl_start={2: 0.8})), cases.long_text())
     assert done.returncode == 0, done.stderr
     assert printed(done.stdout, "errors") == ["errors = 0"]
     assert printed(done.stdout, "rd_latch_to_rbl_ns") == ["rd_latch_to_rbl_ns = 0.3400"]
@@ -351,9 +371,9 @@ def test_post_prints_the_figures(tmp_path):
 
 
 def test_post_prints_errors(tmp_path):
-    done = run_case(tmp_path, cases.text(cases.waves()), cases.op_text({"rd3": 0.0}))
+    done = run_case(tmp_path, cases.text(cases.waves()), cases.long_text(end={"rd3": 0.0}))
     assert done.returncode == 0 and printed(done.stdout, "errors") == ["errors = 1"]
-    assert "cycle_post: long high phase: RD = FFF7, not FFFF" in done.stdout
+    assert "cycle_post: long high phase: RD = FFF7 at its end, 1 wrong bits with the storage" in done.stdout
 
 
 def bad_cases():
@@ -364,22 +384,25 @@ def bad_cases():
     swapped = lines[0].split()
     swapped[2], swapped[3] = swapped[3], swapped[2]
     renamed = "\n".join([" ".join(swapped)] + lines[1:]) + "\n"
-    op = cases.op_text().splitlines()
+    long = cases.long_text().splitlines()
+    long_short = "\n".join(long[:25]) + "\n"
     return {
-        "missing waveform": (None, cases.op_text(), "can't read"),
-        "missing op": (good, None, "can't read"),
-        "garbled waveform": (garbled, cases.op_text(), "not a number"),
-        "short waveform": (short, cases.op_text(), "not 0 to"),
-        "columns": (renamed, cases.op_text(), "columns"),
-        "garbled op": (good, op[0] + "\n" + op[1].replace("e", "x", 1) + "\n", "not a number"),
-        "op of other vectors": (good, "rd0 v(rd0)\n1.8 1.8\n", "operating-point"),
-        "empty op": (good, "", "operating-point"),
+        "missing waveform": (None, cases.long_text(), "can't read"),
+        "missing long high phase": (good, None, "can't read"),
+        "garbled waveform": (garbled, cases.long_text(), "not a number"),
+        "short waveform": (short, cases.long_text(), "not 0 to"),
+        "columns": (renamed, cases.long_text(), "columns"),
+        "garbled long high phase": (good, "\n".join(long[:3] + [long[3].replace("e", "x", 1)] + long[4:]) + "\n",
+                                    "not a number"),
+        "short long high phase": (good, long_short, "not 0 to"),
+        "long high phase of other vectors": (good, "time v(rd0)\n" + "0 1.8\n" * 30, "columns"),
+        "empty long high phase": (good, "", "no header"),
     }
 
 
 @pytest.mark.parametrize("case", list(bad_cases()))
 def test_post_fails_on_a_bad_file(tmp_path, case):
-    wave, op, why = bad_cases()[case]
-    done = run_case(tmp_path, wave, op)
+    wave, long, why = bad_cases()[case]
+    done = run_case(tmp_path, wave, long)
     assert done.returncode == 1 and why in done.stderr, done.stderr
     assert printed(done.stdout, "errors") == []

@@ -9,7 +9,7 @@ so each crossing is known by hand. With no change:
 - The written row's WWL rises 1.0 ns after CLK falls and falls from 0.3 ns after the next edge (10 % at
   +0.48 ns); WBL and WBLB of a bit whose WD changes move from 0.9 ns after the edge (10 % of their swing at
   +0.92 ns): wwl_fall_to_wbl_ns = 0.44 at every write.
-- The written rows store the plan's words from the start; the operating point reads FFFF from row OP_ROW.
+- The written rows store the plan's words from the start; the long high phase reads FFFF from row OP_ROW.
 """
 import sys
 from pathlib import Path
@@ -103,14 +103,27 @@ def text(cols):
     return "\n".join(lines) + "\n"
 
 
-def op_text(change=None):
-    """The operating point's wrdata file: RD and RBL at vdd, row OP_ROW storing ones; change {net: volts}."""
-    vals = []
-    for vec in plan.op_vectors():
-        net = vec[2:-1].split(".")[-1]
-        if net.startswith("xarr_q"):
-            v = VDD if int(net[6:].split("_")[0]) == plan.OP_ROW else 0.0
-        else:
-            v = VDD
-        vals.append((change or {}).get(net, v))
-    return (" ".join(["rd0"] + plan.op_vectors()) + "\n" + " ".join(f"{x:.9e}" for x in [vals[0]] + vals) + "\n")
+def long_text(end=None, start=None, rbl_drift=None, points=31):
+    """The long high phase's wrdata file: 0 to 1 s, RD and RBL at vdd, row OP_ROW storing ones, the others
+    zeros. end, start: {net: volts} at the last or the first point; rbl_drift {bit: volts} moves that RBL
+    linearly by so much from 0.9 s to the end."""
+    vecs = plan.long_vectors()
+    nets = [v[2:-1].split(".")[-1] for v in vecs]
+    times = [plan.LONG_S * k / (points - 1) for k in range(points)]
+    rows = []
+    for k, t in enumerate(times):
+        vals = []
+        for net in nets:
+            if net.startswith("xarr_q"):
+                v = VDD if int(net[6:].split("_")[0]) == plan.OP_ROW else 0.0
+            else:
+                v = VDD
+            if net.startswith("rbl") and rbl_drift and int(net[3:]) in rbl_drift and t > plan.SETTLED_FROM_S:
+                v -= rbl_drift[int(net[3:])] * (t - plan.SETTLED_FROM_S) / (plan.LONG_S - plan.SETTLED_FROM_S)
+            if k == points - 1 and end and net in end:
+                v = end[net]
+            if k == 0 and start and net in start:
+                v = start[net]
+            vals.append(v)
+        rows.append(" ".join(f"{x:.9e}" for x in [t] + vals))
+    return " ".join(["time"] + vecs) + "\n" + "\n".join(rows) + "\n"

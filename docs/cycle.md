@@ -39,28 +39,29 @@ word's side of vdd/2.
 
 ## Long high phase
 
-An operating point of the macro with CLK and REN held high (the sources' dc values): RA_l selects
-row 5, which stores ones, and the 15 other rows store zeros, so each RBL meets the leakage of 15
-read stacks with QB high while only its keeper holds it (findings S2 and R1). .nodeset lines set the
-state of every bistable part of the macro: the storage, RBL at vdd with SB low, the RD latches at 1,
-the RA and REN latches, and the 21 write flip-flops (their masters hold while CLK is high). Every RD
-bit must be 1. The post also checks that the solution kept every stored bit of the .nodeset lines;
-if not, the run fails as undecided.
+The limit of an infinitely long high phase: after the sequence, the deck holds CLK and REN high and
+RA at row 5 (alter on the sources) and runs 1 s from the state that its .ic lines set: row 5 stores
+ones and the 15 other rows zeros, so each RBL meets the leakage of 15 read stacks with QB high while
+only its keeper holds it (findings S2 and R1); RBL is precharged with SB low, the RD latches hold 1,
+and the RA and REN latches hold row 5's read. Steps grow to 10 ms (Gear), about 430 points. At the
+end every RD bit must be 1 and every cell must still hold its .ic value; either miss counts as a
+wrong bit. The run fails as undecided if the phase did not start from the .ic state, or if any RBL
+still moves by more than 1 mV after 0.9 s. The sequence starts from the same .ic lines: with CLK low
+at t = 0 they agree with what the latches see there (RA is row 5 and REN high before edge 0), and
+every word the sequence compares is written through the write port first.
 
-A .nodeset holds only while ngspice solves by plain Newton iteration; when that fails it falls back
-to gmin stepping, which pulls every node towards ground and leaves the cells where the circuit puts
-them. On aba530a, 5 of the first 89 mismatch samples of seed 1131 at tt took that path and stored
-mid-rail levels near 0.8 V, which the post refused as undecided (samples 11310030, 42, 48, 68, 80).
-Setting the flip-flops too (2662eec) mended those five but not the cause: at sf_1v98_m20 the
-iteration then needed 374 steps, and sample 11310010 did not converge in 2,327 (itl1 raised to 500),
-fell back to gmin stepping and lost row 5. With KLU the iteration wanders on an ill-conditioned
-matrix; the sparse solver (54 steps) and 1 pS from every node to ground (`.option rshunt=1e12`,
-52 steps) both converge on that sample. The deck keeps KLU and takes the shunt: with it the
-operating point alone (op-only copies of signoff's run decks) converged by plain Newton iteration in
-47 to 70 steps at sf_1v98_m20 and at 20 samples of seed 1131 (10, 16 to 30, 42, 48, 68, 80) and kept
-every stored bit. The shunt adds 1.8 pA to RBL's pull-down, against the keeper; RBL moves by under
-1 uV. tests/test_cycle.py checks that the deck has the shunt and that every bistable instance of the
-macro's schematic has its .nodeset.
+This departs from the issue's text, which asks for an operating point with its storage set by
+.nodeset. ngspice keeps a .nodeset only while plain Newton iteration converges; where that fails it
+steps gmin, which pulls every node towards ground and leaves each cell where the circuit puts it.
+That happened on aba530a at 5 of the first 89 mismatch samples of seed 1131 (the cells ended near
+0.8 V, and the post refused the runs), and again after two mends: .nodeset on the write flip-flops
+(2662eec; sf_1v98_m20 then needed gmin stepping, or 374 Newton steps with itl1 raised, and sample
+11310010 failed after 2,327) and 1 pS from every node to ground (290b8fd; sf_1v62_m20 stepped gmin
+and stored FFFF in every row). A transient's first solution instead holds the .ic nodes in every
+iteration, gmin stepping included, and from there the circuit settles as it would. The read column
+bench finds its long high phase the same way (docs/read_column.md). With this deck sf_1v62_m20,
+sf_1v98_m20, tt and samples 11310010 and 11310030 all give errors = 0 (scratch runs of the deck with
+those samples' headers).
 
 ## Figures
 
@@ -68,9 +69,9 @@ macro's schematic has its .nodeset.
 |---|---|
 | rd_errors | wrong RD bits at the 14 sample points (edges 1 to 7) |
 | stored_errors | wrong stored bits of the written rows at 85 ns |
-| op_errors | RD bits that are not 1 in the long high phase |
+| long_errors | RD bits that are not 1, and cells that left their .ic value, at the end of the long high phase |
 | errors | the sum: cycle.errors, the figure of cycle_errors (limit 0 bits) |
-| rbl_op_min_v | the lowest RBL in the long high phase |
+| rbl_long_min_v | the lowest RBL at the end of the long high phase |
 | rd_latch_to_rbl_ns | least, over the six read cycles, of PHLB falling through 90 % of vdd (precharge starts) less the later of RE falling through 10 % and REB rising through 90 % (the RD latch's transmission gate off) |
 | wwl_fall_to_wbl_ns | least, over the seven edges that follow a write, of the first bit line moving 10 % of vdd (a low WBL or WBLB rising through 10 %, a high one falling through 90 %) less the written row's WWL falling through 10 % |
 | rd_latch_edge, wwl_fall_edge | the edge of each least margin |
