@@ -17,12 +17,29 @@ JOBS := $(shell awk -v cores="$$(nproc)" '/^MemAvailable:/ { w = int($$2 / (3.5 
 	if (w > cores) w = cores; if (w < 1) w = 1; print w }' /proc/meminfo)
 endif
 
-.PHONY: all build check test signoff clean venv
+# The co-simulation (architecture, section 6): the default pattern as a Verilog include, then the
+# workload harness with rf_ctrl and rf_model as a d_cosim library (ngspice vlnggen runs Verilator and g++).
+COSIM := build/cosim
+PATTERN := tests/cases/default_pattern.hex
+HARNESS_V := benches/workload.v rtl/rf_ctrl.v rtl/rf_model.v
+
+.PHONY: all build check test signoff clean venv cosim
 
 all: signoff
 
-build: $(VENV_STAMP)
+build: $(VENV_STAMP) cosim
 	$(PYTHON) -m motif_bank build
+
+cosim: $(COSIM)/workload.so
+
+$(COSIM)/default_pattern.vh: $(PATTERN) rtl/pattern_vh.py | $(VENV_STAMP)
+	$(PYTHON) rtl/pattern_vh.py $(PATTERN) $@
+
+# vlnggen exits 0 even when Verilator or g++ fails: the library must be there afterwards
+$(COSIM)/workload.so: $(HARNESS_V) $(COSIM)/default_pattern.vh
+	rm -rf $(COSIM)/workload_obj_dir $@
+	cd $(COSIM) && ngspice vlnggen -- --top-module workload -I. $(addprefix ../../,$(HARNESS_V)) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(COSIM)/vlnggen.log; echo "make: ngspice vlnggen made no $@" >&2; exit 1; }
 
 # The own layout checks (motif_bank/checks): guard rings closed, tap straps present and contacted,
 # on every cell that declares them.

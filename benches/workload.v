@@ -1,0 +1,121 @@
+`timescale 1ns/1ps
+// Every port is 8 bits or narrower: Verilator lists ports by width class first, and d_cosim takes its
+// pins in that order, so with one class the order is the declaration's (tests/test_rtl.py checks it).
+module workload (
+    input  wire        clk,
+    input  wire [7:0]  rd_hi,
+    input  wire [7:0]  rd_lo,
+    output wire        wen,
+    output wire [3:0]  wa,
+    output wire [7:0]  wd_hi,
+    output wire [7:0]  wd_lo,
+    output wire        ren,
+    output wire [3:0]  ra,
+    output reg  [7:0]  errors,
+    output reg         done,
+    output reg         bad_pattern
+);
+    `include "default_pattern.vh"
+
+    localparam WRITES = 24;
+    localparam SEED = 16'hACE1;
+    localparam LOAD = 2'd0, WRITE = 2'd1, READ = 2'd2, DRAIN = 2'd3;
+
+    reg  [1:0]  rst_count = 2'd0;
+    wire        rst = (rst_count != 2'd3);
+    reg  [1:0]  phase;
+    reg  [15:0] lfsr;
+    reg  [5:0]  count;
+    reg  [3:0]  next_read;
+    reg         opt_wr, opt_ptr, opt_rd;
+    reg  [3:0]  opt_wa, opt_ra;
+    reg  [15:0] opt_wd;
+    wire        ready, grant, arch_valid;
+    wire [3:0]  arch_addr;
+    wire [15:0] arch_data, knob, model_rd, wd;
+    wire [15:0] rd = {rd_hi, rd_lo};
+    assign wd_hi = wd[15:8];
+    assign wd_lo = wd[7:0];
+
+    rf_ctrl u_ctrl (.clk(clk), .rst(rst), .opt_wr(opt_wr), .opt_ptr(opt_ptr), .opt_wa(opt_wa),
+                    .opt_wd(opt_wd), .opt_rd(opt_rd), .opt_ra(opt_ra), .ready(ready), .opt_rd_grant(grant),
+                    .arch_valid(arch_valid), .arch_addr(arch_addr), .arch_data(arch_data), .knob(knob),
+                    .wen(wen), .wa(wa), .wd(wd), .ren(ren), .ra(ra), .rd(rd));
+    rf_model u_model (.CLK(clk), .WEN(wen), .WA(wa), .WD(wd), .REN(ren), .RA(ra), .RD(model_rd));
+
+    // the default pattern's words must be pairwise distinct, or a load that failed could pass
+    integer i, j;
+    initial begin
+        bad_pattern = 1'b0;
+        for (i = 0; i < 16; i = i + 1)
+            for (j = i + 1; j < 16; j = j + 1)
+                if (mb_pattern(i[3:0]) == mb_pattern(j[3:0]))
+                    bad_pattern = 1'b1;
+        errors = 8'd0;
+        done = 1'b0;
+    end
+
+    // the controller takes RD two edges after it issued the read: compare the same word of the model
+    always @(posedge clk)
+        if (!rst && u_ctrl.p2_v && u_model.rd_known && rd != model_rd && errors != 8'hFF)
+            errors <= errors + 8'd1;
+
+    wire [15:0] lfsr_next = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+
+    // optimiser: the seeded writes (word 0, a named word or the ring pointer), then every archive word
+    always @(posedge clk) begin
+        if (rst_count != 2'd3)
+            rst_count <= rst_count + 2'd1;
+        if (rst) begin
+            phase <= LOAD;
+            lfsr <= SEED;
+            count <= 6'd0;
+            next_read <= 4'd1;
+            opt_wr <= 1'b0;
+            opt_ptr <= 1'b0;
+            opt_wa <= 4'd0;
+            opt_wd <= 16'd0;
+            opt_rd <= 1'b0;
+            opt_ra <= 4'd0;
+        end else begin
+            case (phase)
+                LOAD: if (ready) phase <= WRITE;
+                WRITE: begin
+                    if (count == WRITES) begin
+                        opt_wr <= 1'b0;
+                        phase <= READ;
+                    end else begin
+                        lfsr <= lfsr_next;
+                        opt_wr <= 1'b1;
+                        opt_wd <= lfsr_next;
+                        // a quarter to word 0 (the hot swap, during its poll), a quarter to a named
+                        // word, half through the ring pointer
+                        opt_ptr <= lfsr_next[1];
+                        opt_wa <= (lfsr_next[1:0] == 2'd0) ? 4'd0 : lfsr_next[7:4];
+                        count <= count + 6'd1;
+                    end
+                end
+                READ: begin
+                    if (opt_rd && grant) begin
+                        if (next_read == 4'd15) begin
+                            opt_rd <= 1'b0;
+                            count <= 6'd0;
+                            phase <= DRAIN;
+                        end else begin
+                            next_read <= next_read + 4'd1;
+                            opt_ra <= next_read + 4'd1;
+                        end
+                    end else begin
+                        opt_rd <= 1'b1;
+                        opt_ra <= next_read;
+                    end
+                end
+                DRAIN: begin
+                    count <= count + 6'd1;
+                    if (count == 6'd3)
+                        done <= 1'b1;
+                end
+            endcase
+        end
+    end
+endmodule

@@ -35,9 +35,11 @@ ports, the clock cell, the read latches' enable mb_phlr, the write word-line pai
 and an n-well guard ring; signals routed on met3 and met4 by motif_bank/primitives/router.py), with
 its benches access (read_ns, energy_pj), leakage (array_ua) and cycle (errors, with the two timing
 margins rd_latch_to_rbl_ns and wwl_fall_to_wbl_ns) and the fault long_read_stack (docs/rf16x16.md,
-docs/access.md, docs/leakage.md, docs/cycle.md). The controller and its co-simulated workload, and
-the hand-over views are not built yet; signoff/pending lists each of them, so `make` ends with
-SIGNOFF OPEN, not PASS.
+docs/access.md, docs/leakage.md, docs/cycle.md). The controller rtl/rf_ctrl.v, the behavioural model
+rtl/rf_model.v and the workload's harness are written and tested in Icarus (docs/controller.md); the
+workload bench on the extracted macro, the planted fault swapped_address_lines and the hand-over
+views are not in sign-off yet; signoff/pending lists each of them, so `make` ends with SIGNOFF OPEN,
+not PASS.
 
 ## Commands
 
@@ -45,7 +47,10 @@ SIGNOFF OPEN, not PASS.
     make test     # build, the own layout checks, then pytest (tests/)
 
 `make build`, `make check` (the own layout checks, `python -m motif_bank.checks build`), `make signoff`
-and `make clean` do one step each. build, check, test and signoff first make .venv with the packages of
+and `make clean` do one step each. build also turns the default pattern tests/cases/default_pattern.hex
+into build/cosim/default_pattern.vh and builds the workload harness with the controller into the
+d_cosim library build/cosim/workload.so (`ngspice vlnggen`); pytest runs the Icarus benches of
+tests/rtl/ on that include. build, check, test and signoff first make .venv with the packages of
 requirements.txt when it is missing or older than that list (`make venv` does only this), and put
 .venv/bin first on PATH, so that the benches' post scripts run with its python3 too; to run a tool by
 hand, `. .venv/bin/activate` first. `make signoff` runs
@@ -64,7 +69,7 @@ failed is on signoff/pending: the project is not finished.
 - the sky130A kit in `$PDK_ROOT`
 - Python 3.11 with requirements.txt: klayout, gdstk, numpy, scipy, jinja2, pytest. Each is served
   on PyPI for Python 3.11 (checked with `pip download --no-deps`), so nothing stands in for any.
-- later, for the controller: Verilator and Icarus
+- for the controller: Icarus Verilog 13, Verilator 5 with g++ (through `ngspice vlnggen`), Yosys
 
 ## Layout
 

@@ -1,15 +1,15 @@
 # motif-bank: review table
 
 One row for each finding of the design review, naming what the project has that shows it. Parts of
-release 0.1 (the controller, the workload) are not built yet; those rows
+release 0.1 (the workload on the macro, the fault swapped_address_lines) are not built yet; those rows
 say so. Findings of the project's own issues follow their sections (P1 to P4: layout primitives). The status is that of the runs named in this file, and of nothing else.
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
 | O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | partly: the clock cell mb_clkd (CLKD, PHL = !CLK & !CLKD) is built (issue 4); the write bench shows WWL rising 1.01 to 2.05 ns after CLK falls and falling 0.31 to 0.59 ns after it rises, at 21 corners; issue 10 (docs/rf16x16.md): the read input latches take their own enable mb_phlr = NOR(CLK, CLKD) beside them, since mb_clkd's PHL, loaded by the 16 WWL drivers across the macro, held the RA latches open past the 0.3 ns hold at ss_1v62_85 and ss_1v62_m20 (access read 0xFFFF, read_ns 10 ns there); with mb_phlr the access bench reads every word at 21 corners on the extraction (docs/access.md). The margin: cycle bench (issue 11): section "Cycle bench (issue 11)" below |
 | O2, L2 | One decoder for both ports hides an address swap | [[fault]] swapped_address_lines at the write decoder's inputs, to fail spec:workload_errors | not built yet (no decoders; todo:fault:swapped_address_lines on signoff/pending) |
-| O3, L4 | A missing default pattern loads zeros and passes | make's hex-to-include step and the harness's distinct-words check; pytest cases: missing file, garbled line, 15 lines, two equal words | not built yet (no rtl/, no co-simulation) |
-| O4, L5 | The first poll after reset reads never-written content | Icarus test of the reset sequence (KNOB never x, equal to pattern word 0); workload from a random initial state | not built yet |
+| O3, L4 | A missing default pattern loads zeros and passes | make's hex-to-include step and the harness's distinct-words check; pytest cases: missing file, garbled line, 15 lines, two equal words | built (docs/controller.md): rtl/pattern_vh.py stops the build on a missing file, a line not of 4 hex digits (5 cases) or a count other than 16, naming file and line; the harness raises bad_pattern on two equal words (tests/test_rtl.py, in Icarus). The workload bench itself is not in sign-off yet |
+| O4, L5 | The first poll after reset reads never-written content | Icarus test of the reset sequence (KNOB never x, equal to pattern word 0); workload from a random initial state | partly: tb_rf_ctrl checks at every edge that KNOB is never x and is the last word-0 read (pattern word 0 from reset on) and that no read reaches a never-written word; the workload deck starts the macro from a seeded word a row, not yet run in sign-off |
 | O5 | A tapless bitcell has no body terminals | mb_bit8t has body ports VPB, VNB; it is signed off as a row cell between the tap cell mb_tap (`[library] tap = "mb_tap"`, docstring of motif_bank/cells/bit8t.py); signoff items drc, lvs and pex of mb_bit8t (signoff/rf16x16.toml) and of the tiled sample mb_bit8t_4x4 (signoff/primitives.toml); tests/test_taps.py stands in for mb_tap's LVS, tests/test_straps.py and `make check` for mb_tapstrap's | drc, lvs and pex of mb_bit8t pass (the run quoted below; again in the CI run on 8b8a6f6). In that run's extraction of mb_bit8t every NMOS body is on VNB and every PMOS body on VPB. Tap straps: the tiler places mb_tapstrap (motif_bank/primitives/tap_strap.py, at the bitcell's height, word lines carried through, met2 VDD and VSS straps) before column 0, after every 2 columns and after the last in mb_bit8t_4x4, whose schematic ties VPB to VDD and VNB to VSS: drc, lvs (128 devices, 22 ports) and pex pass in the CI run on 8b8a6f6, and the strap check finds its 12 declared straps drawn and tied. lvs of mb_tap and of mb_tapstrap are open ('tool:' rows on signoff/pending: no device). mb_bit8t_2x2, the earlier hand-placed sample (in the run quoted below), is replaced by mb_bit8t_4x4 |
 | O6 | An idle cycle discharges RBL | RWL = decode(RA) & CLK & REN_q; read_energy stretch figure compared once with C_RBL x vdd^2 x bits switched | built (issue 10): RWL = decode(RA_l) & REN_l & CLK in mb_wldrv2 inside mb_rf16x16; the access bench's energy_pj on the extraction, 2.7758 pJ at tt (2.10 to 3.52 pJ over 21 corners), against a hand estimate of 2.394 pJ from the pex netlist's node capacitances, of which the RBL term C_RBL x vdd^2 x 8 bits is 0.448 pJ (docs/access.md, Hand check of energy_pj on the extraction) |
 | L1 | narrowed_pulldown can't be caught by hold_snm | the sweep below; [[fault]] narrowed_pulldown in signoff/rf16x16.toml; its listed-miss row on signoff/pending | sweep run: the fault's least hold SNM over five corners is 587.5 mV, against 200 mV; the review's 587 / 587 / 524 mV are reproduced within 1 mV. The fault is planted; in the CI run on 2f56779 signoff's faults check shows it open (no item of spec:hold_snm went from pass to fail), as listed on signoff/pending |
@@ -254,7 +254,7 @@ Review rows of this issue (second review S, read-port review R; the runs named a
 ## Cycle bench (issue 11)
 
 The bench cycle on the extracted mb_rf16x16 (docs/cycle.md), `signoff sim signoff/rf16x16.toml cycle -j 6`
-on the working tree that became aba530a: errors = 0 at all 21 corners.
+on 801b39e: errors = 0 at all 21 corners.
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
