@@ -1,6 +1,6 @@
 # motif-bank flow (architecture, sections 7 and 10): build every view, check, test, sign off.
 #   make          build, the own layout checks, then signoff run on each configuration, whole
-#   make test     build, the own layout checks, then pytest (tests/)
+#   make test     build, the own layout checks, then pytest (tests/); BUILT=1 skips the build
 CONFIGS := signoff/rf16x16.toml signoff/primitives.toml
 
 # The Python packages live in .venv, made from requirements.txt when it is missing (or older than the
@@ -46,8 +46,9 @@ $(COSIM)/workload.so: $(HARNESS_V) $(COSIM)/default_pattern.vh
 check: build
 	$(PYTHON) -m motif_bank.checks build
 
-# pytest's exit 5 (no test collected) is a failure, not a pass.
-test: check
+# pytest's exit 5 (no test collected) is a failure, not a pass. With BUILT=1 it runs on what is
+# built already: CI builds once, then runs pytest beside signoff.
+test: $(if $(BUILT),,check)
 	@$(PYTHON) -m pytest tests/; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; exit $$rc
 

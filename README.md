@@ -34,17 +34,17 @@ drc, lvs and pex in signoff/rf16x16.toml; and the macro mb_rf16x16 laid out whol
 ports, the clock cell, the read latches' enable mb_phlr, the write word-line pair mb_wwldrv2, a p+
 and an n-well guard ring; signals routed on met3 and met4 by motif_bank/primitives/router.py), with
 its benches access (read_ns, energy_pj), leakage (array_ua) and cycle (errors, with the two timing
-margins rd_latch_to_rbl_ns and wwl_fall_to_wbl_ns) and the fault long_read_stack (docs/rf16x16.md,
-docs/access.md, docs/leakage.md, docs/cycle.md). The controller rtl/rf_ctrl.v, the behavioural model
+margins rd_latch_to_rbl_ns and wwl_fall_to_wbl_ns) and pattern (every row written and read back at
+tt), and the faults long_read_stack and swapped_address_lines (docs/rf16x16.md, docs/access.md,
+docs/leakage.md, docs/cycle.md). The controller rtl/rf_ctrl.v, the behavioural model
 rtl/rf_model.v and the workload's harness are written and tested in Icarus (docs/controller.md); the
-workload bench on the extracted macro, the planted fault swapped_address_lines and the hand-over
-views are not in sign-off yet; signoff/pending lists each of them, so `make` ends with SIGNOFF OPEN,
+workload bench on the extracted macro and the hand-over views are not in sign-off yet; signoff/pending lists each of them, so `make` ends with SIGNOFF OPEN,
 not PASS.
 
 ## Commands
 
     make          # build every layout, netlist and view (default 16x16), check, then sign off
-    make test     # build, the own layout checks, then pytest (tests/)
+    make test     # build, the own layout checks, then pytest (tests/); BUILT=1: pytest alone
 
 `make build`, `make check` (the own layout checks, `python -m motif_bank.checks build`), `make signoff`
 and `make clean` do one step each. build also turns the default pattern tests/cases/default_pattern.hex
@@ -56,8 +56,9 @@ requirements.txt when it is missing or older than that list (`make venv` does on
 hand, `. .venv/bin/activate` first. `make signoff` runs
 `signoff run` on each configuration, signoff/rf16x16.toml and signoff/primitives.toml, with
 `-j JOBS`, JOBS = min(cores, available memory / 3.5 GiB), since one ngspice run of the whole macro
-peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions, `make test`, signoff/pending, then
-`signoff run` on each configuration with `-j W`; it fails when either signoff run exits non-zero.
+peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions, `make check`, signoff/pending, then
+`signoff run` on each configuration with `-j W` while `make test BUILT=1` runs pytest beside it; it
+fails when pytest fails or either signoff run exits non-zero.
 
 Only a run whose last line says `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on signoff/pending: the project is not finished.

@@ -266,7 +266,15 @@ outside", so the fault is caught. read_ns at each corner of the faulted run:
 | | | | | fs_1v98_85 | 1.5431 |
 
 The faulted read fails at one corner, by 8 ps: the fault is caught by the length the rule picks and no
-more. A later change that speeds this read by 8 ps at ss_1v62_85 (a re-routed RBL, a stronger sense)
+more.
+
+Since that run cost 21 access runs nearly in series (signoff gives a fault max(1, W / faults) workers),
+the [[fault]] now names a command that simulates only that corner, `signoff sim signoff/rf16x16.toml
+access --corner ss_1v62_85 -j 1`, and is caught where it prints "row read_access, missed"
+(architecture, section 8): two runs, the command on a clean copy and on the patched one. Its first
+trial (`signoff run signoff/rf16x16.toml --only faults -j 1` on the working tree of this change, with the
+draw of docs/cycle.md running beside it): clean copy "row read_access, met: 2.2503 ns (at most 3) at
+ss_1v62_85", patched copy "row read_access, missed: 3.0082 ns (at most 3) at ss_1v62_85". A later change that speeds this read by 8 ps at ss_1v62_85 (a re-routed RBL, a stronger sense)
 leaves it uncaught; the sweep is then repeated with the same rule, not the limit moved.
 
 ## Time

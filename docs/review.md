@@ -1,19 +1,18 @@
 # motif-bank: review table
 
 One row for each finding of the design review, naming what the project has that shows it. Parts of
-release 0.1 (the workload on the macro, the fault swapped_address_lines) are not built yet; those rows
-say so. Findings of the project's own issues follow their sections (P1 to P4: layout primitives). The status is that of the runs named in this file, and of nothing else.
+release 0.1 (the workload on the macro) are not built yet; those rows say so. Findings of the project's own issues follow their sections (P1 to P4: layout primitives). The status is that of the runs named in this file, and of nothing else.
 
 | ID | Finding | What shows it | Status |
 |---|---|---|---|
 | O1 | Falling CLK edge races: precharge, WWL and RA latch against the RD latch closing | cycle bench at 21 corners with a same-address read-during-write, printing the RD-latch-closed to RBL-rise margin (architecture, section 3) | partly: the clock cell mb_clkd (CLKD, PHL = !CLK & !CLKD) is built (issue 4); the write bench shows WWL rising 1.01 to 2.05 ns after CLK falls and falling 0.31 to 0.59 ns after it rises, at 21 corners; issue 10 (docs/rf16x16.md): the read input latches take their own enable mb_phlr = NOR(CLK, CLKD) beside them, since mb_clkd's PHL, loaded by the 16 WWL drivers across the macro, held the RA latches open past the 0.3 ns hold at ss_1v62_85 and ss_1v62_m20 (access read 0xFFFF, read_ns 10 ns there); with mb_phlr the access bench reads every word at 21 corners on the extraction (docs/access.md). The margin: cycle bench (issue 11): section "Cycle bench (issue 11)" below |
-| O2, L2 | One decoder for both ports hides an address swap | [[fault]] swapped_address_lines at the write decoder's inputs, to fail spec:workload_errors | not built yet (no decoders; todo:fault:swapped_address_lines on signoff/pending) |
+| O2, L2 | One decoder for both ports hides an address swap | [[fault]] swapped_address_lines at the write decoder's inputs, to fail spec:workload_errors | built: the two ports have their own decoder instances; tests/faults/swapped_address_lines.patch swaps WA[0] and WA[1] at the write decoder's inputs, schematic and layout; [[fault]] fails spec:pattern_errors, the pattern bench at tt (every row written and read back, docs/pattern.md), since the workload is not in signoff yet (architecture, section 8): 138 wrong bits patched, 0 clean, in `signoff sim` runs of each copy; the workload's own catch waits for the workload bench |
 | O3, L4 | A missing default pattern loads zeros and passes | make's hex-to-include step and the harness's distinct-words check; pytest cases: missing file, garbled line, 15 lines, two equal words | built (docs/controller.md): rtl/pattern_vh.py stops the build on a missing file, a line not of 4 hex digits (5 cases) or a count other than 16, naming file and line; the harness raises bad_pattern on two equal words (tests/test_rtl.py, in Icarus). The workload bench itself is not in sign-off yet |
 | O4, L5 | The first poll after reset reads never-written content | Icarus test of the reset sequence (KNOB never x, equal to pattern word 0); workload from a random initial state | partly: tb_rf_ctrl checks at every edge that KNOB is never x and is the last word-0 read (pattern word 0 from reset on) and that no read reaches a never-written word; the workload deck starts the macro from a seeded word a row, not yet run in sign-off |
 | O5 | A tapless bitcell has no body terminals | mb_bit8t has body ports VPB, VNB; it is signed off as a row cell between the tap cell mb_tap (`[library] tap = "mb_tap"`, docstring of motif_bank/cells/bit8t.py); signoff items drc, lvs and pex of mb_bit8t (signoff/rf16x16.toml) and of the tiled sample mb_bit8t_4x4 (signoff/primitives.toml); tests/test_taps.py stands in for mb_tap's LVS, tests/test_straps.py and `make check` for mb_tapstrap's | drc, lvs and pex of mb_bit8t pass (the run quoted below; again in the CI run on 8b8a6f6). In that run's extraction of mb_bit8t every NMOS body is on VNB and every PMOS body on VPB. Tap straps: the tiler places mb_tapstrap (motif_bank/primitives/tap_strap.py, at the bitcell's height, word lines carried through, met2 VDD and VSS straps) before column 0, after every 2 columns and after the last in mb_bit8t_4x4, whose schematic ties VPB to VDD and VNB to VSS: drc, lvs (128 devices, 22 ports) and pex pass in the CI run on 8b8a6f6, and the strap check finds its 12 declared straps drawn and tied. lvs of mb_tap and of mb_tapstrap are open ('tool:' rows on signoff/pending: no device). mb_bit8t_2x2, the earlier hand-placed sample (in the run quoted below), is replaced by mb_bit8t_4x4 |
 | O6 | An idle cycle discharges RBL | RWL = decode(RA) & CLK & REN_q; read_energy stretch figure compared once with C_RBL x vdd^2 x bits switched | built (issue 10): RWL = decode(RA_l) & REN_l & CLK in mb_wldrv2 inside mb_rf16x16; the access bench's energy_pj on the extraction, 2.7758 pJ at tt (2.10 to 3.52 pJ over 21 corners), against a hand estimate of 2.394 pJ from the pex netlist's node capacitances, of which the RBL term C_RBL x vdd^2 x 8 bits is 0.448 pJ (docs/access.md, Hand check of energy_pj on the extraction) |
 | L1 | narrowed_pulldown can't be caught by hold_snm | the sweep below; [[fault]] narrowed_pulldown in signoff/rf16x16.toml; its listed-miss row on signoff/pending | sweep run: the fault's least hold SNM over five corners is 587.5 mV, against 200 mV; the review's 587 / 587 / 524 mV are reproduced within 1 mV. The fault is planted; in the CI run on 2f56779 signoff's faults check shows it open (no item of spec:hold_snm went from pass to fail), as listed on signoff/pending |
-| L3 | A slow faulted read voids the run | access bench with its measured high phases 10 ns or more (architecture, section 2), words written through the write port; [[fault]] long_read_stack to fail spec:read_access with a finite read_ns | built (issue 10): the access bench's measured high phases are 10 ns, as architecture section 2 now sets; words written through the write port; a bit that never crosses gives the window's length as read_ns (a planted wrong read on the schematic gave 10.0000 and the reasons, docs/access.md). long_read_stack at 0.94 um, the first length over 3 ns in the macro (ss_1v62_85 3.0082 ns): [[fault]] in signoff/rf16x16.toml; caught in `bash .ci/run` on a clean clone of 0b7c944: read_ns 3.0082 ns at ss_1v62_85, printed at all 21 corners (0.9532 to 3.0082; docs/access.md) |
+| L3 | A slow faulted read voids the run | access bench with its measured high phases 10 ns or more (architecture, section 2), words written through the write port; [[fault]] long_read_stack to fail spec:read_access with a finite read_ns | built (issue 10): the access bench's measured high phases are 10 ns, as architecture section 2 now sets; words written through the write port; a bit that never crosses gives the window's length as read_ns (a planted wrong read on the schematic gave 10.0000 and the reasons, docs/access.md). long_read_stack at 0.94 um, the first length over 3 ns in the macro (ss_1v62_85 3.0082 ns): [[fault]] in signoff/rf16x16.toml; caught in `bash .ci/run` on a clean clone of 0b7c944: read_ns 3.0082 ns at ss_1v62_85, printed at all 21 corners (0.9532 to 3.0082; docs/access.md). Now a [[fault]] command that runs the access bench at ss_1v62_85 alone (two runs, not 21): clean 2.2503 ns met, patched 3.0082 ns missed (docs/access.md) |
 | B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: `bash .ci/run` on a clean clone of 2f56779 (8 cores, 6 workers) took 2 min 34 s wall; its signoff spec check took 68 s; the bitcell benches' CPU time is below. On 8b8a6f6, with signoff/primitives.toml added to CI: 3 min 30 s wall on the same machine; `signoff run signoff/primitives.toml -j 6` 36.7 s user (section "Layout primitives"). Macro benches, issue 10 (docs/rf16x16.md, Cost): access at 21 corners 2,094 CPU-s, leakage at tt 190 CPU-s, one faulted access corner 90 CPU-s (the fault runs 21); with the cycle bench and workload still to come the sum heads to about 200 CPU-min against 150, cuts listed there; `bash .ci/run` on a clean clone of 0b7c944 (W = 6): 25 min 54 s wall, 4,667 CPU-s user; spec 525 s and faults 666 s of it |
 | B2 | The default solver is too slow | `[spice] options = "klu"` in signoff/rf16x16.toml; re-measure on the real extraction | KLU is selected (ngspice 45 here prints "Compiled with KLU Direct Linear Solver"); re-measured on the extracted array with its write port (3,124 transistors; section "Array and write port (issue 4)"): 30 ns took 1.16 min with KLU and 3.16 min without, peak 2.52 GB; the whole macro: not laid out yet; the whole macro (issue 10; 3,452 devices, 3,401 fF of wiring): one extracted access transient of 66 ns at tt with KLU took 1 min 57 s wall and 113 s CPU, 3.07 GB peak, within the 2-minute budget (docs/rf16x16.md) |
 | B3 | The workload exceeds its budget and the 30-min run limit | workload CPU time per corner | not built yet |

@@ -1,0 +1,61 @@
+# Pattern bench
+
+The pattern bench writes every row of the extracted mb_rf16x16 and reads each back through the read
+port, with both ports working in every cycle. It is the address check of architecture section 8: the
+planted fault swapped_address_lines must fail it, and it costs one run at tt in signoff's spec check
+and one in the fault's. cycle_errors holds both ports at 21 corners (docs/cycle.md); this bench adds
+the rows that the cycle bench never writes.
+
+benches/pattern_gen.py writes benches/pattern.sp; benches/pattern_post.py prints the figures. The row
+pattern_errors of signoff/rf16x16.toml holds errors at 0, at tt only.
+
+## Sequence
+
+17 rising edges, 10 ns apart from 2 ns, with the interface at its limits (benches/stimulus.py, as in the
+cycle bench: inputs valid from 1.0 ns before to 0.3 ns after each edge, 0.2 ns transitions, the
+inverse outside that window; 20 fF on each RD bit). Row k holds the default pattern's word k, nibbles
+{k, ~k, k, ~k} (architecture, section 6), so the 16 words are distinct.
+
+| Edge | Write port | Read port |
+|---|---|---|
+| 0 | row 0 | idle (REN low) |
+| k = 1 to 15 | row k | row k - 1, written at the edge before |
+| 16 | idle (WEN low) | row 15 |
+
+The deck sets no .ic: the rows start where the operating point puts them, so that a fault in the layout
+shows. It runs 172 ns and saves v(vdd), CLK and RD.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| errors | RD bits that differ from the word of the row read, each read compared 3 ns after its edge and 0.1 ns before the next (for edge 16, before 172 ns, where an edge would come); bits above vdd/2 are 1 |
+| wrong_reads | sample points with any wrong bit |
+
+A missing or garbled waveform file, or a CLK more than 0.5 ns from its edges, fails the run.
+tests/test_pattern.py holds the plan, the deck against its generator, a bit just either side of vdd/2
+at both sample points, rows 1 and 2 swapped, and the bad files.
+
+## Results
+
+`signoff sim signoff/rf16x16.toml pattern --corner tt -j 1`, on the working tree of this change,
+beside six runs of the cycle bench's draw:
+
+| Copy | errors | wrong_reads | CPU (user) | Wall | Peak memory |
+|---|---|---|---|---|---|
+| clean | 0 | 0 | 332 s | 5 min 38 s | 3.07 GB |
+| swapped_address_lines applied, built | 138 | 16 | 362 s | 6 min 9 s | 3.07 GB |
+
+CPU, wall and memory are /usr/bin/time -v of the whole command (extraction, ngspice and the post).
+
+## Second reading
+
+The faulted count, by hand from the plan. With WA[0] and WA[1] swapped at the write decoder, the write
+meant for row k lands in row s(k), s exchanging address bits 0 and 1. Rows 2, 6, 10 and 14 then hold
+the word meant for rows 1, 5, 9 and 13, written an edge earlier: each read shows word r - 1 in place of
+word r; the two differ in 8 bits (1 and 2, 5 and 6, 9 and 10, 13 and 14 each differ in two bits of a
+nibble), 64 bits over both samples.
+Rows 1, 5, 9 and 13 are read at the very edge whose write lands in them, so each read shows the row's
+old content, the operating point's: the post printed 6FC0, EFFF, 4FFF and 7FFF against the words 1E1E, 5A5A,
+9696 and D2D2, which differ in 10, 9, 9 and 9 bits, 74 over both samples. 64 + 74 = 138, as
+printed; rows 0, 3, 4, 7, 8, 11, 12 and 15 read right.
