@@ -57,8 +57,8 @@ crossing itself would.
 
 ## Runs on the schematic
 
-`signoff sim /tmp/helpers/acc/dev.toml access --schematic --corner C -j 1`, a scratch configuration with
-cells = ["mb_rf16x16"], schematic = "/tmp/lead/sch/{cell}.spice" (a rendering of
+`signoff sim DEV access --schematic --corner C -j 1`, where DEV is a scratch configuration (not kept) with
+cells = ["mb_rf16x16"], schematic = "SCH/{cell}.spice" (SCH: a scratch folder holding a rendering of
 motif_bank/cells/rf16x16.py made before its layout existed), [spice] options = "klu". One corner a run, one at a time.
 Not the extraction: read_access is judged on signoff's pex netlist (the section after next).
 
@@ -90,7 +90,7 @@ not a void run.
 ## Second simulation: the read column bench (read_ns)
 
 docs/read_column.md's bench reads one column of the same read port with its own deck and its own
-figures. Run on the same schematic cells at tt (the subcircuits of /tmp/lead/sch/mb_rf16x16.spice, one
+figures. Run on the same schematic cells at tt (the subcircuits of SCH/mb_rf16x16.spice, one
 file a cell: `python3 benches/char/read_column.py -j 1 --corner tt --netlists DIR`, 135 CPU-s, READ
 COLUMN PASS):
 
