@@ -26,7 +26,9 @@ module workload (
     reg  [1:0]  phase;
     reg  [15:0] lfsr;
     reg  [5:0]  count;
-    reg  [3:0]  next_read;
+    reg  [15:0] unread;
+    reg  [3:0]  lowest;
+    integer     n;
     reg         opt_wr, opt_ptr, opt_rd;
     reg  [3:0]  opt_wa, opt_ra;
     reg  [15:0] opt_wd;
@@ -62,7 +64,23 @@ module workload (
 
     wire [15:0] lfsr_next = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
 
-    // optimiser: the seeded writes (word 0, a named word or the ring pointer), then every archive word
+    // words written at the macro's pins and not read since, as they stand after this edge; a read at
+    // the edge of a write to the same word returns the old word, so the write stays unread
+    wire [15:0] unread_next = (unread & ~((ren ? 16'd1 : 16'd0) << ra)) | ((wen ? 16'd1 : 16'd0) << wa);
+
+    always @(posedge clk)
+        unread <= rst ? 16'd0 : unread_next;
+
+    // the lowest archive word unread after this edge: a word whose read is on the pins now is not asked for
+    always @* begin
+        lowest = 4'd0;
+        for (n = 15; n >= 1; n = n - 1)
+            if (unread_next[n])
+                lowest = n[3:0];
+    end
+
+    // optimiser: the seeded writes (word 0, a named word or the ring pointer) with an archive read of an
+    // unread word beside them, then the archive words still unread
     always @(posedge clk) begin
         if (rst_count != 2'd3)
             rst_count <= rst_count + 2'd1;
@@ -70,7 +88,6 @@ module workload (
             phase <= LOAD;
             lfsr <= SEED;
             count <= 6'd0;
-            next_read <= 4'd1;
             opt_wr <= 1'b0;
             opt_ptr <= 1'b0;
             opt_wa <= 4'd0;
@@ -81,6 +98,8 @@ module workload (
             case (phase)
                 LOAD: if (ready) phase <= WRITE;
                 WRITE: begin
+                    opt_rd <= lowest != 4'd0;
+                    opt_ra <= lowest;
                     if (count == WRITES) begin
                         opt_wr <= 1'b0;
                         phase <= READ;
@@ -96,18 +115,13 @@ module workload (
                     end
                 end
                 READ: begin
-                    if (opt_rd && grant) begin
-                        if (next_read == 4'd15) begin
-                            opt_rd <= 1'b0;
-                            count <= 6'd0;
-                            phase <= DRAIN;
-                        end else begin
-                            next_read <= next_read + 4'd1;
-                            opt_ra <= next_read + 4'd1;
-                        end
+                    if (lowest == 4'd0) begin
+                        opt_rd <= 1'b0;
+                        count <= 6'd0;
+                        phase <= DRAIN;
                     end else begin
                         opt_rd <= 1'b1;
-                        opt_ra <= next_read;
+                        opt_ra <= lowest;
                     end
                 end
                 DRAIN: begin

@@ -11,7 +11,7 @@ from stimulus import macro_ports  # noqa: E402
 
 PERIOD = 10.0
 FIRST_EDGE = 5.0
-EDGES = 80                      # the harness raises done at its 79th edge (tests/rtl/tb_workload.v)
+EDGES = 66                      # the harness raises done at its 65th edge (tests/rtl/tb_workload.v)
 STOP = FIRST_EDGE + PERIOD * (EDGES - 1) + 2.0
 POWER_UP_SEED = 6012            # the macro's storage at power-up: a fixed pseudo-random word a row
 HARNESS = "$ROOT/build/cosim/workload.so"

@@ -83,16 +83,17 @@ def harness_run(tmp_path, include=COSIM, defines=()):
     code, out = icarus(tmp_path, "tb_workload", [ROOT / "tests" / "rtl" / "tb_workload.v", HARNESS] + RTL,
                        include, defines)
     assert code == 0, out
-    found = re.search(r"errors = (\d+) done = (\d) bad_pattern = (\d) edges = (\d+)", out)
+    found = re.search(r"errors = (\d+) done = (\d) bad_pattern = (\d) edges = (\d+) unread = (\d)", out)
     return tuple(int(x) for x in found.groups())
 
 
 def test_harness_with_the_model_as_macro(tmp_path):
-    assert harness_run(tmp_path) == (0, 1, 0, plan.EDGES - 1)
+    # every archive word read since its last write when done rises
+    assert harness_run(tmp_path) == (0, 1, 0, plan.EDGES - 1, 0)
 
 
 def test_harness_counts_a_swapped_write_address(tmp_path):
-    errors, done, bad, _ = harness_run(tmp_path, defines=["SWAP_WA"])
+    errors, done, bad, _, _ = harness_run(tmp_path, defines=["SWAP_WA"])
     assert errors > 0 and done == 1 and bad == 0
 
 

@@ -23,7 +23,8 @@ module tb_workload;
     initial begin
         wait (done === 1'b1 || edges == 200);
         #1;
-        $display("errors = %0d done = %0d bad_pattern = %0d edges = %0d", errors, done, bad_pattern, edges);
+        $display("errors = %0d done = %0d bad_pattern = %0d edges = %0d unread = %0d", errors, done, bad_pattern, edges,
+                 harness.unread[15:1] != 15'd0);
         $finish;
     end
 endmodule
