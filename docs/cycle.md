@@ -85,17 +85,16 @@ prints its error count before the run fails on a WWL that never falls.
 
 ## Results at 21 corners
 
-`signoff sim signoff/rf16x16.toml cycle -j 6`, on the working tree that became aba530a (the same deck
-and figures):
+`signoff sim signoff/rf16x16.toml cycle -j 6` on 801b39e:
 
 | Corner | errors | rd_latch_to_rbl_ns (edge) | wwl_fall_to_wbl_ns (edge) |
 |---|---|---|---|
-| tt | 0 | 0.5136 (3) | 0.4008 (2) |
+| tt | 0 | 0.5137 (3) | 0.4008 (2) |
 | tt_1v62_m20 | 0 | 0.7436 (7) | 0.5817 (1) |
 | tt_1v62_85 | 0 | 0.7341 (1) | 0.5807 (4) |
 | tt_1v98_m20 | 0 | 0.3474 (2) | 0.2566 (2) |
 | tt_1v98_85 | 0 | 0.4393 (3) | 0.3345 (4) |
-| ss_1v62_m20 | 0 | 0.8186 (6) | 0.5962 (2) |
+| ss_1v62_m20 | 0 | 0.8186 (6) | 0.5965 (2) |
 | ss_1v62_85 | 0 | 0.8286 (7) | 0.5976 (2) |
 | ss_1v98_m20 | 0 | 0.3901 (3) | 0.2595 (1) |
 | ss_1v98_85 | 0 | 0.4748 (2) | 0.3421 (1) |
@@ -103,7 +102,7 @@ and figures):
 | ff_1v62_85 | 0 | 0.6459 (3) | 0.5686 (2) |
 | ff_1v98_m20 | 0 | 0.2872 (2) | 0.2500 (2) |
 | ff_1v98_85 | 0 | 0.3827 (6) | 0.3197 (2) |
-| sf_1v62_m20 | 0 | 0.7830 (4) | 0.5861 (2) |
+| sf_1v62_m20 | 0 | 0.7830 (4) | 0.5862 (2) |
 | sf_1v62_85 | 0 | 0.7723 (4) | 0.6030 (4) |
 | sf_1v98_m20 | 0 | 0.3586 (7) | 0.2729 (2) |
 | sf_1v98_85 | 0 | 0.4317 (4) | 0.3332 (4) |
@@ -113,17 +112,32 @@ and figures):
 | fs_1v98_85 | 0 | 0.4431 (7) | 0.3205 (2) |
 
 cycle_errors is met at all 21 corners (0 bits). The least rd_latch_to_rbl_ns is 0.2872 ns at
-ff_1v98_m20 and the least wwl_fall_to_wbl_ns 0.2429 ns at fs_1v98_m20. rbl_op_min_v is vdd to the
-fourth decimal at every corner. Both margins shrink with supply: at 1.98 V the clock cell's delay
-chain (gate length 0.5 um) and the write flip-flops are fastest against the word-line gates.
-Edge 2, the worst hold margin at most corners, follows the write of ~A to row 6: every bit line
-moves.
+ff_1v98_m20 and the least wwl_fall_to_wbl_ns 0.2429 ns at fs_1v98_m20. At the end of the long high
+phase every RBL is at vdd to the fourth decimal. Both margins shrink with supply: at 1.98 V the
+clock cell's delay chain (gate length 0.5 um) and the write flip-flops are fastest against the
+word-line gates. Edge 2, the worst hold margin at most corners, follows the write of ~A to row 6:
+every bit line moves.
+
+## Mismatch draw
+
+`signoff sim signoff/rf16x16.toml cycle --corner tt --samples 200 --seed 1131 -j 6`, on 3b5f77b (the
+deck, post and netlists of 801b39e): all 200 samples ran to their figures, none void; errors = 0 in
+every sample, every RBL at vdd at the end of the long high phase.
+
+| Figure | Nominal tt | Mean of 200 | Sigma (signoff) | Least | Greatest |
+|---|---|---|---|---|---|
+| rd_latch_to_rbl_ns | 0.5137 | 0.5226 | 0.013 | 0.4817 (sample 11310090) | 0.5494 |
+| wwl_fall_to_wbl_ns | 0.4008 | 0.3983 | 0.0138 | 0.3589 (sample 11310158) | 0.4456 |
+
+It took 2 h 53 min wall and 61,240 s user (/usr/bin/time -v), with other runs beside it at times. An
+earlier start of the same draw was cut off after 182 samples by a restart of the machine, with no void
+among them; the draw above was run again from the start.
 
 ## Second readings
 
-Margins, by hand at ff_1v98_m20 (a run of the committed deck with benches/run_deck.py on the
-extraction, which gives the same two figures as signoff's run there). The waveform points on either
-side of each crossing, interpolated linearly:
+Margins, by hand at ff_1v98_m20, on a run of aba530a's deck with benches/run_deck.py on the
+extraction; its sequence is the one of 801b39e, and both give 0.2872 and 0.2500 ns there. The
+waveform points on either side of each crossing, interpolated linearly:
 
 | Crossing | Points (ns, V) | Crossing at |
 |---|---|---|
@@ -137,26 +151,27 @@ So rd_latch_to_rbl_ns = 27.8147 - 27.5274 = 0.2873 ns (the post: 0.2872) and wwl
 22.7158 - 22.4657 = 0.2501 ns (the post: 0.2500).
 
 Error count, against a hand count on two faulted copies of signoff's extracted netlist (scratch
-runs of signoff's own run.sp for the corner):
+runs of signoff's own run deck for the corner):
 
-- WA0 and WA1 swapped at the write decoder's twelve input gates, tt. The swap exchanges rows 5 and
-  6 and rows 9 and 10 and leaves 3 and 15, so the words land in other written rows, and row 5 keeps
-  the .nodeset's FFFF until edge 1's write of ~A. Counted from the plan: the reads at edges 1 to 7
-  are wrong in 8, 16, 16, 2, 2, 14 and 14 bits, twice each (144), and rows 5, 6, 9 and 10 store the
-  wrong word in 2, 2, 14 and 14 bits (32): 176. The post printed rd_errors = 144, stored_errors = 32,
-  errors = 176, and each wrong word it named is the one counted. It then failed the run, as it
-  should: WWL5 never falls after edge 0's write, which went to row 6.
-- The keeper's pfet moved off RBL (its RBL terminal on VDD, gate still on SB), sf_1v62_m20: every RBL
-  leaks down in the operating point, so all 16 RD bits read 0. The post printed op_errors = 16 and
-  rbl_op_min_v = 0.0968 V; the read column bench found 0.097 V there without the keeper
-  (docs/read_column.md).
+- WA0 and WA1 swapped at the write decoder's twelve input gates, tt, aba530a's deck (the same
+  sequence and starting storage). The swap exchanges rows 5 and 6 and rows 9 and 10 and leaves 3 and
+  15, so the words land in other written rows, and row 5 keeps its starting FFFF until edge 1's write
+  of ~A. Counted from the plan: the reads at edges 1 to 7 are wrong in 8, 16, 16, 2, 2, 14 and 14
+  bits, twice each (144), and rows 5, 6, 9 and 10 store the wrong word in 2, 2, 14 and 14 bits (32):
+  176. The post printed rd_errors = 144, stored_errors = 32, errors = 176, and each wrong word it
+  named is the one counted. It then failed the run, as it should: WWL5 never falls after edge 0's
+  write, which went to row 6.
+- The keeper's pfet moved off RBL (its RBL terminal on VDD, gate still on SB), sf_1v62_m20, 801b39e:
+  every RBL leaks down in the long high phase, so all 16 RD bits end at 0. The post printed
+  long_errors = 16 and rbl_long_min_v = 0.0968 V; the read column bench found 0.097 V there without
+  the keeper (docs/read_column.md).
 
 ## Cost
 
 | Run | CPU | Wall |
 |---|---|---|
-| one corner (tt, ss_1v62_m20, ff_1v98_m20, three at once; benches/run_deck.py, the run's own CPU time) | 253, 212 and 241 s | the same |
-| 21 corners: `signoff sim signoff/rf16x16.toml cycle -j 6` (/usr/bin/time, signoff and every child) | 5,329 s user (88.8 min) | 17 min 23 s |
+| one corner, 801b39e (tt samples 11310010 and 11310030 beside three other runs; /usr/bin/time of ngspice) | 286 and 388 s user | not taken |
+| 21 corners: `signoff sim signoff/rf16x16.toml cycle -j 6` on 801b39e (/usr/bin/time, signoff and every child) | 6,287 s user (104.8 min) | 19 min 14 s |
 
-A run holds the operating point (alone, in a trial deck at sf_1v62_m20: 70 Newton iterations, 32 s) and 85 ns
-of transient; it peaks at 3,076 MB (/usr/bin/time), as the access run does.
+A run is 85 ns of sequence and the long high phase (about 440 points); it peaks at 3,076 MB
+(/usr/bin/time), as the access run does.

@@ -260,9 +260,9 @@ on 801b39e: errors = 0 at all 21 corners.
 | O1 | Falling CLK edge races | cycle bench: a same-address read-during-write at edge 3 returns the old word, the next read the new; rd_latch_to_rbl_ns at every read, held above 0 by the row rd_latch_margin | met: least 0.2872 ns at ff_1v98_m20 |
 | S1 | An idle read cycle corrupts RD | cycle bench: REN 1, 0, 1 at edges 4 to 6; RD compared twice in the idle cycle | met: RD holds 5B3D at both points, 21 corners |
 | S4 | The cycle bench's sample point is undefined | cycle bench: every read compared 3 ns after its edge and 0.1 ns before the next | met: 14 sample points, 0 wrong bits, 21 corners |
-| R1 | A 1 us long read cannot fail | cycle bench: the long high phase, 1 s with CLK and REN held high from the state its .ic lines set (row 5 ones, the 15 others zeros), every RD bit 1 at its end (docs/cycle.md) | see the runs below |
+| R1 | A 1 us long read cannot fail | cycle bench: the long high phase, 1 s with CLK and REN held high from the state its .ic lines set (row 5 ones, the 15 others zeros), every RD bit 1 at its end (docs/cycle.md) | met: long_errors = 0 at 21 corners and in 200 samples at tt; with the keeper moved off RBL it gives 16 (docs/cycle.md, "Second readings") |
 | R3 | What CLKD starts also ends late | cycle bench: RA, REN, WA, WD and WEN change at the 0.3 ns hold at every edge | met: no wrong bit at 21 corners |
-| C1 | An operating point loses its .nodeset when ngspice steps gmin | 5 of 89 samples (seed 1131, tt, aba530a) stored near 0.8 V and the post refused them; .nodeset on the write flip-flops (2662eec) and a 1 pS shunt on every node (290b8fd) each left a nominal corner stepping gmin (sf_1v98_m20, sf_1v62_m20) | the long high phase as a 1 s transient from .ic, which a transient's first solution holds through gmin stepping (the read column bench's method) | sf_1v62_m20, sf_1v98_m20, tt and samples 11310010 and 11310030 give errors = 0; the 21 corners and the 200-sample draw below |
+| C1 | An operating point loses its .nodeset when ngspice steps gmin | 5 of 89 samples (seed 1131, tt, aba530a) stored near 0.8 V and the post refused them; .nodeset on the write flip-flops (2662eec) and a 1 pS shunt on every node (290b8fd) each left a nominal corner stepping gmin (sf_1v98_m20, sf_1v62_m20) | the long high phase as a 1 s transient from .ic, which a transient's first solution holds through gmin stepping (the read column bench's method) | sf_1v62_m20, sf_1v98_m20, tt and samples 11310010 and 11310030 give errors = 0; so do the 21 corners and all 200 samples of seed 1131 at tt on 3b5f77b, none void (docs/cycle.md, "Mismatch draw") |
 | R5 | The write port's hold margin is never printed | cycle bench: wwl_fall_to_wbl_ns at every edge after a write, a write of ~A to the next row among them; held above 0 by the row wwl_hold_margin | met: least 0.2429 ns at fs_1v98_m20 |
 
 ## Hold SNM post at the rail corner (issue 8)
