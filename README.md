@@ -58,7 +58,8 @@ hand, `. .venv/bin/activate` first. `make signoff` runs
 `-j JOBS`, JOBS = min(cores, available memory / 3.5 GiB), since one ngspice run of the whole macro
 peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions, `make check`, signoff/pending, then
 `signoff run` on each configuration with `-j W` while `make test BUILT=1` runs pytest beside it; it
-fails when pytest fails or either signoff run exits non-zero.
+fails when pytest fails or either signoff run exits non-zero. On 8 cores and 23 GB (W = 6) it took
+30 min 8 s on f4674d6 (docs/verification.md); each worker needs about 3.5 GB.
 
 Only a run whose last line says `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on signoff/pending: the project is not finished.

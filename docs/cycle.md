@@ -173,5 +173,9 @@ runs of signoff's own run deck for the corner):
 | one corner, 801b39e (tt samples 11310010 and 11310030 beside three other runs; /usr/bin/time of ngspice) | 286 and 388 s user | not taken |
 | 21 corners: `signoff sim signoff/rf16x16.toml cycle -j 6` on 801b39e (/usr/bin/time, signoff and every child) | 6,287 s user (104.8 min) | 19 min 14 s |
 
+In CI (`bash .ci/run` on a clean clone of f4674d6, 8 cores, W = 6) the whole signoff spec check, the
+cycle bench's 21 runs among its others, took 1,494 s, and the whole run 30 min 8 s wall
+(docs/verification.md).
+
 A run is 85 ns of sequence and the long high phase (about 440 points); it peaks at 3,076 MB
 (/usr/bin/time), as the access run does.

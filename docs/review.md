@@ -13,7 +13,7 @@ release 0.1 (the workload on the macro) are not built yet; those rows say so. Fi
 | O6 | An idle cycle discharges RBL | RWL = decode(RA) & CLK & REN_q; read_energy stretch figure compared once with C_RBL x vdd^2 x bits switched | built (issue 10): RWL = decode(RA_l) & REN_l & CLK in mb_wldrv2 inside mb_rf16x16; the access bench's energy_pj on the extraction, 2.7758 pJ at tt (2.10 to 3.52 pJ over 21 corners), against a hand estimate of 2.394 pJ from the pex netlist's node capacitances, of which the RBL term C_RBL x vdd^2 x 8 bits is 0.448 pJ (docs/access.md, Hand check of energy_pj on the extraction) |
 | L1 | narrowed_pulldown can't be caught by hold_snm | the sweep below; [[fault]] narrowed_pulldown in signoff/rf16x16.toml; its listed-miss row on signoff/pending | sweep run: the fault's least hold SNM over five corners is 587.5 mV, against 200 mV; the review's 587 / 587 / 524 mV are reproduced within 1 mV. The fault is planted; in the CI run on 2f56779 signoff's faults check shows it open (no item of spec:hold_snm went from pass to fail), as listed on signoff/pending |
 | L3 | A slow faulted read voids the run | access bench with its measured high phases 10 ns or more (architecture, section 2), words written through the write port; [[fault]] long_read_stack to fail spec:read_access with a finite read_ns | built (issue 10): the access bench's measured high phases are 10 ns, as architecture section 2 now sets; words written through the write port; a bit that never crosses gives the window's length as read_ns (a planted wrong read on the schematic gave 10.0000 and the reasons, docs/access.md). long_read_stack at 0.94 um, the first length over 3 ns in the macro (ss_1v62_85 3.0082 ns): [[fault]] in signoff/rf16x16.toml; caught in `bash .ci/run` on a clean clone of 0b7c944: read_ns 3.0082 ns at ss_1v62_85, printed at all 21 corners (0.9532 to 3.0082; docs/access.md). Now a [[fault]] command that runs the access bench at ss_1v62_85 alone (two runs, not 21): clean 2.2503 ns met, patched 3.0082 ns missed (docs/access.md) |
-| B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: `bash .ci/run` on a clean clone of 2f56779 (8 cores, 6 workers) took 2 min 34 s wall; its signoff spec check took 68 s; the bitcell benches' CPU time is below. On 8b8a6f6, with signoff/primitives.toml added to CI: 3 min 30 s wall on the same machine; `signoff run signoff/primitives.toml -j 6` 36.7 s user (section "Layout primitives"). Macro benches, issue 10 (docs/rf16x16.md, Cost): access at 21 corners 2,094 CPU-s, leakage at tt 190 CPU-s, one faulted access corner 90 CPU-s (the fault runs 21); with the cycle bench and workload still to come the sum heads to about 200 CPU-min against 150, cuts listed there; `bash .ci/run` on a clean clone of 0b7c944 (W = 6): 25 min 54 s wall, 4,667 CPU-s user; spec 525 s and faults 666 s of it |
+| B1 | signoff overruns 60 min | each issue that adds a bench reports its CPU time; CI wall time in the closing note | partly: `bash .ci/run` on a clean clone of 2f56779 (8 cores, 6 workers) took 2 min 34 s wall; its signoff spec check took 68 s; the bitcell benches' CPU time is below. On 8b8a6f6, with signoff/primitives.toml added to CI: 3 min 30 s wall on the same machine; `signoff run signoff/primitives.toml -j 6` 36.7 s user (section "Layout primitives"). Macro benches, issue 10 (docs/rf16x16.md, Cost): access at 21 corners 2,094 CPU-s, leakage at tt 190 CPU-s, one faulted access corner 90 CPU-s (the fault runs 21); with the cycle bench and workload still to come the sum heads to about 200 CPU-min against 150, cuts listed there; `bash .ci/run` on a clean clone of 0b7c944 (W = 6): 25 min 54 s wall, 4,667 CPU-s user; spec 525 s and faults 666 s of it. With the cycle and pattern benches, long_read_stack by command and pytest beside signoff, on f4674d6: 30 min 8 s wall, 8,965 CPU-s user, spec 1,494 s, faults 267 s (docs/verification.md); the workload is not in it yet, and no two-core run was made |
 | B2 | The default solver is too slow | `[spice] options = "klu"` in signoff/rf16x16.toml; re-measure on the real extraction | KLU is selected (ngspice 45 here prints "Compiled with KLU Direct Linear Solver"); re-measured on the extracted array with its write port (3,124 transistors; section "Array and write port (issue 4)"): 30 ns took 1.16 min with KLU and 3.16 min without, peak 2.52 GB; the whole macro: not laid out yet; the whole macro (issue 10; 3,452 devices, 3,401 fF of wiring): one extracted access transient of 66 ns at tt with KLU took 1 min 57 s wall and 113 s CPU, 3.07 GB peak, within the 2-minute budget (docs/rf16x16.md) |
 | B3 | The workload exceeds its budget and the 30-min run limit | workload CPU time per corner | not built yet |
 | B4 | Eight workers exhaust memory | .ci/run prints W = min(cores, available memory / 3.5 GiB) and the peak memory it planned for; the Makefile's JOBS by the same rule | in .ci/run and the Makefile; the CI run on 2f56779 printed W = 6 (cores 8, available 23.1 GiB) and 21.0 GiB planned |
@@ -248,7 +248,7 @@ Review rows of this issue (second review S, read-port review R; the runs named a
 | R1 | A 1 us long read cannot fail, and costs 100,000 time points | the long high phase as a 1 s transient from the precharged state (about 120 points; an .op lands on either of two states), with and without the keeper | read column bench, run final: with the keeper RD = 1 at all 21 corners; without it RD = 0 at the ten -20 C corners (not at 85 C: the precharge pfet's off current wins there). Cycle bench: cycle bench (issue 11): section "Cycle bench (issue 11)" below |
 | R2 | The keeper turns long_read_stack into a void run | read column bench --sweep: read-stack QB device of one cell lengthened, keeper in place | threshold on one column 0.92 um (ss_1v62_85, 3.007 ns, RD crossing; 0.90 um: 2.963 ns, every corner under 3 ns); past about 2 um RD never crosses. Issue 10: the access bench prints the window's length where a bit never crosses; on the extracted macro the same rule gives 0.94 um (0.92 um: 2.9902 ns, under the limit; 0.94 um: 3.0082 ns at ss_1v62_85), the length of tests/faults/long_read_stack.patch (docs/access.md) |
 | R3 | What CLKD starts also ends late | RA/REN latches and precharge on !CLK & !CLKD (mb_latch EN = PHL; mb_rdctl PHLB = CLK | CLKD) | read column bench, run final: RA changes at the 0.3 ns hold and no other RWL rises above 4.4 mV at any corner (ss_1v62_85). Cycle bench: cycle bench (issue 11): section "Cycle bench (issue 11)" below |
-| R4 | The budgets do not add up | CPU time per bench and per fault in each closing note; CI wall time | issue 10 (docs/rf16x16.md, Cost): access 34.9 CPU-min at 21 corners, its fault about as much again, leakage 3.2; with the cycle bench (about 55) and the workload with its fault (72 at the 12-minute ceiling) the sum comes to about 200 CPU-min against 150; the cuts are listed there, first swapped_address_lines at tt alone |
+| R4 | The budgets do not add up | CPU time per bench and per fault in each closing note; CI wall time | issue 10 (docs/rf16x16.md, Cost): access 34.9 CPU-min at 21 corners, its fault about as much again, leakage 3.2; with the cycle bench (about 55) and the workload with its fault (72 at the 12-minute ceiling) the sum comes to about 200 CPU-min against 150; the cuts are listed there, first swapped_address_lines at tt alone. Done on f4674d6: long_read_stack runs its one failing corner by command, swapped_address_lines is caught by the 17-cycle pattern bench at tt (docs/pattern.md), pytest runs beside signoff, the workload is 65 edges (1,520 CPU-s at tt); CI 30 min 8 s on 8 cores without the workload (docs/verification.md) |
 
 ## Cycle bench (issue 11)
 

@@ -91,8 +91,9 @@ post), on the working tree of this issue before its commit:
 | fault long_read_stack, one corner (ss_1v62_85, patched copy) | 1 min 33 s | 90 s | 3.07 GB |
 
 The one transient is 66 ns of the access deck with KLU and parasitics "c": 1.95 min against the 2-minute
-budget, with 3 s to spare. The fault re-runs the access row at all 21 corners, about the access run's
-35 CPU-min again.
+budget, with 3 s to spare. The fault re-ran the access row at all 21 corners, about the access run's
+35 CPU-min again; since f4674d6 its command runs ss_1v62_85 alone (docs/access.md), and the CI figures
+of that commit are in docs/verification.md.
 
 The macro's benches so far, per signoff run: access 34.9 + fault long_read_stack about 35 + leakage 3.2
 = about 73 CPU-min, beside the bitcell benches (a few CPU-min). To come: the cycle bench at 21 corners

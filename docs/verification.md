@@ -29,3 +29,23 @@ The whole command took 2,337 s user and 39 min 26 s wall (/usr/bin/time -v), ext
 The device models dominate each transient: loading the matrix takes 63 to 65 % of it, factorising 24 %.
 The cycle bench's two operating points from .ic, 62 to 112 s, are a third of its run: the access and
 pattern decks start from a plain operating point in 2 to 6 s.
+
+## CI
+
+`bash .ci/run` on a clean clone of f4674d6 with ../shared beside it and an empty HOME, alone on this
+machine (8 cores, 23 GB, W = 6): 30 min 8 s wall, 8,965 s user and 165 s system (/usr/bin/time -v),
+both signoff runs SIGNOFF OPEN with only pending rows open, 660 tests passed. The checks' own times,
+as signoff printed them:
+
+| Step | Time |
+|---|---|
+| rf16x16: lock, lef, drc, lvs, pex | 37 s |
+| rf16x16: spec (access and cycle at 21 corners, pattern and leakage at tt, the bitcell benches) | 1,494 s |
+| rf16x16: faults (narrowed_pulldown, long_read_stack by command at ss_1v62_85, swapped_address_lines on pattern_errors) | 267 s |
+| primitives: every check | 12 s |
+| pytest, 660 tests, beside the signoff runs (`make test BUILT=1`) | 470 s |
+
+The set-up before signoff (venv, tool versions, `make check` with the build and the cosim library) was
+not timed on its own; signoff's printed times add up to about the whole wall time, so they overlap
+with it or with each other in part. That is within the 45 min of architecture section 8 on 8 cores,
+with 15 min to spare; the workload at three corners (about 25 CPU-min each) is not in it yet. No run pinned to two cores was made.
