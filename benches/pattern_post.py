@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent / "char"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pattern_gen as plan  # noqa: E402
+from cycle_post import supply, word  # noqa: E402
 from read_column_calc import crossing, level_at  # noqa: E402
 from wrdata import CurveError, blocks  # noqa: E402
 
@@ -40,13 +41,6 @@ def read_waves(path):
     return waves
 
 
-def supply(waves):
-    v = waves["vdd"]
-    if v.min() <= 0 or v.max() - v.min() > 1e-3:
-        raise CurveError(f"v(vdd) is not a steady supply: {v.min():.4f} to {v.max():.4f} V")
-    return float(v.mean())
-
-
 def rises(waves, vdd):
     """CLK through vdd/2 rising at each edge of the plan, each within EDGE_SLACK_NS of its nominal time."""
     found = []
@@ -59,8 +53,8 @@ def rises(waves, vdd):
 
 
 def word_at(waves, at, vdd):
-    """RD at time `at`: bits above vdd/2 are 1; at or below, 0."""
-    return sum(1 << j for j in range(BITS) if level_at(waves["time"], waves[f"rd{j}"], at) > vdd / 2)
+    """RD at time `at`, by the cycle bench's rule."""
+    return word([level_at(waves["time"], waves[f"rd{j}"], at) for j in range(BITS)], vdd)
 
 
 def errors(waves):
