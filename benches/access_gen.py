@@ -52,7 +52,7 @@ set wr_vecnames
 set wr_singlescale
 * only what access_post.py measures (architecture, section 2: decks save only measured nets)
 save @VECS@
-* steps of at most 100 ps, as the read column bench (docs/read_column.md)
+* steps of at most 100 ps, as the read column bench (doc/read_column.md)
 tran 10p @STOP@ 0 100p
 wrdata access.dat @VECS@
 .endc

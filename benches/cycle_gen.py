@@ -124,7 +124,7 @@ wrdata cycle.dat @TRAN@
 let vtop = v(vdd)[0]
 set vtop = "$&vtop"
 * long high phase: CLK and REN held high from the .ic state for 1 s; steps of up to 10 ms, nothing
-* switches; Gear, since trapezoidal steps that long ring on a settled RBL (docs/read_column.md)
+* switches; Gear, since trapezoidal steps that long ring on a settled RBL (doc/read_column.md)
 @HELD@
 option method=gear
 tran 1u @LONG@ 0 10m

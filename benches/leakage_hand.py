@@ -9,7 +9,7 @@ across it in that state (its gate at its source's rail, drain at the other rail)
 of two or three off devices in series between the rails. The current of each kind of device
 comes from one small ngspice run at the corner: one device (or stack) alone, gate and body at the
 source, the drain at vdd from the source (the same W and L as in the cell). The sum over OFF is
-the hand sum; docs/leakage.md has the table and the comparison.
+the hand sum; doc/leakage.md has the table and the comparison.
 
     python3 benches/leakage_hand.py [--corner tt --temp 27 --vdd 1.8] [--bench-ua X]
 
@@ -106,7 +106,7 @@ OFF = [
 
 # The bench's figure must lie within this factor of the hand sum, either way: tight enough that a
 # figure off by 2 (a state, a sense or a unit wrong) fails, loose enough for what the sum leaves
-# out, the junctions of devices with both ends at one rail (docs/leakage.md).
+# out, the junctions of devices with both ends at one rail (doc/leakage.md).
 AGREE = 1.1
 
 

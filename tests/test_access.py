@@ -2,7 +2,7 @@
 
 No simulation: the waveforms are the synthetic ones of tests/cases/access_cases.py (piecewise linear, so
 every crossing and charge is known by hand). The bench itself runs with `signoff sim CONFIG access`
-(docs/access.md).
+(doc/access.md).
 """
 import re
 import subprocess

@@ -4,7 +4,7 @@ The deck's own checks (the checkerboard stored and read, the current positive, f
 within 1 % between 5 and 10 us) run on stand-ins of mb_rf16x16 whose current and storage nets are
 known (tests/cases/leakage_stand_in.py): a case just inside and just past each limit, a settle in
 both directions, a missing array and a garbled netlist. The hand sum's parsing and comparison are
-tested on written outputs. The comparison itself (docs/leakage.md): the bench on the schematic at
+tested on written outputs. The comparison itself (doc/leakage.md): the bench on the schematic at
 tt against the hand sum at tt.
 """
 import math
@@ -178,7 +178,7 @@ def test_hand_table_names_devices_of_the_schematic():
 
 
 def test_bench_on_the_schematic_agrees_with_the_hand_sum_at_tt(tmp_path):
-    """The comparison of docs/leakage.md: the whole macro's schematic, tt, 1.8 V, 27 C (about 100 s
+    """The comparison of doc/leakage.md: the whole macro's schematic, tt, 1.8 V, 27 C (about 100 s
     of ngspice and 2.8 GB)."""
     from motif_bank.cells import module
     cell = tmp_path / "mb_rf16x16.spice"

@@ -2,7 +2,7 @@
 
 No simulation: the waveforms are the synthetic ones of tests/cases/read_column_cases.py (piecewise
 linear, so every crossing is known by hand), the netlist snippets are written here. The bench itself
-runs with `python3 benches/char/read_column.py` (docs/read_column.md).
+runs with `python3 benches/char/read_column.py` (doc/read_column.md).
 """
 import re
 import sys

@@ -201,7 +201,7 @@ let ts = tstop
 set ts = "$&ts"
 if run_tran = 1
   save v(clk) v(ren_l) v(re) v(phlb) v(rbl0) v(sb0) v(rd0) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
-  * steps of at most 100 ps: crossings within 10 ps of a 20 ps run at tt (docs/read_column.md)
+  * steps of at most 100 ps: crossings within 10 ps of a 20 ps run at tt (doc/read_column.md)
   tran 10p $ts 0 100p
   wrdata read_column_case{$&rd_case}.dat v(clk) v(ren_l) v(re) v(phlb) v(rbl0) v(sb0) v(rd0) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
   * edge 2 (12 ns), through vdd/2, seconds; read_column_calc.py finds the same from the waveform
@@ -222,7 +222,7 @@ if run_op = 1
   alter @vra3[pwl] = [ 0 0 1 0 ]
   save v(rbl0) v(sb0) v(rd0) v(ren_l) v(rwl5) v(re) v(phlb)
   * 1 s of high phase in steps of up to 10 ms: nothing switches, so about 120 points; the column's
-  * leakage moves a keeper-less RBL within about 5 ms at the slowest corner seen (docs/read_column.md);
+  * leakage moves a keeper-less RBL within about 5 ms at the slowest corner seen (doc/read_column.md);
   * Gear, since trapezoidal steps of 10 ms ring by a few tenths of a millivolt on a settled RBL
   option method=gear
   tran 1u 1 0 10m

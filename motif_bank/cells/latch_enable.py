@@ -4,7 +4,7 @@ design review, finding R3), one NOR2 in a gate row as tall as mb_latch, so that 
 mb_clkd's PHL also drives the sixteen write word-line drivers across the macro, and through that load
 and its two buffer stages it fell more than 0.3 ns after CLK rose at ss, 1.62 V: the RA latches were
 still open when RA changed at its hold limit, and a second read word line rose (the access bench on the
-extracted mb_rf16x16, docs/rf16x16.md). This NOR serves the five latches alone: CLK rising turns on its
+extracted mb_rf16x16, doc/rf16x16.md). This NOR serves the five latches alone: CLK rising turns on its
 nfet, one stage, so the latches close with the rising edge. The schematic is the template
 mb_phlr.spice.j2; the lanes are the layout.
 """

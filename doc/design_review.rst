@@ -1,0 +1,239 @@
+Design review
+=============
+
+One row for each finding of the design review of the architecture and of the project's own (W1, C1,
+P1 to P4): the failing case, its severity, the fix or why there is none, and the test or run that
+shows it now; S1 to S5 are cases 1 to 5 of the second review. Severity is the design review's where
+it gives one (V1 to V5); otherwise high where the macro or its controller would read, write or be
+built wrongly or sign-off could not finish, medium where a check could miss such a case or a run
+costs too much, low for area or a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 7 30 33
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - O1
+     - The falling CLK edge races: precharge, WWL and the RA latch against the RD latch closing
+     - high
+     - RWL falls and the RD latch closes on CLK fall; precharge, WWL and the read latches start on
+       !CLK & !CLKD (mb_clkd, mb_phlr)
+     - cycle bench, 21 corners, 801b39e: a same-address read-during-write returns the old word,
+       then the new; rd_latch_to_rbl_ns least 0.2872 ns at ff_1v98_m20 (doc/cycle.md)
+   * - O2, L2
+     - A swap of address lines shared by both ports is a correct memory
+     - medium
+     - two decoder instances; the fault swaps WA[0] and WA[1] at the write decoder's inputs,
+       schematic and layout
+     - [[fault]] swapped_address_lines on spec:pattern_errors, pattern bench at tt: 138 wrong bits
+       patched, 0 clean (doc/pattern.md), as architecture section 8 budgets it; the workload on the
+       patched macro has not been run
+   * - O3, L4
+     - A missing default pattern loads zeros and passes
+     - high
+     - rtl/pattern_vh.py stops the build on a missing file, a line not of 4 hex digits or a count
+       other than 16, naming file and line; the harness raises bad_pattern on two equal words
+     - tests/test_rtl.py in Icarus (doc/controller.md); the workload bench's post fails a run
+       whose bad_pattern is high; workload_errors met at its three corners (CI on 83e8f12)
+   * - O4, L5
+     - The first poll after reset reads never-written content
+     - high
+     - REN low until word 0 is written; KNOB resets to pattern word 0; no never-written word is
+       compared
+     - tb_rf_ctrl (tests/test_rtl.py): KNOB never x and the last word-0 read from reset on
+       (doc/controller.md); the workload from a seeded word a row: errors 0 at tt, ss_1v62_85
+       and ff_1v98_m20 (CI on 83e8f12)
+   * - O5
+     - A tapless bitcell has no body terminals
+     - high
+     - body ports VPB and VNB on mb_bit8t, a row cell between mb_tap cells; mb_tapstrap columns in
+       tiled arrays
+     - drc, lvs and pex of mb_bit8t and mb_bit8t_4x4 pass in CI on 8b8a6f6 (doc/bitcell.md,
+       doc/primitives.md); lvs of mb_tap and mb_tapstrap are 'tool:' rows, tests/test_taps.py and
+       tests/test_straps.py stand in
+   * - O6
+     - An idle cycle discharges RBL
+     - medium
+     - RWL = decode(RA_l) & REN_l & CLK in mb_wldrv2
+     - access bench on the extraction: energy_pj 2.7758 pJ at tt against a hand sum of 2.394 pJ,
+       the RBL term 0.448 pJ (doc/access.md, Hand check of energy_pj on the extraction)
+   * - L1
+     - narrowed_pulldown can't be caught by hold_snm
+     - low
+     - none: no pull-down width the models allow drops hold SNM below 200 mV; planted, a listed
+       miss on signoff/pending
+     - benches/char/pulldown_sweep.py: the fault's least hold SNM 587.5 mV over five corners
+       (doc/bitcell.md, narrowed_pulldown sweep); [[fault]] printed open in CI on 2f56779
+   * - L3
+     - A slow faulted read voids the run instead of failing it
+     - medium
+     - measured high phases of 10 ns (architecture, section 2); words written through the write
+       port; a bit that never crosses gives the window's length as read_ns
+     - [[fault]] long_read_stack by command at ss_1v62_85: clean 2.2503 ns met, patched 3.0082 ns
+       missed (doc/access.md, Fault long_read_stack on the extraction); in CI on f4674d6
+   * - B1
+     - signoff overruns 60 min
+     - high
+     - the budget of architecture section 8: 45 min on 8 cores at W = 6; KLU, parasitics "c",
+       faults by command
+     - CI on 83e8f12: 39 min 59 s wall on 8 cores with the workload in; no two-core run
+       (doc/verification.md, CI)
+   * - B2
+     - The default solver is too slow
+     - medium
+     - ``[spice] options = "klu"`` in signoff/rf16x16.toml
+     - one extracted access transient of the macro, 66 ns at tt: 1 min 57 s wall, 113 s CPU
+       (doc/rf16x16.md, Cost); the write half 1.16 min with KLU, 3.16 min without
+       (doc/array_ports.md, Run time and memory)
+   * - B3
+     - The workload exceeds its budget and signoff's 30-min run limit
+     - high
+     - 65 edges, the 24 writes of the brief's floor; the deck at reltol 3e-3 and a 1 ns step cap
+       (RD edges within 8.8 ps of ngspice's defaults); the bench's minutes = 60
+     - 759 to 836 s a corner with six at once, 6 to 16 % over the 12 min of architecture section 8
+       (doc/controller.md, doc/verification.md, ngspice settings); in CI on 83e8f12 726 to 814 s
+   * - B4
+     - Eight workers exhaust memory
+     - high
+     - W = min(cores, available memory / 3.5 GiB) in .ci/run, and the Makefile's JOBS by the same
+       rule
+     - CI on 2f56779 printed W = 6 (8 cores, 23.1 GiB available) and 21.0 GiB planned
+   * - S1
+     - An idle read cycle corrupts RD
+     - high
+     - REN through mb_latch; RWL = DEC & CLK & REN_l (mb_wldrv2), RE = CLK & REN_l (mb_rdctl)
+     - cycle bench, REN 1, 0, 1: RD holds 5B3D at both sample points, 21 corners, 801b39e
+       (doc/cycle.md); the access bench's first read after idle, worst 2.3102 ns (doc/access.md)
+   * - S2
+     - A high RBL floats for the whole high phase
+     - high
+     - a keeper in mb_rbl: pfet 0.84/1.0 um, gate SB
+     - cycle bench's long high phase: long_errors 0 at 21 corners and in 200 samples at tt, 16
+       with the keeper moved off RBL (doc/cycle.md)
+   * - S3
+     - The capacitor bank follows RD
+     - high
+     - open: the bank takes KNOB[15:0] (architecture, section 9); todo:block:capbank on
+       signoff/pending
+     - open: a transient check that the bank's control bits stay still through word-0 polls and
+       archive reads
+   * - S4
+     - The cycle bench's sample point is undefined
+     - medium
+     - every read compared 3 ns after its edge and 0.1 ns before the next
+     - cycle bench: 14 sample points, 0 wrong bits, 21 corners, 801b39e (doc/cycle.md); the
+       pattern bench samples the same way (doc/pattern.md)
+   * - S5
+     - Read access has no load, slew or set-up
+     - medium
+     - 0.2 ns transitions, set-up 1.0 ns, hold 0.3 ns, 20 fF on each RD bit (architecture,
+       section 3), in the access, cycle and pattern benches
+     - access bench on the extraction: read_ns 2.4229 ns worst at ss_1v62_m20 (doc/access.md);
+       the Liberty view is open (todo:view:liberty)
+   * - R1
+     - A 1 us long read cannot fail, and costs 100,000 time points
+     - medium
+     - the long high phase as a 1 s transient from .ic, about 430 points, every RD bit 1 at its end
+     - cycle bench: long_errors 0 at 21 corners and in 200 samples at tt (doc/cycle.md); the read
+       column bench without the keeper: RD 0 at the ten -20 C corners (doc/read_column.md)
+   * - R2
+     - The keeper turns long_read_stack into a void run
+     - medium
+     - read_ns is the window's length where RD never crosses; the fault's length, 0.94 um, from a
+       sweep with the keeper in place
+     - extracted macro at ss_1v62_85: 0.92 um 2.9902 ns, 0.94 um 3.0082 ns (doc/access.md, Fault
+       long_read_stack on the extraction); tests/faults/long_read_stack.patch
+   * - R3
+     - What CLKD starts also ends late
+     - high
+     - precharge, WWL and the RA/REN latches on !CLK & !CLKD: mb_phlr for the latches, PHLB =
+       CLK | CLKD in mb_rdctl
+     - cycle bench, inputs changing at the 0.3 ns hold: no wrong bit at 21 corners, 801b39e
+       (doc/cycle.md); read column bench: no other RWL above 4.4 mV (doc/read_column.md)
+   * - R4
+     - The budgets do not add up
+     - medium
+     - the cuts of architecture section 8: long_read_stack by command, swapped_address_lines on the
+       17-cycle pattern bench at tt, pytest beside signoff, a 65-edge workload
+     - CI on 83e8f12: 39 min 59 s on 8 cores, 10,921 CPU-s, spec 2,037 s, faults 313 s
+       (doc/verification.md); the workload 726 to 814 s a corner in it
+   * - R5
+     - The write port's hold margin is never printed
+     - medium
+     - the cycle bench prints wwl_fall_to_wbl_ns after a write of ~A to the next row, held above 0
+       by wwl_hold_margin
+     - cycle bench: least 0.2429 ns at fs_1v98_m20, 801b39e (doc/cycle.md)
+   * - V1
+     - The Liberty check cannot run in CI at any corner count
+     - high
+     - open: the Liberty view is not built (todo:view:liberty)
+     - open: the one-corner measurement and the netlist digest test
+   * - V2
+     - CI cost over budget
+     - high
+     - the budget of architecture section 8: 45 min on 8 cores, 100 min on 2 measured; pytest
+       beside signoff, faults by command, the pattern bench
+     - CI on a clean clone of 83e8f12: 39 min 59 s wall on 8 cores, spec 2,037 s, faults 313 s;
+       one extracted run's split on 3b5f77b; the workload deck's settings (doc/verification.md);
+       open: no two-core run, the access deck still 66 ns
+   * - V3
+     - The Liberty allows what the contract forbids
+     - medium
+     - open: min_period, min_pulse_width, max_transition and max_capacitance in every Liberty
+       file, corners paired by role (architecture, section 12)
+     - open: the Liberty view and rf_top are not built (todo:view:liberty)
+   * - V4
+     - The LEF fails signoff's lef check and hides antennas
+     - medium
+     - open: obstruction from li1 to met3 and on met4, antenna areas on every pin (architecture,
+       section 12)
+     - open: the LEF of mb_rf16x16 is not built (todo:view:lef); lef passes on mb_bit8t and mb_tap
+       (doc/bitcell.md)
+   * - V5
+     - Primitive ranges from model bins fail LVS and DRC
+     - low
+     - open: ranges from logic rules (architecture, section 13); each primitive is signed off at
+       its default instance alone
+     - signoff/primitives.toml at the default instances (doc/primitives.md)
+   * - W1
+     - The write flip-flops' new data outrun WWL's fall
+     - high
+     - mb_wrdrv passes D through two inverters of L = 0.8 um first
+     - write bench, extracted: least 0.362 ns at ff_1v98_m20 (doc/array_ports.md, Finding W1);
+       the cycle bench's wwl_hold_margin (R5)
+   * - C1
+     - An operating point loses its .nodeset when ngspice steps gmin
+     - medium
+     - the long high phase as a 1 s transient from .ic, which holds through gmin stepping
+     - cycle bench: 21 corners on 801b39e and 200 samples of seed 1131 at tt on 3b5f77b, none
+       void, errors 0 (doc/cycle.md, Mismatch draw)
+   * - P1
+     - The switch that switch_ron forces holds 167 fF at A when off
+     - medium
+     - none in the switch: the capacitor bank is designed with its off capacitance
+       (todo:block:capbank)
+     - benches/char/switch_coff.sp on the extraction: 167.25 fF at tt, 176.72 fF at ss_1v62_m20
+       (doc/primitives.md, Findings P1 to P4)
+   * - P2
+     - A strap column every 8 bit columns breaks the 15 um tap rule
+     - high
+     - a strap column every 6 bit columns in mb_array16x16
+     - Magic's drc of 16 x 16 tiles: every 7 and 8 fail LU.2/LU.3, every 6 passes
+       (doc/primitives.md); tests/test_array16x16.py: farthest diffusion 12.945 um
+   * - P3
+     - The guard ring costs area around the macro
+     - low
+     - none: the rings nest around any box; mb_rf16x16 grows 9.6 um an axis (macro_area, a
+       stretch row)
+     - mb_guardring 118.54 um2, the hand sum (doc/primitives.md); the rings are 15.5 % of the
+       macro (doc/rf16x16.md, Area split)
+   * - P4
+     - The mirror's mismatch is judged by no row
+     - medium
+     - W/L 4/8 um a side
+     - 200 samples at tt: at most 1.21 % (seed 7319) and 1.25 % (seed 4411, 9906ce2), against
+       3.34 % at 4/4 (doc/primitives.md)

@@ -35,11 +35,12 @@ ports, the clock cell, the read latches' enable mb_phlr, the write word-line pai
 and an n-well guard ring; signals routed on met3 and met4 by motif_bank/primitives/router.py), with
 its benches access (read_ns, energy_pj), leakage (array_ua) and cycle (errors, with the two timing
 margins rd_latch_to_rbl_ns and wwl_fall_to_wbl_ns) and pattern (every row written and read back at
-tt), and the faults long_read_stack and swapped_address_lines (docs/rf16x16.md, docs/access.md,
-docs/leakage.md, docs/cycle.md). The controller rtl/rf_ctrl.v, the behavioural model
-rtl/rf_model.v and the workload's harness are written and tested in Icarus (docs/controller.md); the
-workload bench on the extracted macro and the hand-over views are not in sign-off yet; signoff/pending lists each of them, so `make` ends with SIGNOFF OPEN,
-not PASS.
+tt), and the faults long_read_stack and swapped_address_lines (doc/rf16x16.md, doc/access.md,
+doc/leakage.md, doc/cycle.md). The controller rtl/rf_ctrl.v, the behavioural model
+rtl/rf_model.v and the workload's harness are tested in Icarus, and the bench workload runs them
+against the extracted macro at the three corners of workload_errors (doc/controller.md). The
+hand-over views are not built yet; signoff/pending lists them, so `make` ends with SIGNOFF OPEN, not
+PASS.
 
 ## Commands
 
@@ -59,7 +60,8 @@ hand, `. .venv/bin/activate` first. `make signoff` runs
 peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions, `make check`, signoff/pending, then
 `signoff run` on each configuration with `-j W` while `make test BUILT=1` runs pytest beside it; it
 fails when pytest fails or either signoff run exits non-zero. On 8 cores and 23 GB (W = 6) it took
-30 min 8 s on f4674d6 (docs/verification.md); each worker needs about 3.5 GB.
+40 min on 83e8f12 (doc/verification.md); each worker needs about 3.5 GB. A run on two cores has not
+been measured yet.
 
 Only a run whose last line says `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on signoff/pending: the project is not finished.
@@ -82,7 +84,7 @@ failed is on signoff/pending: the project is not finished.
     signoff/      NAME.toml, locked NAME.limits.toml, pending
     tests/        pytest; tests/cases/ (own inputs); tests/fixtures/ (from elsewhere);
                   tests/faults/*.patch; tests/rtl/ (Icarus)
-    docs/         datasheet (generated, with its generator), review table, notes
+    doc/          datasheet (generated, with its generator), design review table, notes
     build/        generated, never committed
 
 `python -m motif_bank build` writes build/gds/CELL.gds, build/spice/CELL.spice, for row cells

@@ -29,7 +29,7 @@ Rows 5 and 10 differ in every address bit, WORD and ~WORD in every data bit, and
 RD bit changes in both measured reads, each bit once in each direction over the two. The measured high
 phases are 10 ns (design review, L3). The deck saves only v(vdd), CLK, RD0..15 and the VDD source's
 current (architecture, section 2), and runs 66 ns of transient with steps of at most 100 ps (the read
-column bench's step; docs/read_column.md), with KLU.
+column bench's step; doc/read_column.md), with KLU.
 
 ## The figures (benches/access_post.py)
 
@@ -89,7 +89,7 @@ not a void run.
 
 ## Second simulation: the read column bench (read_ns)
 
-docs/read_column.md's bench reads one column of the same read port with its own deck and its own
+doc/read_column.md's bench reads one column of the same read port with its own deck and its own
 figures. Run on the same schematic cells at tt (the subcircuits of SCH/mb_rf16x16.spice, one
 file a cell: `python3 benches/char/read_column.py -j 1 --corner tt --netlists DIR`, 135 CPU-s, READ
 COLUMN PASS):
@@ -104,7 +104,7 @@ The two agree within 1.2 %; the column bench's deck adds 10 fF of wire on each o
 the macro's schematic does not hold, and which makes its reads a little slower. A factor of 2 or a
 swapped edge (timing from CLK falling, or the first crossing instead of the last) would not agree.
 
-Against the column bench's figure on the extracted cells (read_ns 1.104 ns at tt, docs/read_column.md) the
+Against the column bench's figure on the extracted cells (read_ns 1.104 ns at tt, doc/read_column.md) the
 schematic macro is 2.2 times faster. The column bench's split shows where: CLK to RWL 0.343 ns extracted
 against 0.159 on the schematic, RWL to RBL 0.312 against 0.096, sense 0.244 against 0.111, SB to RD 0.180
 against 0.132. The schematic's devices carry no drain and source areas (ad = as = 0 in the kit's
@@ -142,7 +142,7 @@ sum leaves out. A factor of 2 (vdd^2 for vdd, both windows' charge, the read or 
 sign) would not agree; nor would counting all 16 RD bits as rising (+0.59 pJ) or dropping the 20 fF loads
 (-0.52 pJ).
 
-On the extraction the RBL term becomes 8 x 19 to 24 fF x 3.24 V^2 = 0.49 to 0.62 pJ (docs/read_column.md's
+On the extraction the RBL term becomes 8 x 19 to 24 fF x 3.24 V^2 = 0.49 to 0.62 pJ (doc/read_column.md's
 RBL capacitance at tt), about 0.4 to 0.5 pJ more, and RE, REB, RWL, SB and RD gain their junctions and
 wire (about 10 fF on each of RE and REB by the column bench's estimate, 0.065 pJ): expect about 1.9 to
 2.1 pJ at tt. The check on the extraction follows below.
@@ -183,7 +183,7 @@ slower of the two at every corner on the extraction. read_energy (stretch, no li
 2.10 to 3.52 pJ over the corners, following vdd^2 (tt 2.7758 x (1.62 / 1.8)^2 = 2.248 against 2.172 and
 2.222 at tt_1v62).
 
-Against the read column bench on the extracted read-port cells (docs/read_column.md, worst 2.084 ns at
+Against the read column bench on the extracted read-port cells (doc/read_column.md, worst 2.084 ns at
 ss_1v62_m20, tt 1.104 ns) the macro is 16 % slower at ss_1v62_m20 and 5 % at tt: the same corner is the
 worst in both, and the macro adds its own wire between the cells (CLK, REN_l, RE and REB across 16
 columns, the word lines from the drivers' columns), which the column bench holds only as 10 fF stand-ins.
@@ -235,7 +235,7 @@ the table, so any row can be redone by hand.
 
 tests/faults/long_read_stack.patch lengthens the read-stack QB device of the cell in row 10, column 0,
 which the read after a read (edge 3) reads as a 0. Its length comes from a sweep on the extracted macro,
-with the rule of the read column sweep (docs/read_column.md): steps of 0.02 um, the first length whose
+with the rule of the read column sweep (doc/read_column.md): steps of 0.02 um, the first length whose
 read is over 3 ns at some corner. Each point: the patch with that length applied to a scratch copy of
 the working tree of issue 10, built, extracted and run by `signoff sim CONFIG access --corner C -j 1`:
 
@@ -273,7 +273,7 @@ the [[fault]] now names a command that simulates only that corner, `signoff sim 
 access --corner ss_1v62_85 -j 1`, and is caught where it prints "row read_access, missed"
 (architecture, section 8): two runs, the command on a clean copy and on the patched one. Its first
 trial (`signoff run signoff/rf16x16.toml --only faults -j 1` on the working tree of this change, with the
-draw of docs/cycle.md running beside it): clean copy "row read_access, met: 2.2503 ns (at most 3) at
+draw of doc/cycle.md running beside it): clean copy "row read_access, met: 2.2503 ns (at most 3) at
 ss_1v62_85", patched copy "row read_access, missed: 3.0082 ns (at most 3) at ss_1v62_85". A later change that speeds this read by 8 ps at ss_1v62_85 (a re-routed RBL, a stronger sense)
 leaves it uncaught; the sweep is then repeated with the same rule, not the limit moved.
 
@@ -282,5 +282,5 @@ leaves it uncaught; the sweep is then repeated with the same rule, not the limit
 On the extraction: one corner (tt, alone on the machine, `signoff sim CONFIG access --corner tt -j 1`)
 took 1 min 57 s wall and 113 s CPU, 3.07 GB peak (/usr/bin/time -v of the whole command): within the
 2-minute budget of one macro transient (architecture, section 8). The 21 corners on 5 workers: 8 min 25 s
-wall, 2,094 CPU-s. On the schematic about 55 CPU-s a corner. docs/rf16x16.md puts these beside the other
+wall, 2,094 CPU-s. On the schematic about 55 CPU-s a corner. doc/rf16x16.md puts these beside the other
 benches' cost.

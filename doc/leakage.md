@@ -36,7 +36,7 @@ low, no port enabled, checkerboard stored; it bounds the array's own leakage fro
 
 | Run | Netlist | Corner | array_ua | Settle (5 us, 10 us) | CPU | Wall | Peak memory |
 |---|---|---|---|---|---|---|---|
-| `signoff sim DEV leakage --corner tt --schematic -j 1` (DEV: a scratch configuration on the schematic, as in docs/access.md) | schematic | tt, 1.8 V, 27 C | 0.072843 uA (row met on the schematic) | 0.0728711, 0.072843 uA | 97 s | 98 s | 2.78 GB |
+| `signoff sim DEV leakage --corner tt --schematic -j 1` (DEV: a scratch configuration on the schematic, as in doc/access.md) | schematic | tt, 1.8 V, 27 C | 0.072843 uA (row met on the schematic) | 0.0728711, 0.072843 uA | 97 s | 98 s | 2.78 GB |
 | benches/run_deck.py | schematic | ff_1v98_85 (information) | 12.4024 uA | 12.4024, 12.4024 uA | 105 s | 105 s | 2.79 GB |
 | `signoff sim CONFIG leakage --corner tt -j 1` (issue 10's working tree before its commit; CONFIG holds mb_wwldrv2, mb_phlr, mb_rf16x16 and the benches of signoff/rf16x16.toml) | signoff's pex of the laid-out macro | tt, 1.8 V, 27 C | 0.0729625 uA (row met) | 0.0731498, 0.0729625 uA | 190 s | 194 s | 3.08 GB |
 

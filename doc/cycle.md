@@ -59,7 +59,7 @@ That happened on aba530a at 5 of the first 89 mismatch samples of seed 1131 (the
 11310010 failed after 2,327) and 1 pS from every node to ground (290b8fd; sf_1v62_m20 stepped gmin
 and stored FFFF in every row). A transient's first solution instead holds the .ic nodes in every
 iteration, gmin stepping included, and from there the circuit settles as it would. The read column
-bench finds its long high phase the same way (docs/read_column.md). With this deck sf_1v62_m20,
+bench finds its long high phase the same way (doc/read_column.md). With this deck sf_1v62_m20,
 sf_1v98_m20, tt and samples 11310010 and 11310030 all give errors = 0 (scratch runs of the deck with
 those samples' headers).
 
@@ -164,7 +164,7 @@ runs of signoff's own run deck for the corner):
 - The keeper's pfet moved off RBL (its RBL terminal on VDD, gate still on SB), sf_1v62_m20, 801b39e:
   every RBL leaks down in the long high phase, so all 16 RD bits end at 0. The post printed
   long_errors = 16 and rbl_long_min_v = 0.0968 V; the read column bench found 0.097 V there without
-  the keeper (docs/read_column.md).
+  the keeper (doc/read_column.md).
 
 ## Cost
 
@@ -175,7 +175,7 @@ runs of signoff's own run deck for the corner):
 
 In CI (`bash .ci/run` on a clean clone of f4674d6, 8 cores, W = 6) the whole signoff spec check, the
 cycle bench's 21 runs among its others, took 1,494 s, and the whole run 30 min 8 s wall
-(docs/verification.md).
+(doc/verification.md).
 
 A run is 85 ns of sequence and the long high phase (about 440 points); it peaks at 3,076 MB
 (/usr/bin/time), as the access run does.

@@ -92,30 +92,16 @@ post), on the working tree of this issue before its commit:
 
 The one transient is 66 ns of the access deck with KLU and parasitics "c": 1.95 min against the 2-minute
 budget, with 3 s to spare. The fault re-ran the access row at all 21 corners, about the access run's
-35 CPU-min again; since f4674d6 its command runs ss_1v62_85 alone (docs/access.md), and the CI figures
-of that commit are in docs/verification.md.
+35 CPU-min again; since f4674d6 its command runs ss_1v62_85 alone (doc/access.md), and the CI figures
+of that commit are in doc/verification.md.
 
-The macro's benches so far, per signoff run: access 34.9 + fault long_read_stack about 35 + leakage 3.2
-= about 73 CPU-min, beside the bitcell benches (a few CPU-min). To come: the cycle bench at 21 corners
-(issue 11; at least 8 cycles of 10 ns, about 90 ns, near 2.5 min a corner at the access deck's rate:
-about 55 CPU-min) and the workload at three corners (issue 12; at its 12-minute ceiling 36 CPU-min, and
-its fault three more runs, 36). The sum, about 200 CPU-min, is about 50 CPU-min over the 150 of
-architecture section 8 (finding R4); on 6 workers it is about 35 min wall, under the 60-minute CI limit
-but over the 30-minute aim. Cuts, in order of what they save for what they give up:
-
-1. swapped_address_lines caught by a [[fault]] command that runs the workload at tt alone, as section 8
-   allows: 24 CPU-min (176 left);
-2. the workload's length set from its measured rate (section 8), not at the 12-minute ceiling: each
-   minute a corner under 12 saves 6 CPU-min with its fault;
-3. the cycle bench held to the 8 cycles the review budgeted (design review B1).
-
-Which of these is needed is known only once the cycle bench and the workload are measured on this
-extraction.
+The cycle bench (doc/cycle.md), the pattern bench (doc/pattern.md) and the workload
+(doc/controller.md) followed; what the whole sign-off costs with them, against the budget of
+architecture section 8, is in doc/verification.md.
 
 CI, whole: `bash .ci/run` on a clean clone of 0b7c944 with ../shared beside it and an empty HOME, on
 this machine alone (W = 6 workers): 25 min 54 s wall, 4,667 CPU-s user and 160 s system
 (/usr/bin/time -v of .ci/run): pytest 5 min 24 s (579 tests), signoff's spec check of
 signoff/rf16x16.toml 525 s, its faults check 666 s (the 21 faulted access runs), both signoff runs
 SIGNOFF OPEN with only pending rows open. That is within the 30-minute aim of architecture section 8,
-with 4 min to spare; the cycle bench and the workload will take it past 30 (about 35 min by the
-estimate above) but not past 60.
+with 4 min to spare.

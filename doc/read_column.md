@@ -9,7 +9,7 @@ waveforms the deck writes), benches/char/read_column.py (the driver), benches/ch
 
 One column of the macro's read path (architecture, section 3), every cell from signoff's extraction:
 mb_clkd; mb_latch for REN and RA[3:0] (EN = PHL = !CLK & !CLKD; in mb_rf16x16 the latches take this
-enable from their own NOR gate mb_phlr, docs/rf16x16.md); the read decoder mb_dec4x16 on RA_l;
+enable from their own NOR gate mb_phlr, doc/rf16x16.md); the read decoder mb_dec4x16 on RA_l;
 8 mb_wldrv2 (RWL = DEC & REN_l & CLK) on the 16 rows of mb_array16x16; column 0's mb_rbl (precharge,
 keeper, sense) and mb_rdlat (RD latch and driver) with 20 fF on RD; mb_rdctl (PHLB, RE, REB). Columns
 1 to 15 have their own mb_rbl and mb_rdlat, so that PHLB, RE and REB carry all 16 columns' gates,

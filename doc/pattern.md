@@ -3,7 +3,7 @@
 The pattern bench writes every row of the extracted mb_rf16x16 and reads each back through the read
 port, with both ports working in every cycle. It is the address check of architecture section 8: the
 planted fault swapped_address_lines must fail it, and it costs one run at tt in signoff's spec check
-and one in the fault's. cycle_errors holds both ports at 21 corners (docs/cycle.md); this bench adds
+and one in the fault's. cycle_errors holds both ports at 21 corners (doc/cycle.md); this bench adds
 the rows that the cycle bench never writes.
 
 benches/pattern_gen.py writes benches/pattern.sp; benches/pattern_post.py prints the figures. The row
