@@ -64,8 +64,9 @@ to 1,419 s). The other decks print times to 1 %, and keep ngspice's defaults.
 
 ## CI
 
-`bash .ci/run` on a clean clone of 83e8f12 with ../shared beside it and an empty HOME, alone on this
-machine (8 cores, 23 GB, W = 6): 39 min 59 s wall, 10,921 s user and 193 s system (/usr/bin/time -v),
+`bash .ci/run` on a clean clone of 83e8f12 with ../shared beside it and an empty HOME, on this
+machine (8 cores, 23 GB, W = 6), with no other simulation running but a few single pytest files of
+the doc move beside it for part of the time: 39 min 59 s wall, 10,921 s user and 193 s system (/usr/bin/time -v),
 both signoff runs SIGNOFF OPEN with only pending rows open, 660 tests passed. The checks' own times,
 as signoff printed them:
 
