@@ -80,8 +80,8 @@ costs too much, low for area or a listed miss.
      - high
      - the budget of architecture section 8: 45 min on 8 cores at W = 6; KLU, parasitics "c",
        faults by command
-     - CI on 83e8f12: 39 min 59 s wall on 8 cores with the workload in; no two-core run
-       (doc/verification.md, CI)
+     - CI on 83e8f12: 39 min 59 s wall on 8 cores with the workload in; on cfd22c5 49 min 28 s,
+       over the 45; no two-core run (doc/verification.md, CI)
    * - B2
      - The default solver is too slow
      - medium

@@ -83,6 +83,12 @@ after the last cycle run, some 20 min into the spec check, and take 726 to 814 s
 folders' times); the pattern run after them, 290 s. long_read_stack printed "row read_access,
 missed", and swapped_address_lines was caught on 138 bits. That is within the 45 min of architecture
 section 8 on 8 cores, with 5 min to spare. The run before the workload was in, on f4674d6, took
-30 min 8 s (8,965 s user; spec 1,494 s, faults 267 s). No run pinned to two cores has been made: at
-this run's 10,921 CPU-s it would take about 91 min on two workers before the serial steps, so the
+30 min 8 s (8,965 s user; spec 1,494 s, faults 267 s). The same command on a clean clone of cfd22c5, which differs from 83e8f12 in documents and comments
+only, took 49 min 28 s wall and 13,935 s user on the same machine (spec 2,580 s, faults 329 s, pytest
+531 s; the workload runs 855 to 954 s): 4 min 28 s over the 45 min, within the 60. Its runs took some
+28 % more CPU for the same decks, so the host was slower than in the run before; with 5 min to spare
+in one run and 4.5 min over in the next, the 45 min on 8 cores is missed as measured, and the cuts
+still open (the access deck at 45 ns, the cycle bench's operating points) are needed. No run pinned
+to two cores has been made: at
+83e8f12's 10,921 CPU-s it would take about 91 min on two workers before the serial steps, so the
 100 min of section 8 is not yet shown either way.
