@@ -13,7 +13,8 @@ EDGES = [2.0 + PERIOD * k for k in range(9)]
 FALLS = [e + PERIOD / 2 for e in EDGES]
 STOP = 85.0
 A, B, C, D, E, G = 0xA5C3, 0xACD2, 0x5B3D, 0x132F, 0x6996, 0x0FF0
-# each read differs from the word RD showed before it in 14 bits or more
+# each read after the first differs from the word RD showed before it in 14 bits or more; the first, from
+# the .ic state's FFFF, in 8
 PLAN = [
     # wen wa  wd           ren ra
     (1, 5, A, 0, 10),                  # read port idle
@@ -57,6 +58,24 @@ def model():
     return reads, mem
 
 
+def initial_word(row):
+    """The word that the .ic lines store in a row: ones in OP_ROW, zeros elsewhere."""
+    return 0xFFFF if row == OP_ROW else 0
+
+
+def final_storage():
+    """{row: word} of all 16 rows after the last edge: the last word written, or the .ic state."""
+    _, mem = model()
+    return {r: mem.get(r, initial_word(r)) for r in range(16)}
+
+
+def hold_reads():
+    """[(k, word)]: each read at edge k whose next edge k + 1 lies in the transient, with the word that RD
+    must keep until rd_hold after edge k + 1."""
+    reads, _ = model()
+    return [(k, reads[k]) for k in range(len(EDGES) - 1) if PLAN[k][3] and EDGES[k + 1] < STOP]
+
+
 def written_rows():
     return sorted({row[1] for row in PLAN[:len(EDGES)] if row[0]})
 
@@ -78,7 +97,7 @@ def tran_vectors():
     vecs += ["v(xdut.re)", "v(xdut.reb)", "v(xdut.phlb)"]
     vecs += [f"v(xdut.wwl{r})" for r in written_rows()]
     vecs += [f"v(xdut.{n}{j})" for j in range(BITS) for n in ("wbl", "wblb")]
-    vecs += [f"v(xdut.xarr_{n}{r}_{j})" for r in written_rows() for j in range(BITS) for n in ("q", "qb")]
+    vecs += [f"v(xdut.xarr_{n}{r}_{j})" for r in range(16) for j in range(BITS) for n in ("q", "qb")]
     return vecs
 
 
@@ -92,7 +111,7 @@ def initial():
     v = lambda b: "{vdd}" if b else "0"
     lines = []
     for r in range(16):
-        one = r == OP_ROW
+        one = bool(initial_word(r))
         lines.append(".ic " + " ".join(f"v(xdut.xarr_q{r}_{j})={v(one)} v(xdut.xarr_qb{r}_{j})={v(not one)}"
                                        for j in range(BITS)))
     lines.append(".ic " + " ".join(f"v(xdut.rbl{j})={{vdd}} v(xdut.sb{j})=0" for j in range(BITS)))

@@ -1,6 +1,6 @@
-"""Post of bench cycle: errors, rd_latch_to_rbl_ns and wwl_fall_to_wbl_ns of mb_rf16x16 from the two files
-that benches/cycle.sp writes in $SIGNOFF_DIR (architecture, section 2: cycle errors). The plan of the deck
-and the words it must give come from benches/cycle_gen.py.
+"""Post of bench cycle: errors, rd_latch_to_rbl_ns, wwl_fall_to_wbl_ns and rd_hold_ns of mb_rf16x16 from the
+two files that benches/cycle.sp writes in $SIGNOFF_DIR (architecture, section 2: cycle errors). The plan of
+the deck and the words it must give come from benches/cycle_gen.py.
 
 A file that is missing or garbled, a CLK that is not the deck's, a long high phase that did not start
 from the .ic state or had not settled, or a margin with no crossing to measure fails the run (exit 1):
@@ -110,10 +110,10 @@ def rd_errors(waves, rises, vdd):
 
 
 def stored_errors(waves, vdd):
-    """(wrong bits, notes): each written row at the end of the transient, Q and QB both on the word's side."""
-    _, stored = plan.model()
+    """(wrong bits, notes): all 256 cells at the end of the transient, Q and QB both on the side of the word
+    last written to the row, or of its .ic state where nothing was written."""
     wrong, notes = 0, []
-    for row, expected in sorted(stored.items()):
+    for row, expected in sorted(plan.final_storage().items()):
         q = [waves[f"xarr_q{row}_{j}"][-1] for j in range(BITS)]
         qb = [waves[f"xarr_qb{row}_{j}"][-1] for j in range(BITS)]
         bad = sum(1 for j in range(BITS)
@@ -128,7 +128,7 @@ def long_errors(long, vdd):
     """(wrong bits, least RBL at the end) of the long high phase: RD bits that are not 1 at its end, and
     stored bits that left the .ic state; CurveError where it did not start from that state or RBL still
     moves in its last tenth (not yet the limit of an infinitely long high phase)."""
-    set_state = {r: 0xFFFF if r == plan.OP_ROW else 0 for r in range(16)}
+    set_state = {r: plan.initial_word(r) for r in range(16)}
     for r, expected in set_state.items():
         q = word([long[f"xarr_q{r}_{j}"][0] for j in range(BITS)], vdd)
         if q != expected:
@@ -186,11 +186,28 @@ def hold_margins(waves, rises, vdd):
     return found, notes
 
 
+def rd_holds(waves, rises, vdd):
+    """[(edge, ns)]: for each read at edge k, from edge k + 1 to the first RD bit leaving the word read, that
+    is crossing vdd/2 away from it after the early sample point of edge k. Where no bit leaves before the
+    deck's STOP, STOP less edge k + 1: a lower bound."""
+    t = waves["time"]
+    found = []
+    for k, expected in plan.hold_reads():
+        left = plan.STOP
+        for j in range(BITS):
+            sense = "fall" if (expected >> j) & 1 else "rise"
+            hit = crossing(t, waves[f"rd{j}"], vdd / 2, sense, rises[k] + EARLY_SAMPLE_NS, plan.STOP)
+            if hit is not None:
+                left = min(left, hit)
+        found.append((k + 1, left - rises[k + 1]))
+    return found
+
+
 def least(pairs):
-    """The (edge, value) with the least value; the first of equal ones."""
+    """The (edge, value) with the least value; of equal ones, the one of the lower edge."""
     if not pairs:
         raise CurveError("no margin to measure")
-    return min(pairs, key=lambda p: p[1])
+    return min(pairs, key=lambda p: (p[1], p[0]))
 
 
 def error_figures(waves, long):
@@ -209,12 +226,14 @@ def error_figures(waves, long):
 
 
 def margin_figures(waves, rises, falls, vdd):
-    """({name: value}, notes) of the two margins, each the least over the sequence, with its edge."""
+    """({name: value}, notes) of the three margins, each the least over the sequence, with its edge."""
     latch = least(latch_margins(waves, falls, vdd))
     holds, notes = hold_margins(waves, rises, vdd)
     hold = least(holds)
+    rd_hold = least(rd_holds(waves, rises, vdd))
     return {"rd_latch_to_rbl_ns": latch[1], "rd_latch_edge": latch[0],
-            "wwl_fall_to_wbl_ns": hold[1], "wwl_fall_edge": hold[0]}, notes
+            "wwl_fall_to_wbl_ns": hold[1], "wwl_fall_edge": hold[0],
+            "rd_hold_ns": rd_hold[1], "rd_hold_edge": rd_hold[0]}, notes
 
 
 def figures(waves, long):
@@ -248,8 +267,10 @@ def main():
         print(f"cycle_post: {line}")
     print(f"rd_latch_edge = {fig['rd_latch_edge']:d}")
     print(f"wwl_fall_edge = {fig['wwl_fall_edge']:d}")
+    print(f"rd_hold_edge = {fig['rd_hold_edge']:d}")
     print(f"rd_latch_to_rbl_ns = {fig['rd_latch_to_rbl_ns']:.4f}")
     print(f"wwl_fall_to_wbl_ns = {fig['wwl_fall_to_wbl_ns']:.4f}")
+    print(f"rd_hold_ns = {fig['rd_hold_ns']:.4f}")
     return 0
 
 

@@ -8,7 +8,7 @@ The plan below is also what benches/pattern_post.py expects.
 import sys
 from pathlib import Path
 
-from stimulus import bit, clk, macro_ports, pwl
+from stimulus import macro_ports, port_sources
 
 PERIOD = 10.0
 ROWS = 16
@@ -62,20 +62,10 @@ wrdata pattern.dat @SAVE@
 
 
 def main(path):
-    p = plan()
-    col = lambda f: [row[f] for row in p]
     L = [HEAD, "vdd vdd 0 {vdd}"]
     a = L.append
     a("* CLK rises through vdd/2 every 10 ns from 2 ns, 50 % duty")
-    a("vclk clk 0 " + clk(EDGES, FALLS))
-    a("vwen wen 0 " + pwl(col(0), EDGES, STOP, PERIOD))
-    for i in (3, 2, 1, 0):
-        a(f"vwa{i} wa{i} 0 " + pwl([bit(w, i) for w in col(1)], EDGES, STOP, PERIOD))
-    for j in range(BITS - 1, -1, -1):
-        a(f"vwd{j} wd{j} 0 " + pwl([bit(w, j) for w in col(2)], EDGES, STOP, PERIOD))
-    a("vren ren 0 " + pwl(col(3), EDGES, STOP, PERIOD))
-    for i in (3, 2, 1, 0):
-        a(f"vra{i} ra{i} 0 " + pwl([bit(w, i) for w in col(4)], EDGES, STOP, PERIOD))
+    L += port_sources(plan(), EDGES, FALLS, STOP, PERIOD)
     a("")
     a("* no .ic: the storage starts where the operating point puts it, so that a layout fault can show")
     a("xdut " + " ".join(macro_ports()) + " mb_rf16x16")
@@ -85,7 +75,6 @@ def main(path):
     a("")
     a(TAIL.replace("@SAVE@", " ".join(vectors())).replace("@STOP@", f"{STOP:g}n"))
     Path(path).write_text("\n".join(L) + "\n")
-
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:

@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import access_cases as cases  # noqa: E402
 import access_post as post  # noqa: E402
 from bench_post import figures as printed, run_post  # noqa: E402
+from deck_sources import window_errors  # noqa: E402
 from wrdata import CurveError  # noqa: E402
 
 VDD = cases.VDD
@@ -97,12 +98,8 @@ def test_deck_inputs_are_valid_only_from_setup_to_hold():
         pts = pwl(source)
         for a, b, _ in moves(pts, 0, 100):
             assert b - a == pytest.approx(0.25), source
-        for e in post.EDGES_NS:
-            inside = level(pts, e)
-            assert level(pts, e - 1.0) == inside == level(pts, e + 0.3), (source, e)
-            assert not [p for p in pts if e - 1.0 < p[0] < e + 0.3], (source, e)
-            # the other value right outside the window: the inputs move at both limits
-            assert level(pts, e - 1.25) == level(pts, e + 0.55) == 1 - inside, (source, e)
+        # each input passes vdd/2 into its value 1.0 ns before the edge and out of it 0.3 ns after
+        assert window_errors(pts, post.EDGES_NS, 1.0, 0.3, 100.0) == [], source
 
 
 def test_deck_sequence_is_the_post_s():

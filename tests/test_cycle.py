@@ -19,6 +19,7 @@ import cycle_gen as plan  # noqa: E402
 import cycle_post as post  # noqa: E402
 import stimulus  # noqa: E402
 from bench_post import figures as printed, run_post  # noqa: E402
+from deck_sources import window_errors  # noqa: E402
 from wrdata import CurveError  # noqa: E402
 
 VDD = cases.VDD
@@ -120,10 +121,7 @@ def test_deck_inputs_at_the_interface_limits():
         pts = source_points(source)
         ramps = [(a, b) for a, b in zip(pts, pts[1:]) if a[1] != b[1]]
         assert all(b[0] - a[0] == pytest.approx(0.25) for a, b in ramps), source
-        for e in plan.EDGES:
-            inside = level(pts, e)
-            assert level(pts, e - 1.0) == inside == level(pts, e + 0.3), (source, e)
-            assert level(pts, e - 1.25) == 1 - inside and (e + 0.55 > plan.STOP or level(pts, e + 0.55) == 1 - inside)
+        assert window_errors(pts, plan.EDGES, 1.0, 0.3, plan.STOP) == [], source
 
 
 def test_deck_sequence_is_the_plan():
@@ -244,7 +242,7 @@ def test_rd_errors_add_up(tmp_path):
 
 
 def test_stored_bit_wrong(tmp_path):
-    _, stored = plan.model()
+    stored = plan.final_storage()
     b = stored[5] & 1
     wrong_q = ((1 - b) * VDD, (1 - b) * VDD)
     wrong_qb = (b * VDD, b * VDD)
@@ -255,6 +253,32 @@ def test_stored_bit_wrong(tmp_path):
     c = stored[15] >> 3 & 1
     fig, _ = figs(tmp_path, q_end={(5, 0): both, (15, 3): ((1 - c) * VDD, c * VDD)})
     assert fig["stored_errors"] == 2
+
+
+def test_every_row_is_compared_with_its_last_word_or_ic_state():
+    stored = plan.final_storage()
+    _, written = plan.model()
+    assert sorted(stored) == list(range(16)) and set(written) < set(stored)
+    assert all(stored[r] == written[r] for r in written)
+    assert all(stored[r] == (0xFFFF if r == plan.OP_ROW else 0) for r in set(stored) - set(written))
+    saved = plan.tran_vectors()
+    assert all(f"v(xdut.xarr_{n}{r}_{j})" in saved for n in ("q", "qb") for r in range(16) for j in range(16))
+
+
+@pytest.mark.parametrize("row", [0, plan.OP_ROW + 1, 15])
+def test_stored_level_just_either_side_of_half(tmp_path, row):
+    # row 0 and OP_ROW + 1 are never written (their .ic zeros), row 15 is
+    b = plan.final_storage()[row] >> 7 & 1
+    good, bad = (HALF + 1e-3, HALF - 1e-3) if b else (HALF - 1e-3, HALF + 1e-3)
+    other = (1 - b) * VDD
+    fig, _ = figs(tmp_path, q_end={(row, 7): (good, other)})
+    assert fig["stored_errors"] == 0
+    fig, notes = figs(tmp_path, q_end={(row, 7): (bad, other)})
+    assert fig["stored_errors"] == 1 and notes == [f"row {row}: " + notes[0].split(": ", 1)[1]]
+    fig, _ = figs(tmp_path, q_end={(row, 7): (b * VDD, VDD - good)})
+    assert fig["stored_errors"] == 0
+    fig, _ = figs(tmp_path, q_end={(row, 7): (b * VDD, VDD - bad)})
+    assert fig["stored_errors"] == 1
 
 
 def test_long_high_phase(tmp_path):
@@ -354,6 +378,54 @@ def test_post_prints_errors_before_a_margin_it_cannot_measure(tmp_path):
     assert printed(done.stdout, "errors") == ["errors = 1"] and printed(done.stdout, "wwl_fall_to_wbl_ns") == []
 
 
+def rd_leave(k, at, j=0):
+    """RD bit J leaving the word read at edge k at time AT (ns) and coming back 0.1 ns later."""
+    reads, _ = plan.model()
+    b = reads[k] >> j & 1
+    return {j: [(at - 0.1, b * VDD), (at, HALF), (at + 0.1, (1 - b) * VDD), (at + 0.2, b * VDD)]}
+
+
+def test_rd_hold_by_hand(tmp_path):
+    assert [k for k, _ in plan.hold_reads()] == [1, 2, 3, 4, 6, 7]
+    holds = dict(post.rd_holds(*held_waves(tmp_path)))
+    # edge 5 is idle, so the word read at 4 holds until edge 6's read; after edge 8 nothing is read
+    assert holds == pytest.approx({2: 1.0, 3: 1.0, 4: 1.0, 5: 11.0, 7: 1.0, 8: plan.STOP - plan.EDGES[8]})
+    fig, _ = figs(tmp_path)
+    assert (fig["rd_hold_edge"], fig["rd_hold_ns"]) == (2, pytest.approx(1.0))
+
+
+def held_waves(tmp_path, **change):
+    (tmp_path / "w.dat").write_text(cases.text(cases.waves(**change)))
+    waves = post.read_waves(tmp_path / "w.dat")
+    vdd = post.supply(waves)
+    return waves, post.clock(waves, vdd)[0], vdd
+
+
+def test_rd_hold_just_either_side_of_zero(tmp_path):
+    for shift, margin in ((1e-3, 1e-3), (-1e-3, -1e-3)):
+        fig, _ = figs(tmp_path, rd_extra=rd_leave(3, plan.EDGES[4] + shift))
+        assert (fig["rd_hold_edge"], fig["rd_hold_ns"]) == (4, pytest.approx(margin, abs=1e-6))
+
+
+def test_rd_hold_after_an_idle_edge(tmp_path):
+    # REN low at edge 5: RD must still hold the word read at edge 4
+    fig, _ = figs(tmp_path, rd_extra=rd_leave(4, plan.EDGES[5] + 0.02))
+    assert (fig["rd_hold_edge"], fig["rd_hold_ns"]) == (5, pytest.approx(0.02, abs=1e-6))
+
+
+def test_least_rd_hold_in_both_orders(tmp_path):
+    fig, _ = figs(tmp_path, rd_extra={**rd_leave(1, plan.EDGES[2] + 0.3, 0), **rd_leave(6, plan.EDGES[7] + 0.4, 5)})
+    assert (fig["rd_hold_edge"], round(fig["rd_hold_ns"], 6)) == (2, 0.3)
+    fig, _ = figs(tmp_path, rd_extra={**rd_leave(1, plan.EDGES[2] + 0.4, 0), **rd_leave(6, plan.EDGES[7] + 0.3, 5)})
+    assert (fig["rd_hold_edge"], round(fig["rd_hold_ns"], 6)) == (7, 0.3)
+
+
+def test_least_breaks_a_tie_by_the_lower_edge():
+    assert post.least([(2, 0.3), (7, 0.3)]) == (2, 0.3)
+    assert post.least([(7, 0.3), (2, 0.3)]) == (2, 0.3)
+    assert post.least([(7, 0.2), (2, 0.3)]) == (7, 0.2)
+
+
 def test_clock_just_inside_and_past_its_slack(tmp_path):
     figs(tmp_path, clk_shift={4: 0.49})
     with pytest.raises(CurveError, match="CLK does not rise"):
@@ -368,6 +440,8 @@ def test_post_prints_the_figures(tmp_path):
     assert printed(done.stdout, "errors") == ["errors = 0"]
     assert printed(done.stdout, "rd_latch_to_rbl_ns") == ["rd_latch_to_rbl_ns = 0.3400"]
     assert printed(done.stdout, "wwl_fall_to_wbl_ns") == ["wwl_fall_to_wbl_ns = 0.3400"]
+    assert printed(done.stdout, "rd_hold_ns") == ["rd_hold_ns = 1.0000"]
+    assert printed(done.stdout, "rd_hold_edge") == ["rd_hold_edge = 2"]
 
 
 def test_post_prints_errors(tmp_path):
@@ -384,6 +458,13 @@ def bad_cases():
     swapped = lines[0].split()
     swapped[2], swapped[3] = swapped[3], swapped[2]
     renamed = "\n".join([" ".join(swapped)] + lines[1:]) + "\n"
+    nan = "\n".join(lines[:40] + [re.sub(r"\S+$", "nan", lines[40])] + lines[41:]) + "\n"
+    back = "\n".join(lines[:40] + [lines[41], lines[40]] + lines[42:]) + "\n"
+    storage = lines[0].split()
+    gone = storage.index(f"v(xdut.xarr_qb9_4)")
+    no_column = "\n".join(" ".join(l.split()[:gone] + l.split()[gone + 1:]) for l in lines) + "\n"
+    q_at = lines[0].split().index("v(xdut.xarr_q3_2)")
+    garbled_q = "\n".join(lines[:-1] + [" ".join(f if i != q_at else "1.8e+0x" for i, f in enumerate(lines[-1].split()))]) + "\n"
     long = cases.long_text().splitlines()
     long_short = "\n".join(long[:25]) + "\n"
     return {
@@ -392,6 +473,10 @@ def bad_cases():
         "garbled waveform": (garbled, cases.long_text(), "not a number"),
         "short waveform": (short, cases.long_text(), "not 0 to"),
         "columns": (renamed, cases.long_text(), "columns"),
+        "nan in the waveform": (nan, cases.long_text(), "not finite"),
+        "time going back": (back, cases.long_text(), "time does not rise"),
+        "a storage column missing": (no_column, cases.long_text(), "columns"),
+        "a storage column garbled": (garbled_q, cases.long_text(), "not a number"),
         "garbled long high phase": (good, "\n".join(long[:3] + [long[3].replace("e", "x", 1)] + long[4:]) + "\n",
                                     "not a number"),
         "short long high phase": (good, long_short, "not 0 to"),

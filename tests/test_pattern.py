@@ -18,6 +18,7 @@ import pattern_cases as cases  # noqa: E402
 import pattern_gen as plan  # noqa: E402
 import pattern_post as post  # noqa: E402
 from bench_post import figures as printed, run_post  # noqa: E402
+from deck_sources import window_errors  # noqa: E402
 from wrdata import CurveError  # noqa: E402
 
 VDD = cases.VDD
@@ -79,12 +80,18 @@ def test_deck_sequence_is_the_plan():
 
     for k, e in enumerate(plan.EDGES):
         wen, wa, wd, ren, ra = plan.plan()[k]
-        for t in (e - 1.0, e + 0.3):
-            assert level(source_points("vwen"), t) == wen and level(source_points("vren"), t) == ren
-            assert (word("wa", 4, t), word("wd", 16, t), word("ra", 4, t)) == (wa, wd, ra)
+        assert level(source_points("vwen"), e) == wen and level(source_points("vren"), e) == ren
+        assert (word("wa", 4, e), word("wd", 16, e), word("ra", 4, e)) == (wa, wd, ra)
     assert re.search(rf"^tran 10p {plan.STOP:g}n 0 100p$", DECK.read_text(), re.M)
     assert sum(1 for l in deck_lines() if re.match(r"crd\d+ rd\d+ 0 20f$", l)) == 16
     assert not any(l.startswith((".ic", ".nodeset")) for l in deck_lines())
+
+
+def test_deck_inputs_pass_half_vdd_at_the_interface_limits():
+    sources = [l.split()[0] for l in deck_lines() if re.match(r"v(wen|wa\d|wd\d+|ren|ra\d) ", l)]
+    assert len(sources) == 26
+    for source in sources:
+        assert window_errors(source_points(source), plan.EDGES, 1.0, 0.3, plan.STOP) == [], source
 
 
 def test_deck_saves_only_what_the_post_reads():
@@ -152,6 +159,8 @@ def bad_cases():
     good = cases.text(cases.waves())
     lines = good.splitlines()
     garbled = "\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n"
+    nan = "\n".join(lines[:40] + [re.sub(r"\S+$", "nan", lines[40])] + lines[41:]) + "\n"
+    back = "\n".join(lines[:40] + [lines[41], lines[40]] + lines[42:]) + "\n"
     short = "\n".join(lines[:len(lines) // 2]) + "\n"
     swapped = lines[0].split()
     swapped[3], swapped[4] = swapped[4], swapped[3]
@@ -159,6 +168,8 @@ def bad_cases():
     return {
         "missing": (None, "can't read"),
         "garbled": (garbled, "not a number"),
+        "nan": (nan, "not finite"),
+        "time going back": (back, "time does not rise"),
         "short": (short, "not 0 to"),
         "columns": (renamed, "columns"),
         "empty": ("", "no header"),

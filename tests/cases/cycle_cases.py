@@ -9,7 +9,10 @@ so each crossing is known by hand. With no change:
 - The written row's WWL rises 1.0 ns after CLK falls and falls from 0.3 ns after the next edge (10 % at
   +0.48 ns); WBL and WBLB of a bit whose WD changes move from 0.9 ns after the edge (10 % of their swing at
   +0.92 ns): wwl_fall_to_wbl_ns = 0.44 at every write.
-- The written rows store the plan's words from the start; the long high phase reads FFFF from row OP_ROW.
+- RD leaves each read's word 1.0 ns after the next edge that reads another word: rd_hold_ns = 1.0, the
+  least at edge 2, the first of equal ones.
+- All 16 rows store the plan's final words (cycle_gen.final_storage) from the start; the long high phase
+  reads FFFF from row OP_ROW.
 """
 import sys
 from pathlib import Path
@@ -43,13 +46,15 @@ def _merge(pts, extra):
 
 
 def waves(clk_shift=None, re_start=None, reb_start=None, phlb_start=None, bl_start=None, rd_extra=None,
-          q_end=None, wwl_never_falls=None, line_start=None):
+          q_end=None, wwl_never_falls=None, line_start=None, shown=None, stored=None):
     """{column: PWL points}. Each change is {edge: value} (clk_shift: ns added to that rising edge; re_start,
     reb_start, phlb_start: ns after the fall where the ramp begins; bl_start: ns after the edge where the
     moving bit lines begin), line_start {(edge, net): ns} for one bit line, rd_extra {bit: [(t, v)]}, q_end
-    {(row, bit): (q, qb)}, wwl_never_falls: a row."""
+    {(row, bit): (q, qb)}, wwl_never_falls: a row; shown {edge: word} replaces the word RD shows after that
+    read edge, stored {row: word} the word a row ends with."""
     re_start, reb_start, phlb_start = re_start or {}, reb_start or {}, phlb_start or {}
     bl_start, rd_extra, q_end, line_start = bl_start or {}, rd_extra or {}, q_end or {}, line_start or {}
+    shown, stored = shown or {}, stored or {}
     edges = [e + (clk_shift or {}).get(k, 0.0) for k, e in enumerate(plan.EDGES)]
     cols = {"v(vdd)": [(0.0, VDD), (plan.STOP, VDD)]}
     clk = [(0.0, 0.0)]
@@ -58,9 +63,10 @@ def waves(clk_shift=None, re_start=None, reb_start=None, phlb_start=None, bl_sta
         if f + 0.125 <= plan.STOP:
             clk += [(f - 0.125, VDD), (f + 0.125, 0.0)]
     cols["v(clk)"] = clk + [(plan.STOP, clk[-1][1])]
-    reads, stored = plan.model()
+    reads, _ = plan.model()
     for j in range(BITS):
-        moves = [(plan.EDGES[k] + 0.9, (w >> j) & 1) for k, w in enumerate(reads) if w is not None and plan.PLAN[k][3]]
+        moves = [(plan.EDGES[k] + 0.9, (shown.get(k, w) >> j) & 1) for k, w in enumerate(reads)
+                 if w is not None and plan.PLAN[k][3]]
         cols[f"v(rd{j})"] = _merge(_moves(1, moves), rd_extra.get(j))
     re, reb, phlb = [], [], []
     for k, f in enumerate(plan.FALLS):
@@ -84,9 +90,10 @@ def waves(clk_shift=None, re_start=None, reb_start=None, phlb_start=None, bl_sta
             moves = [(plan.EDGES[k] + line_start.get((k, net), bl_start.get(k, 0.9)), sense ^ ((wd[k + 1] >> j) & 1))
                      for k in range(len(plan.EDGES))]
             cols[f"v(xdut.{net})"] = _moves(sense ^ ((wd[0] >> j) & 1), moves)
-    for row in plan.written_rows():
+    for row, w in plan.final_storage().items():
+        w = stored.get(row, w)
         for j in range(BITS):
-            b = (stored[row] >> j) & 1
+            b = (w >> j) & 1
             q, qb = q_end.get((row, j), (b * VDD, (1 - b) * VDD))
             cols[f"v(xdut.xarr_q{row}_{j})"] = [(0.0, q), (plan.STOP, q)]
             cols[f"v(xdut.xarr_qb{row}_{j})"] = [(0.0, qb), (plan.STOP, qb)]

@@ -1,5 +1,5 @@
 """Synthetic waveforms of the pattern bench (benches/pattern.sp, benches/pattern_post.py) in the deck's
-wrdata format, written at test time. RD starts at 0000 and shows each read's word from 0.9 ns after its
+wrdata format, written at test time; with bench = march_gen, those of the march bench. RD starts at 0000 and shows each read's word from 0.9 ns after its
 edge (0.2 ns ramps); CLK crosses vdd/2 at the plan's edges. Every wave is piecewise linear and written at
 the union of its breakpoints and a 0.05 ns grid, so each level at a sample point is known by hand.
 """
@@ -16,28 +16,28 @@ RAMP = 0.2
 BITS = plan.BITS
 
 
-def _moves(start, moves):
+def _moves(start, moves, stop):
     pts, cur = [(0.0, start * VDD)], start
     for at, new in sorted(moves):
         if new != cur:
             pts += [(at, cur * VDD), (at + RAMP, new * VDD)]
             cur = new
-    return pts + [(plan.STOP, cur * VDD)]
+    return pts + [(stop, cur * VDD)]
 
 
-def waves(shown=None, clk_shift=None, rd_extra=None):
+def waves(shown=None, clk_shift=None, rd_extra=None, bench=plan):
     """{column: PWL points}. shown {edge: word} replaces the word RD shows after that read edge; clk_shift
     {edge: ns} moves a rising edge; rd_extra {bit: [(t, v)]} puts points into one RD bit."""
     shown, clk_shift, rd_extra = shown or {}, clk_shift or {}, rd_extra or {}
-    cols = {"v(vdd)": [(0.0, VDD), (plan.STOP, VDD)]}
+    cols = {"v(vdd)": [(0.0, VDD), (bench.STOP, VDD)]}
     clk = [(0.0, 0.0)]
-    for k, (e, f) in enumerate(zip(plan.EDGES, plan.FALLS)):
+    for k, (e, f) in enumerate(zip(bench.EDGES, bench.FALLS)):
         e += clk_shift.get(k, 0.0)
         clk += [(e - 0.125, 0.0), (e + 0.125, VDD), (f - 0.125, VDD), (f + 0.125, 0.0)]
-    cols["v(clk)"] = clk + [(plan.STOP, 0.0)]
+    cols["v(clk)"] = clk + [(bench.STOP, 0.0)]
     for j in range(BITS):
-        moves = [(plan.EDGES[k] + 0.9, (shown.get(k, w) >> j) & 1) for k, w in plan.reads()]
-        pts = _moves(0, moves)
+        moves = [(bench.EDGES[k] + 0.9, (shown.get(k, w) >> j) & 1) for k, w in bench.reads()]
+        pts = _moves(0, moves, bench.STOP)
         extra = rd_extra.get(j)
         if extra:
             lo, hi = extra[0][0], extra[-1][0]
@@ -46,10 +46,10 @@ def waves(shown=None, clk_shift=None, rd_extra=None):
     return cols
 
 
-def text(cols):
+def text(cols, bench=plan):
     """The wrdata file of the case: time in seconds, then every column of the deck's wrdata line."""
-    names = plan.vectors()
-    grid = {round(0.05 * i, 6) for i in range(int(plan.STOP / 0.05) + 1)}
+    names = bench.vectors()
+    grid = {round(0.05 * i, 6) for i in range(int(bench.STOP / 0.05) + 1)}
     t = sorted({round(p[0], 6) for n in names for p in cols[n]} | grid)
     data = [np.array(t) * 1e-9] + [np.interp(t, *zip(*cols[n])) for n in names]
     lines = [" ".join(["time"] + names)]

@@ -2,22 +2,23 @@
 
 The signoff bench `cycle` of signoff/rf16x16.toml runs both ports of the extracted mb_rf16x16 at a
 10 ns cycle and holds the row cycle_errors (architecture, section 2: cycle errors). It also prints
-the two timing margins of findings O1 and R5, each held above 0 at every corner by a row of the
-project's own configuration (rd_latch_margin, wwl_hold_margin).
+the three timing margins of findings O1, R5 and K4, each held above 0 at every corner by a row of the
+project's own configuration (rd_latch_margin, wwl_hold_margin, rd_hold_margin).
 
 | File | What |
 |---|---|
 | benches/cycle_gen.py | the plan (the table below) and the deck's generator; the post reads the plan from it |
 | benches/cycle.sp | the deck, generated: `python3 benches/cycle_gen.py benches/cycle.sp` |
-| benches/cycle_post.py | the figures, from the two files the deck writes (cycle.dat, cycle_op.dat) |
-| benches/stimulus.py | the interface's sources, shared with benches/access_gen.py |
+| benches/cycle_post.py | the figures, from the two files the deck writes (cycle.dat, cycle_long.dat) |
+| benches/stimulus.py | the interface's sources, shared with the access, pattern and march benches |
 | tests/test_cycle.py | the plan, the deck and the post on synthetic waveforms (tests/cases/cycle_cases.py) |
 
 ## Sequence
 
 CLK rises through vdd/2 at 2, 12, ..., 82 ns (edges 0 to 8) with a 50 % duty cycle. Every input
-holds its edge's value from 1.0 ns before to 0.3 ns after the edge and the inverse outside it, with
-0.2 ns transitions; each RD bit carries 20 fF (architecture, section 3). The transient stops at 85 ns.
+passes vdd/2 into its edge's value 1.0 ns before the edge and out of it 0.3 ns after, the set-up and
+hold of the contract counted between vdd/2 crossings (architecture, section 3), with 0.2 ns
+transitions centred on those crossings; each RD bit carries 20 fF. The transient stops at 85 ns.
 
 | Edge | Write | Read | RD until the next edge |
 |---|---|---|---|
@@ -31,11 +32,15 @@ holds its edge's value from 1.0 ns before to 0.3 ns after the edge and the inver
 | 7 | row 15 = 0FF0 | row 9 | 132F |
 | 8 | none | idle | not compared |
 
-Each read differs from the word RD showed before it in at least 14 bits, and the cycle with WEN low
-names row 5 with other data, which row 5 must not take. Every read is compared at two sample
-points, 3 ns after its edge and 0.1 ns before the next edge (finding S4); a bit above vdd/2 is 1. At
-85 ns the six written rows (3, 5, 6, 9, 10, 15) must store their last word, Q and QB each on the
-word's side of vdd/2.
+Each read after the first differs from the word RD showed before it in 14 bits or more; the first,
+from the .ic state's FFFF, in 8. The cycle with WEN low names row 5 with other data, which row 5 must
+not take. Every read is compared at two sample points, 3 ns after its edge and 0.1 ns before the next
+edge (finding S4); a bit above vdd/2 is 1. At 85 ns all 256 cells are compared: Q and QB of each must
+lie on the side of vdd/2 of the word last written to its row, or of the row's .ic state where nothing
+was written (ones in row 5, zeros in the others), so that a write that also lands in a row no read
+visits shows (design review, K2). After each read, RD must keep its word past the next edge:
+rd_hold_ns is the least time from edge k + 1 to the first RD bit leaving the word read at edge k,
+whether REN is high or low at k + 1 (K4).
 
 ## Long high phase
 
@@ -68,19 +73,21 @@ those samples' headers).
 | Figure | What |
 |---|---|
 | rd_errors | wrong RD bits at the 14 sample points (edges 1 to 7) |
-| stored_errors | wrong stored bits of the written rows at 85 ns |
+| stored_errors | wrong stored bits of all 16 rows at 85 ns |
 | long_errors | RD bits that are not 1, and cells that left their .ic value, at the end of the long high phase |
 | errors | the sum: cycle.errors, the figure of cycle_errors (limit 0 bits) |
 | rbl_long_min_v | the lowest RBL at the end of the long high phase |
 | rd_latch_to_rbl_ns | least, over the six read cycles, of PHLB falling through 90 % of vdd (precharge starts) less the later of RE falling through 10 % and REB rising through 90 % (the RD latch's transmission gate off) |
 | wwl_fall_to_wbl_ns | least, over the seven edges that follow a write, of the first bit line moving 10 % of vdd (a low WBL or WBLB rising through 10 %, a high one falling through 90 %) less the written row's WWL falling through 10 % |
-| rd_latch_edge, wwl_fall_edge | the edge of each least margin |
+| rd_hold_ns | least, over the reads at edges 1 to 4, 6 and 7, of the first RD bit crossing vdd/2 away from the word read at edge k (searched from 3 ns after edge k) less CLK's rise at edge k + 1; where no bit leaves before 85 ns, 85 ns less that edge, a lower bound |
+| rd_latch_edge, wwl_fall_edge, rd_hold_edge | the edge of each least margin (for rd_hold, edge k + 1); of equal margins, the lower edge |
 
 Both margins take the conservative threshold on each side: the latch counts as closed only when
 both halves of its gate are off, and precharge as started when PHLB has left the rail by 10 %.
 
-A missing or garbled file, a CLK that is not the deck's, or a margin with a crossing missing fails
-the run. The error figures are printed before the margins, so that a write into the wrong row still
+A missing or garbled file (a column of the deck's wrdata line missing, all 512 storage nodes among
+them; a value that is not a number or not finite; time that does not rise), a CLK that is not the
+deck's, or a margin with a crossing missing fails the run. The error figures are printed before the margins, so that a write into the wrong row still
 prints its error count before the run fails on a WWL that never falls.
 
 ## Results at 21 corners

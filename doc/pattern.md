@@ -12,8 +12,8 @@ pattern_errors of signoff/rf16x16.toml holds errors at 0, at tt only.
 ## Sequence
 
 17 rising edges, 10 ns apart from 2 ns, with the interface at its limits (benches/stimulus.py, as in the
-cycle bench: inputs valid from 1.0 ns before to 0.3 ns after each edge, 0.2 ns transitions, the
-inverse outside that window; 20 fF on each RD bit). Row k holds the default pattern's word k, nibbles
+cycle bench: every input passes vdd/2 1.0 ns before and 0.3 ns after each edge at which CLK passes
+vdd/2, 0.2 ns transitions, the inverse outside that window; 20 fF on each RD bit). Row k holds the default pattern's word k, nibbles
 {k, ~k, k, ~k} (architecture, section 6), so the 16 words are distinct.
 
 | Edge | Write port | Read port |
@@ -32,9 +32,12 @@ shows. It runs 172 ns and saves v(vdd), CLK and RD.
 | errors | RD bits that differ from the word of the row read, each read compared 3 ns after its edge and 0.1 ns before the next (for edge 16, before 172 ns, where an edge would come); bits above vdd/2 are 1 |
 | wrong_reads | sample points with any wrong bit |
 
-A missing or garbled waveform file, or a CLK more than 0.5 ns from its edges, fails the run.
-tests/test_pattern.py holds the plan, the deck against its generator, a bit just either side of vdd/2
-at both sample points, rows 1 and 2 swapped, and the bad files.
+A missing or garbled waveform file, a value that is not finite, time that does not rise, or a CLK more
+than 0.5 ns from its edges fails the run. tests/test_pattern.py holds the plan, the deck against its
+generator and its inputs' vdd/2 crossings, a bit just either side of vdd/2 at both sample points, rows
+1 and 2 swapped, and the bad files. The bench reads each row once, one edge after its write, so a
+write decoder that lands each write in two rows passes it; the March and the cycle bench's storage
+check see that fault (doc/march.md).
 
 ## Results
 
