@@ -119,6 +119,9 @@ def initial():
     lines.append(".ic " + " ".join(f"v(xdut.ra_l{i})={v(bit(OP_ROW, i))} v(xdut.xlra{i}_m)={v(bit(OP_ROW, i))} "
                                    f"v(xdut.xlra{i}_mb)={v(not bit(OP_ROW, i))}" for i in range(4)))
     lines.append(".ic v(xdut.ren_l)={vdd} v(xdut.xlren_m)={vdd} v(xdut.xlren_mb)=0")
+    # CLK is low at t = 0, so the write port is open: WEN's flip-flop must hold no write, or the
+    # operating point's WEN, WA and WD write some row before edge 0
+    lines.append(".ic v(xdut.wen_q)=0 v(xdut.xdwen_s)={vdd}")
     return lines
 
 
@@ -172,7 +175,7 @@ def main(path):
         a(f"crd{j} rd{j} 0 20f")
     a("")
     a(f"* the long high phase's state: row {OP_ROW} stores ones, the other rows zeros; RBL precharged, the read")
-    a("* latches hold the row; the sequence starts from this storage too")
+    a("* latches hold the row, WEN's flip-flop no write; the sequence starts from this state too")
     L += initial()
     a("")
     tran, long = tran_vectors(), long_vectors()

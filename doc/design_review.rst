@@ -2,10 +2,10 @@ Design review
 =============
 
 One row for each finding of the design review of the architecture and of the project's own (W1, C1,
-P1 to P4): the failing case, its severity, the fix or why there is none, and the test or run that
-shows it now; S1 to S5 are cases 1 to 5 of the second review. Severity is the design review's where
-it gives one (V1 to V5); otherwise high where the macro or its controller would read, write or be
-built wrongly or sign-off could not finish, medium where a check could miss such a case or a run
+C2, P1 to P4): the failing case, its severity, the fix or why there is none, and the test or run
+that shows it now; S1 to S5 are cases 1 to 5 of the second review. Severity is the design review's
+where it gives one (V1 to V5); otherwise high where the macro or its controller would read, write or
+be built wrongly or sign-off could not finish, medium where a check could miss such a case or a run
 costs too much, low for area or a listed miss.
 
 .. list-table::
@@ -22,8 +22,8 @@ costs too much, low for area or a listed miss.
      - high
      - RWL falls and the RD latch closes on CLK fall; precharge, WWL and the read latches start on
        !CLK & !CLKD (mb_clkd, mb_phlr)
-     - cycle bench, 21 corners, 801b39e: a same-address read-during-write returns the old word,
-       then the new; rd_latch_to_rbl_ns least 0.2872 ns at ff_1v98_m20 (doc/cycle.md)
+     - cycle bench, 21 corners: a same-address read-during-write returns the old word, then the
+       new; rd_latch_to_rbl_ns least 0.2802 ns at ff_1v98_m20, 0.2872 ns on 801b39e (doc/cycle.md)
    * - O2, L2
      - A swap of address lines shared by both ports is a correct memory
      - medium
@@ -106,8 +106,8 @@ costs too much, low for area or a listed miss.
      - An idle read cycle corrupts RD
      - high
      - REN through mb_latch; RWL = DEC & CLK & REN_l (mb_wldrv2), RE = CLK & REN_l (mb_rdctl)
-     - cycle bench, REN 1, 0, 1: RD holds 5B3D at both sample points, 21 corners, 801b39e
-       (doc/cycle.md); the access bench's first read after idle, worst 2.3102 ns (doc/access.md)
+     - cycle bench, REN 1, 0, 1: RD holds 5B3D at both sample points, 21 corners (doc/cycle.md);
+       the access bench's first read after idle, worst 2.4530 ns (doc/access.md)
    * - S2
      - A high RBL floats for the whole high phase
      - high
@@ -125,14 +125,14 @@ costs too much, low for area or a listed miss.
      - The cycle bench's sample point is undefined
      - medium
      - every read compared 3 ns after its edge and 0.1 ns before the next
-     - cycle bench: 14 sample points, 0 wrong bits, 21 corners, 801b39e (doc/cycle.md); the
-       pattern bench samples the same way (doc/pattern.md)
+     - cycle bench: 14 sample points, 0 wrong bits, 21 corners (doc/cycle.md); the pattern and
+       march benches sample the same way (doc/pattern.md, doc/march.md)
    * - S5
      - Read access has no load, slew or set-up
      - medium
      - 0.2 ns transitions, set-up 1.0 ns, hold 0.3 ns, 20 fF on each RD bit (architecture,
        section 3), in the access, cycle and pattern benches
-     - access bench on the extraction: read_ns 2.4229 ns worst at ss_1v62_m20 (doc/access.md);
+     - access bench on the extraction: read_ns 2.4984 ns worst at ss_1v62_m20 (doc/access.md);
        the Liberty view is open (todo:view:liberty)
    * - R1
      - A 1 us long read cannot fail, and costs 100,000 time points
@@ -152,8 +152,9 @@ costs too much, low for area or a listed miss.
      - high
      - precharge, WWL and the RA/REN latches on !CLK & !CLKD: mb_phlr for the latches, PHLB =
        CLK | CLKD in mb_rdctl
-     - cycle bench, inputs changing at the 0.3 ns hold: no wrong bit at 21 corners, 801b39e
-       (doc/cycle.md); read column bench: no other RWL above 4.4 mV (doc/read_column.md)
+     - cycle bench, inputs crossing vdd/2 0.3 ns after the edge: no wrong bit at 21 corners; 3 of
+       24 mismatch samples at ss_1v62_m20 read wrong words (H1, open; doc/cycle.md); read column
+       bench: no other RWL above 4.4 mV (doc/read_column.md)
    * - R4
      - The budgets do not add up
      - medium
@@ -166,7 +167,7 @@ costs too much, low for area or a listed miss.
      - medium
      - the cycle bench prints wwl_fall_to_wbl_ns after a write of ~A to the next row, held above 0
        by wwl_hold_margin
-     - cycle bench: least 0.2429 ns at fs_1v98_m20, 801b39e (doc/cycle.md)
+     - cycle bench: least 0.2522 ns at fs_1v98_m20, 0.2429 ns on 801b39e (doc/cycle.md)
    * - V1
      - The Liberty check cannot run in CI at any corner count
      - high
@@ -199,6 +200,72 @@ costs too much, low for area or a listed miss.
      - open: ranges from logic rules (architecture, section 13); each primitive is signed off at
        its default instance alone
      - signoff/primitives.toml at the default instances (doc/primitives.md)
+   * - K1
+     - The pattern bench cannot see a write that lands in two rows
+     - high
+     - the cycle bench compares all 256 cells at its end; the march bench reads every row after
+       its neighbour's write (K8)
+     - tests/test_replay.py: a write decoder ignoring WA[0] gives pattern 0, march 392 and cycle
+       stored_errors 50 wrong bits; cycle at 21 corners and march at three: 0 wrong bits
+       (doc/cycle.md, doc/march.md)
+   * - K2
+     - The cycle bench checks storage only in the rows it writes
+     - high
+     - Q and QB of all 16 rows saved and compared with the last word written or the .ic state
+     - tests/test_cycle.py (a stored level just either side of vdd/2 in unwritten rows, a storage
+       column missing or garbled); cycle at 21 corners: stored_errors 0 (doc/cycle.md)
+   * - K3
+     - Set-up and hold applied at the rails, not at vdd/2
+     - high
+     - benches/stimulus.py centres each 0.25 ns ramp on its crossing: every input passes vdd/2
+       1.0 ns before and 0.3 ns after the edge
+     - the deck tests of access, cycle, pattern and march check the committed decks' vdd/2
+       crossings (tests/deck_sources.py); access, cycle and pattern at 21 corners: worst read_ns
+       2.4984 ns at ss_1v62_m20, was 2.4229 ns (doc/access.md); the cycle draw finds H1
+   * - K4
+     - RD is never looked at after edge k + 1
+     - medium
+     - the cycle bench prints rd_hold_ns, held above 0 at every corner by rd_hold_margin
+     - tests/test_cycle.py (just either side of 0, after an idle edge, both orders, ties); cycle
+       at 21 corners: least 0.4297 ns at ff_1v98_m20; by hand at tt (doc/cycle.md)
+   * - K8
+     - Every cell written and read with one value only
+     - medium
+     - the march bench: word(r) ascending, then read word(r) and write its complement in one
+       cycle, then every row read descending; 32 distinct values
+     - tests/test_march.py (every cell holds and returns both values); march at tt, ss_1v62_m20
+       and ff_1v98_m20: errors 0 at each (doc/march.md)
+   * - K9
+     - A storage check in the pattern bench would void the faulted run of swapped_address_lines
+     - high
+     - the pattern and march decks save only the ports; the storage check is the cycle bench's
+     - tests/test_march.py and tests/test_pattern.py (the decks save only the ports); the fault
+       caught in CI (doc/verification.md)
+   * - K10
+     - The March as the pattern bench breaks the CI budget
+     - high
+     - the 17-edge pattern stays the fault's address check; the March is its own bench under the
+       locked row march_errors, started second
+     - CI on a clean clone with the march in (doc/verification.md, CI)
+   * - K12
+     - The read decode is not hidden in the set-up time
+     - medium
+     - open: the row select settles after CLK at both corners measured; the compact floorplan's
+       predecoders (issues 18, 19)
+     - benches/char/read_path.py on the access runs of doc/access.md: RA to row select 1.659 ns at
+       ss_1v62_m20, 0.659 ns after CLK; access draw at ss_1v62_m20, seed 2512: mean + 6 sigma
+       3.0046 ns over the 11 samples that read every word, the twelfth reads a wrong word (H1)
+       (doc/access.md)
+   * - H1
+     - The RA and REN latches close too late for the 0.3 ns hold under mismatch at ss_1v62_m20
+     - high
+     - open: their enable from mb_phlr falls through 10 % of vdd 0.29 ns after CLK there; a latch
+       that closes earlier, or a hold delay before the latches weighed against the read path's
+       set-up
+     - cycle draw at ss_1v62_m20, seed 2513: 3 of 24 samples read wrong words (104, 24 and 80
+       bits); sample 25130006's REN latch node dips to 0.775 V, the nominal's to 0.980 V
+       (doc/cycle.md, Mismatch draws); access draw there, seed 2512: 1 of 12 (doc/access.md); the
+       21 nominal corners give 0
    * - W1
      - The write flip-flops' new data outrun WWL's fall
      - high
@@ -211,6 +278,14 @@ costs too much, low for area or a listed miss.
      - the long high phase as a 1 s transient from .ic, which holds through gmin stepping
      - cycle bench: 21 corners on 801b39e and 200 samples of seed 1131 at tt on 3b5f77b, none
        void, errors 0 (doc/cycle.md, Mismatch draw)
+   * - C2
+     - The cycle bench's operating point leaves WEN's flip-flop holding a write, which lands in a
+       row before edge 0
+     - medium
+     - the deck's .ic holds WEN's flip-flop at no write, as CLK is low at t = 0; the macro itself
+       needs no change, its content being undefined until written (architecture, section 3)
+     - tests/test_cycle.py (the .ic line); at tt on the deck without it stored_errors 14 (row 13
+       held BFFB); cycle at 21 corners with it: stored_errors 0 (doc/cycle.md)
    * - P1
      - The switch that switch_ron forces holds 167 fF at A when off
      - medium

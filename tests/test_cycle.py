@@ -150,6 +150,8 @@ def test_deck_long_high_phase_and_load():
             assert ic[f"v(xdut.xarr_q{r}_{j})"] == one
             assert ic[f"v(xdut.xarr_qb{r}_{j})"] == ("0" if one != "0" else "{vdd}")
     assert all(ic[f"v(xdut.rbl{j})"] == "{vdd}" and ic[f"v(rd{j})"] == "{vdd}" for j in range(16))
+    # CLK is low at t = 0 and the write port open: WEN_q holds no write (its slave node s is Q's inverse)
+    assert ic["v(xdut.wen_q)"] == "0" and ic["v(xdut.xdwen_s)"] == "{vdd}"
     assert not re.search(r"^\s*\.nodeset\b", text, re.M | re.I)
     # then CLK, REN and RA held at OP_ROW's read for LONG_S, after the sequence
     held = dict(re.findall(r"^alter @(\w+)\[pwl\] = \[ 0 (\S+) 1 \S+ \]$", text, re.M))
@@ -171,7 +173,8 @@ def test_deck_long_high_phase_and_load():
 def test_every_state_of_the_read_path_is_set():
     """The long high phase starts from a state that .ic clamps in the transient's first solution: every
     bistable instance of mb_rf16x16's read path and array needs its state there (a cell added later too).
-    The write flip-flops hold only what WEN_q keeps off while CLK is high."""
+    Of the write flip-flops only WEN's is set (test_deck_long_high_phase_and_load): WA and WD reach no
+    cell while WEN_q is low."""
     sys.path.insert(0, str(ROOT))
     from motif_bank.cells import rf16x16
     ic = {p.split("=")[0] for l in deck_lines() if l.startswith(".ic ") for p in l.split()[1:]}

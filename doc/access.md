@@ -12,9 +12,10 @@ port; the deck sets no storage net (.ic or .nodeset), so a layout fault can show
 The operating point at t = 0 gives whatever power-up content it finds; the sequence never measures a read
 against it (architecture, section 3: content undefined until written).
 
-Interface at its limits (architecture, section 3; second review, S5): CLK and every input move in linear
-ramps of 0.25 ns (0.2 ns from 10 to 90 %); each input holds its edge's value from 1.0 ns before to 0.3 ns
-after the edge, the inverse right outside on both sides (2.5 ns before the next edge it moves to the
+Interface at its limits (architecture, section 3; second review, S5; design review, K3): CLK and every
+input move in linear ramps of 0.25 ns (0.2 ns from 10 to 90 %), each centred on its vdd/2 crossing;
+each input passes vdd/2 into its edge's value 1.0 ns before the edge at which CLK passes vdd/2 and out
+of it 0.3 ns after, the inverse right outside on both sides (2.5 ns before the next edge it moves to the
 inverse of that edge's value), so every input that matters changes at both limits of every edge.
 
 | Edge (CLK rising through vdd/2) | High phase | Write port | Read port | Measured |
@@ -61,6 +62,8 @@ crossing itself would.
 cells = ["mb_rf16x16"], schematic = "SCH/{cell}.spice" (SCH: a scratch folder holding a rendering of
 motif_bank/cells/rf16x16.py made before its layout existed), [spice] options = "klu". One corner a run, one at a time.
 Not the extraction: read_access is judged on signoff's pex netlist (the section after next).
+These runs, the column bench's comparison and both hand checks of energy_pj below are of the deck
+before the inputs were centred on their vdd/2 limits (design review, K3), and were not run again.
 
 | Corner | read_ns | read_after_read_ns | read_after_idle_ns | energy_pj | q_read_pc | q_idle_pc | CPU s | wall s | peak memory |
 |---|---|---|---|---|---|---|---|---|---|
@@ -149,49 +152,102 @@ wire (about 10 fF on each of RE and REB by the column bench's estimate, 0.065 pJ
 
 ## Runs on the extraction (the figures the rows judge)
 
-`signoff sim CONFIG access -j 5` (CONFIG: a scratch configuration holding the cells mb_wwldrv2,
-mb_phlr and mb_rf16x16 and the benches of signoff/rf16x16.toml; signoff's pex netlist of the layout
-committed with issue 10, parasitics "c", KLU), on the working tree of issue 10 before its commit:
+`signoff sim signoff/rf16x16.toml access -j 6` on the decks of 6fb272e (inputs through vdd/2 at the
+limits), beside the figures of the deck before it, whose ramps ended 1.0 ns before the edge and began
+0.3 ns after (so its inputs crossed vdd/2 1.125 ns before and 0.425 ns after; run with the layout of
+issue 10 by `signoff sim CONFIG access -j 5`, a scratch configuration; the fault's clean copy, run on
+later layouts with that deck, gave the same 2.2503 ns at ss_1v62_85):
 
-| Corner | read_ns | read_after_read_ns | read_after_idle_ns | energy_pj | q_read_pc | q_idle_pc |
-|---|---|---|---|---|---|---|
-| tt | 1.1639 | 1.1639 | 1.1162 | 2.7758 | 4.2423 | 2.7002 |
-| tt_1v62_m20 | 1.661 | 1.661 | 1.571 | 2.1723 | 3.5976 | 2.2567 |
-| tt_1v62_85 | 1.513 | 1.513 | 1.422 | 2.222 | 3.7577 | 2.386 |
-| tt_1v98_m20 | 0.9805 | 0.9805 | 0.9282 | 3.267 | 4.6337 | 2.9837 |
-| tt_1v98_85 | 1.0217 | 1.0217 | 0.9865 | 3.5234 | 4.9475 | 3.168 |
-| ss_1v62_m20 | 2.4229 | 2.4229 | 2.3102 | 2.2704 | 3.3832 | 1.9817 |
-| ss_1v62_85 | 2.2503 | 2.2503 | 2.1473 | 2.2464 | 3.6271 | 2.2404 |
-| ss_1v98_m20 | 1.2468 | 1.2468 | 1.1915 | 3.3629 | 4.6142 | 2.9158 |
-| ss_1v98_85 | 1.322 | 1.322 | 1.2755 | 3.4265 | 4.8167 | 3.0862 |
-| ff_1v62_m20 | 1.1218 | 1.1218 | 1.0674 | 2.1041 | 3.6359 | 2.337 |
-| ff_1v62_85 | 1.0844 | 1.0844 | 1.0496 | 2.2335 | 3.9705 | 2.5917 |
-| ff_1v98_m20 | 0.7791 | 0.7791 | 0.7513 | 3.2438 | 4.7179 | 3.0796 |
-| ff_1v98_85 | 0.8116 | 0.8116 | 0.7848 | 3.5048 | 5.2658 | 3.4957 |
-| sf_1v62_m20 | 1.8391 | 1.8391 | 1.6966 | 2.1558 | 3.4735 | 2.1427 |
-| sf_1v62_85 | 1.4969 | 1.4969 | 1.3812 | 2.1805 | 3.6659 | 2.3199 |
-| sf_1v98_m20 | 0.9689 | 0.9689 | 0.9156 | 3.3347 | 4.5886 | 2.9044 |
-| sf_1v98_85 | 0.9816 | 0.9816 | 0.9367 | 3.3776 | 4.86 | 3.1542 |
-| fs_1v62_m20 | 1.6949 | 1.6949 | 1.6237 | 2.1769 | 3.6738 | 2.33 |
-| fs_1v62_85 | 1.6557 | 1.6557 | 1.583 | 2.2724 | 3.9027 | 2.4999 |
-| fs_1v98_m20 | 1.0322 | 1.0322 | 0.9942 | 3.3641 | 4.7257 | 3.0266 |
-| fs_1v98_85 | 1.1102 | 1.1102 | 1.0651 | 3.5067 | 5.0942 | 3.3231 |
+| Corner | read_ns | was | read_after_read_ns | read_after_idle_ns | was | energy_pj | was |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1887 | 1.1639 | 1.1887 | 1.1356 | 1.1162 | 2.8241 | 2.7758 |
+| tt_1v62_m20 | 1.7809 | 1.661 | 1.7809 | 1.689 | 1.571 | 2.1897 | 2.1723 |
+| tt_1v62_85 | 1.6361 | 1.513 | 1.6361 | 1.5537 | 1.422 | 2.2833 | 2.222 |
+| tt_1v98_m20 | 0.9786 | 0.9805 | 0.9786 | 0.9307 | 0.9282 | 3.3397 | 3.267 |
+| tt_1v98_85 | 1.0252 | 1.0217 | 1.0252 | 0.9856 | 0.9865 | 3.487 | 3.5234 |
+| ss_1v62_m20 | 2.4984 | 2.4229 | 2.4984 | 2.453 | 2.3102 | 2.2566 | 2.2704 |
+| ss_1v62_85 | 2.3473 | 2.2503 | 2.3473 | 2.2743 | 2.1473 | 2.3476 | 2.2464 |
+| ss_1v98_m20 | 1.2909 | 1.2468 | 1.2909 | 1.2131 | 1.1915 | 3.3723 | 3.3629 |
+| ss_1v98_85 | 1.3654 | 1.322 | 1.3654 | 1.2932 | 1.2755 | 3.5495 | 3.4265 |
+| ff_1v62_m20 | 1.2379 | 1.1218 | 1.2379 | 1.166 | 1.0674 | 2.2055 | 2.1041 |
+| ff_1v62_85 | 1.1244 | 1.0844 | 1.1244 | 1.0707 | 1.0496 | 2.2482 | 2.2335 |
+| ff_1v98_m20 | 0.7761 | 0.7791 | 0.7761 | 0.7536 | 0.7513 | 3.339 | 3.2438 |
+| ff_1v98_85 | 0.818 | 0.8116 | 0.818 | 0.7912 | 0.7848 | 3.4843 | 3.5048 |
+| sf_1v62_m20 | 1.9321 | 1.8391 | 1.9321 | 1.812 | 1.6966 | 2.1766 | 2.1558 |
+| sf_1v62_85 | 1.613 | 1.4969 | 1.613 | 1.5054 | 1.3812 | 2.2022 | 2.1805 |
+| sf_1v98_m20 | 0.9667 | 0.9689 | 0.9667 | 0.9203 | 0.9156 | 3.2658 | 3.3347 |
+| sf_1v98_85 | 0.9813 | 0.9816 | 0.9813 | 0.9381 | 0.9367 | 3.4294 | 3.3776 |
+| fs_1v62_m20 | 1.8069 | 1.6949 | 1.8069 | 1.7374 | 1.6237 | 2.2418 | 2.1769 |
+| fs_1v62_85 | 1.7714 | 1.6557 | 1.7714 | 1.711 | 1.583 | 2.359 | 2.2724 |
+| fs_1v98_m20 | 1.0299 | 1.0322 | 1.0299 | 0.9933 | 0.9942 | 3.3665 | 3.3641 |
+| fs_1v98_85 | 1.1057 | 1.1102 | 1.1057 | 1.0641 | 1.0651 | 3.5333 | 3.5067 |
 
-read_access is met at all 21 corners: worst read_ns 2.4229 ns at ss_1v62_m20, a read after a read; the
-worst first read after an idle cycle is 2.3102 ns, also at ss_1v62_m20. The read after a read is the
-slower of the two at every corner on the extraction. read_energy (stretch, no limit): 2.7758 pJ at tt,
-2.10 to 3.52 pJ over the corners, following vdd^2 (tt 2.7758 x (1.62 / 1.8)^2 = 2.248 against 2.172 and
-2.222 at tt_1v62).
+read_access is met at all 21 corners: worst read_ns 2.4984 ns at ss_1v62_m20, a read after a read
+(was 2.4229 ns); the worst first read after an idle cycle is 2.4530 ns, also at ss_1v62_m20 (was
+2.3102 ns). Moving RA's vdd/2 crossing 0.125 ns later adds up to 123 ps (8 %) at 1.62 V and nothing
+beyond 6 ps at 1.98 V: at the low supply the row select settles after CLK, so RA's arrival is in the
+read path (Read path, below). The read after a read is the slower of the two at every corner.
+read_energy (stretch, no limit): 2.8241 pJ at tt, 2.18 to 3.55 pJ over the corners.
 
 Against the read column bench on the extracted read-port cells (doc/read_column.md, worst 2.084 ns at
 ss_1v62_m20, tt 1.104 ns) the macro is 16 % slower at ss_1v62_m20 and 5 % at tt: the same corner is the
 worst in both, and the macro adds its own wire between the cells (CLK, REN_l, RE and REB across 16
 columns, the word lines from the drivers' columns), which the column bench holds only as 10 fF stand-ins.
 
+## Read path
+
+benches/char/read_path.py re-runs signoff's own access deck of one corner (the run folder that
+`signoff sim` leaves) with the read path's inner nets saved, and splits each measured read from RA's
+vdd/2 crossing, 1.0 ns before CLK: RA through the RA latches (mb_latch, open while CLK and CLKD are
+low) and the read decoder to the row select settled (the new row's decoder output risen and the old
+one's fallen through vdd/2); the select's margin to the later of CLK and REN_l rising, the enables of
+the word-line NAND3; CLK to RWL; RWL to RBL through vdd/2 and RBL to RD for the slowest bit that reads
+0. Runs on the access runs of 6fb272e above (`python3 benches/char/read_path.py RUN OUT`), 129 and
+147 CPU-s:
+
+| Stage (ns) | ss_1v62_m20, after a read | ss_1v62_m20, after idle | tt, after a read | tt, after idle |
+|---|---|---|---|---|
+| RA to RA_l (the latches) | 0.3284 | 0.3199 | 0.2237 | 0.2283 |
+| RA to row select settled | 1.6593 | 1.5901 | 1.0355 | 1.0024 |
+| select margin to CLK & REN_l | -0.6593 | -0.5901 | -0.0355 | -0.0024 |
+| CLK to RWL | 1.2522 | 1.2032 | 0.3757 | 0.3716 |
+| RWL to RBL (bit) | 0.4979 (RD8) | 0.4952 (RD9) | 0.3740 (RD8) | 0.3174 (RD9) |
+| RBL to RD | 0.7482 | 0.7546 | 0.4390 | 0.4465 |
+| CLK to RD, that bit | 2.4984 | 2.4530 | 1.1887 | 1.1356 |
+| read_ns (access_post, same run) | 2.4984 | 2.4530 | 1.1887 | 1.1356 |
+
+The row select is not hidden in the set-up time: at ss_1v62_m20 the new row's decoder output rises
+0.66 ns after CLK, and at tt 36 ps after it, so CLK to RWL is the decoder's rising output plus the
+NAND3 and driver, not the clock path. The old row's output falls before CLK at both corners (0.28
+and 0.50 ns before it), so no second word line rises. Of the 1.66 ns from RA, the latches take 0.33 ns
+and the 4-to-16 decoder 1.33 ns: its output's rise is the lever (the predecoders of issues 18 and 19).
+The slowest bit's stages add up to the read figure that access_post prints for the same run, to the
+last digit.
+
 ## Mismatch draw on the extraction
 
+At ss_1v62_m20, the corner of the slowest read, on the decks of this change (inputs through vdd/2 at
+the limits): `signoff sim signoff/rf16x16.toml access --corner ss_1v62_m20 --samples 12 --seed 2512
+-j 2`, beside other runs on 8 cores; 12 min 24 s wall, 1,363 s user (/usr/bin/time -v, the nominal
+run included).
+
+| Samples | read_ns mean | sigma | greatest | mean + 6 sigma |
+|---|---|---|---|---|
+| the 11 that read every word | 2.5943 ns | 0.0684 ns | 2.7729 ns (25120006) | 3.0046 ns |
+| all 12 | 3.2115 ns | 2.1388 ns | 10 ns (25120007) | 16.04 ns |
+
+Sample 25120007 reads a wrong word: at the read after a read RD0, RD10 and RD13 never fall and six
+other bits end the high phase at 0 V where the word holds a 1, and the idle cycle then holds 3411 in
+place of 5A3C, so read_ns is the window's length, 10 ns. RD shows a word that is not the addressed
+row's, as in the cycle bench's draw at this corner, where 3 of 24 samples read wrong words: the RA and REN
+latches close too late for the 0.3 ns hold under mismatch there (doc/cycle.md, Mismatch draws;
+design review, H1). Without that sample, mean + 6 sigma is 3.0046 ns, 5 ps over the 3 ns of
+read_access; the 12-sample draw on the deck before K3 gave 2.98 ns (design review, K12), and the
+nominal read moved from 2.4229 to 2.4984 ns. energy_pj ranged from 2.190 to 2.551 pJ.
+
+The earlier draw, at tt on the deck before K3:
 `signoff sim CONFIG access --samples 200 --seed 1010 -j 6` (the same scratch configuration, committed
-layout of 0b7c944): every one of the 200 tt samples (tt_sample_10100001 to 10100200) gave its figures,
+layout of 0b7c944, the deck before K3): every one of the 200 tt samples (tt_sample_10100001 to 10100200) gave its figures,
 no run voided and no `access_post:` reason printed (every read returned its word). read_ns: mean
 1.202 ns, standard deviation 0.0285 ns, greatest 1.2920 ns (sample 10100106); energy_pj 2.686 to
 2.823 pJ. The command ran the 21 corners again as well (the figures above, unchanged): 1 h 7 min 51 s
@@ -282,5 +338,6 @@ leaves it uncaught; the sweep is then repeated with the same rule, not the limit
 On the extraction: one corner (tt, alone on the machine, `signoff sim CONFIG access --corner tt -j 1`)
 took 1 min 57 s wall and 113 s CPU, 3.07 GB peak (/usr/bin/time -v of the whole command): within the
 2-minute budget of one macro transient (architecture, section 8). The 21 corners on 5 workers: 8 min 25 s
-wall, 2,094 CPU-s. On the schematic about 55 CPU-s a corner. doc/rf16x16.md puts these beside the other
+wall, 2,094 CPU-s. On the decks of 6fb272e, `signoff sim signoff/rf16x16.toml access -j 6`:
+9 min 23 s wall, 2,868 s user for the 21 corners, 137 s a run. On the schematic about 55 CPU-s a corner. doc/rf16x16.md puts these beside the other
 benches' cost.

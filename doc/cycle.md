@@ -53,7 +53,9 @@ end every RD bit must be 1 and every cell must still hold its .ic value; either 
 wrong bit. The run fails as undecided if the phase did not start from the .ic state, or if any RBL
 still moves by more than 1 mV after 0.9 s. The sequence starts from the same .ic lines: with CLK low
 at t = 0 they agree with what the latches see there (RA is row 5 and REN high before edge 0), and
-every word the sequence compares is written through the write port first.
+every word the sequence compares is written through the write port first. WEN's flip-flop is set to
+hold no write as well: CLK is low at t = 0, so the write port is open, and where the operating point
+left the flip-flop holding a write, WEN, WA and WD wrote some row before edge 0 (design review, C2).
 
 This departs from the issue's text, which asks for an operating point with its storage set by
 .nodeset. ngspice keeps a .nodeset only while plain Newton iteration converges; where that fails it
@@ -92,41 +94,93 @@ prints its error count before the run fails on a WWL that never falls.
 
 ## Results at 21 corners
 
-`signoff sim signoff/rf16x16.toml cycle -j 6` on 801b39e:
+`signoff sim signoff/rf16x16.toml cycle --corner C -j 1`, one command a corner, on the working tree
+of this change (inputs through vdd/2 at the set-up and hold limits, all 256 cells compared, WEN's
+flip-flop set at t = 0), six or seven runs at once on 8 cores. Beside each margin stands the figure
+of 801b39e's deck, whose inputs crossed vdd/2 1.125 ns before and 0.425 ns after each edge. CPU is
+/usr/bin/time -v of the whole command (extraction, ngspice and the post).
 
-| Corner | errors | rd_latch_to_rbl_ns (edge) | wwl_fall_to_wbl_ns (edge) |
-|---|---|---|---|
-| tt | 0 | 0.5137 (3) | 0.4008 (2) |
-| tt_1v62_m20 | 0 | 0.7436 (7) | 0.5817 (1) |
-| tt_1v62_85 | 0 | 0.7341 (1) | 0.5807 (4) |
-| tt_1v98_m20 | 0 | 0.3474 (2) | 0.2566 (2) |
-| tt_1v98_85 | 0 | 0.4393 (3) | 0.3345 (4) |
-| ss_1v62_m20 | 0 | 0.8186 (6) | 0.5965 (2) |
-| ss_1v62_85 | 0 | 0.8286 (7) | 0.5976 (2) |
-| ss_1v98_m20 | 0 | 0.3901 (3) | 0.2595 (1) |
-| ss_1v98_85 | 0 | 0.4748 (2) | 0.3421 (1) |
-| ff_1v62_m20 | 0 | 0.6307 (1) | 0.5891 (1) |
-| ff_1v62_85 | 0 | 0.6459 (3) | 0.5686 (2) |
-| ff_1v98_m20 | 0 | 0.2872 (2) | 0.2500 (2) |
-| ff_1v98_85 | 0 | 0.3827 (6) | 0.3197 (2) |
-| sf_1v62_m20 | 0 | 0.7830 (4) | 0.5862 (2) |
-| sf_1v62_85 | 0 | 0.7723 (4) | 0.6030 (4) |
-| sf_1v98_m20 | 0 | 0.3586 (7) | 0.2729 (2) |
-| sf_1v98_85 | 0 | 0.4317 (4) | 0.3332 (4) |
-| fs_1v62_m20 | 0 | 0.6836 (3) | 0.5374 (4) |
-| fs_1v62_85 | 0 | 0.7063 (2) | 0.5352 (1) |
-| fs_1v98_m20 | 0 | 0.3443 (4) | 0.2429 (2) |
-| fs_1v98_85 | 0 | 0.4431 (7) | 0.3205 (2) |
+| Corner | errors | rd_latch_to_rbl_ns (edge) | was | wwl_fall_to_wbl_ns (edge) | was | rd_hold_ns (edge k + 1) | CPU (user) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.5297 (3) | 0.5137 (3) | 0.4013 (4) | 0.4008 (2) | 0.5718 (2) | 244 s |
+| tt_1v62_m20 | 0 | 0.7333 (1) | 0.7436 (7) | 0.5694 (2) | 0.5817 (1) | 0.7045 (2) | 322 s |
+| tt_1v62_85 | 0 | 0.7427 (2) | 0.7341 (1) | 0.5741 (2) | 0.5807 (4) | 0.6833 (4) | 232 s |
+| tt_1v98_m20 | 0 | 0.3474 (2) | 0.3474 (2) | 0.2887 (1) | 0.2566 (2) | 0.4873 (2) | 294 s |
+| tt_1v98_85 | 0 | 0.4408 (2) | 0.4393 (3) | 0.3291 (2) | 0.3345 (4) | 0.5020 (2) | 278 s |
+| ss_1v62_m20 | 0 | 0.8180 (3) | 0.8186 (6) | 0.6168 (2) | 0.5965 (2) | 0.8558 (4) | 234 s |
+| ss_1v62_85 | 0 | 0.8301 (3) | 0.8286 (7) | 0.5997 (2) | 0.5976 (2) | 0.8234 (4) | 237 s |
+| ss_1v98_m20 | 0 | 0.3905 (2) | 0.3901 (3) | 0.2734 (4) | 0.2595 (1) | 0.5730 (7) | 268 s |
+| ss_1v98_85 | 0 | 0.4757 (3) | 0.4748 (2) | 0.3219 (2) | 0.3421 (1) | 0.5938 (2) | 261 s |
+| ff_1v62_m20 | 0 | 0.6269 (4) | 0.6307 (1) | 0.5556 (2) | 0.5891 (1) | 0.6019 (2) | 330 s |
+| ff_1v62_85 | 0 | 0.6456 (7) | 0.6459 (3) | 0.5663 (2) | 0.5686 (2) | 0.5824 (4) | 248 s |
+| ff_1v98_m20 | 0 | 0.2802 (3) | 0.2872 (2) | 0.2726 (2) | 0.2500 (2) | 0.4297 (2) | 302 s |
+| ff_1v98_85 | 0 | 0.3799 (2) | 0.3827 (6) | 0.3235 (4) | 0.3197 (2) | 0.4423 (4) | 299 s |
+| sf_1v62_m20 | 0 | 0.7831 (4) | 0.7830 (4) | 0.5825 (1) | 0.5862 (2) | 0.7354 (4) | 257 s |
+| sf_1v62_85 | 0 | 0.7699 (1) | 0.7723 (4) | 0.5898 (2) | 0.6030 (4) | 0.6795 (2) | 243 s |
+| sf_1v98_m20 | 0 | 0.3519 (7) | 0.3586 (7) | 0.2697 (4) | 0.2729 (2) | 0.4951 (4) | 340 s |
+| sf_1v98_85 | 0 | 0.4371 (2) | 0.4317 (4) | 0.3417 (2) | 0.3332 (4) | 0.5005 (7) | 260 s |
+| fs_1v62_m20 | 0 | 0.6835 (3) | 0.6836 (3) | 0.5181 (1) | 0.5374 (4) | 0.7034 (4) | 239 s |
+| fs_1v62_85 | 0 | 0.7064 (2) | 0.7063 (2) | 0.5434 (2) | 0.5352 (1) | 0.7058 (4) | 269 s |
+| fs_1v98_m20 | 0 | 0.3444 (6) | 0.3443 (4) | 0.2522 (2) | 0.2429 (2) | 0.4860 (3) | 267 s |
+| fs_1v98_85 | 0 | 0.4432 (1) | 0.4431 (7) | 0.3235 (4) | 0.3205 (2) | 0.5131 (4) | 245 s |
 
-cycle_errors is met at all 21 corners (0 bits). The least rd_latch_to_rbl_ns is 0.2872 ns at
-ff_1v98_m20 and the least wwl_fall_to_wbl_ns 0.2429 ns at fs_1v98_m20. At the end of the long high
-phase every RBL is at vdd to the fourth decimal. Both margins shrink with supply: at 1.98 V the
-clock cell's delay chain (gate length 0.5 um) and the write flip-flops are fastest against the
-word-line gates. Edge 2, the worst hold margin at most corners, follows the write of ~A to row 6:
-every bit line moves.
+cycle_errors is met at all 21 corners: rd_errors, stored_errors and long_errors are 0 at each, and at
+the end of the long high phase every RBL is at vdd to the fourth decimal. The least margins:
 
-## Mismatch draw
+| Margin | Least, this deck | Least, 801b39e |
+|---|---|---|
+| rd_latch_to_rbl_ns | 0.2802 ns at ff_1v98_m20 | 0.2872 ns at ff_1v98_m20 |
+| wwl_fall_to_wbl_ns | 0.2522 ns at fs_1v98_m20 | 0.2429 ns at fs_1v98_m20 |
+| rd_hold_ns | 0.4297 ns at ff_1v98_m20 | not printed |
 
+Centring the inputs on their limits moves rd_latch_to_rbl_ns by at most 16 ps (tt) and
+wwl_fall_to_wbl_ns by at most 34 ps, in either sense (ff_1v62_m20 down 33.5 ps, tt_1v98_m20 up 32.1
+ps); the edge of each least margin moves among the edges of like cycles. All three margins shrink
+with supply: at 1.98 V the clock cell's delay chain (gate length 0.5 um) and the write flip-flops
+are fastest against the word-line gates. At tt the first RD bit to leave after edge 2 is RD2, which
+turns from 0 to 1 as RE opens the latch onto the precharged RBL (Second readings, below).
+
+The 21 runs took 5,669 s user in all, 232 to 340 s a run.
+
+## Mismatch draws
+
+At ss_1v62_m20 and ff_1v98_m20, the corners of the slowest read and of the least margins: `signoff
+sim signoff/rf16x16.toml cycle --corner C --samples 24 --seed S -j 3`, seeds 2513 and 2514, on the
+working tree of this change, two draws at once on 8 cores: 42 min 23 s and 42 min 59 s wall, 7,363
+and 7,274 s user (/usr/bin/time -v, the nominal run of each included).
+
+| Figure | ff_1v98_m20, 24 samples: mean | sigma | least | ss_1v62_m20, the 21 with errors 0: mean | sigma | least |
+|---|---|---|---|---|---|---|
+| rd_latch_to_rbl_ns | 0.2883 | 0.0095 | 0.2765 (25140014) | 0.8256 | 0.0235 | 0.7868 (25130002) |
+| wwl_fall_to_wbl_ns | 0.2648 | 0.0102 | 0.2403 (25140004) | 0.5824 | 0.0247 | 0.5401 (25130002) |
+| rd_hold_ns | 0.4250 | 0.0044 | 0.4175 (25140007) | 0.8346 | 0.0127 | 0.8078 (25130023) |
+
+At ff_1v98_m20 every sample gave errors = 0, and mean - 6 sigma stays above 0 for each margin
+(0.2313, 0.2035 and 0.3988 ns). At ss_1v62_m20 three of the 24 samples read wrong words, so
+cycle_errors fails there under mismatch:
+
+| Sample | rd_errors | What the post printed |
+|---|---|---|
+| 25130006 | 104 | RD stays FFFF at every read from edge 1 on; then the run fails: RE does not fall through 10 % of vdd near edge 1's CLK fall, having fallen through vdd/2 about 1.2 ns after CLK rose |
+| 25130018 | 24 | edge 1 reads FFF3, then 0000, in place of A5C3; edge 7 reads 372F, then 0000, in place of 132F; rd_hold_ns -6.3742 |
+| 25130024 | 80 | edges 1 to 5 read FFFF, FFFC or FFD7, then 0000; rd_hold_ns -6.8242 |
+
+RE = CLK & REN_l, so an RE that falls while CLK is high is REN_l falling: REN's latch took REN's
+next value, which the bench drives 0.3 ns after the edge (the contract's hold). A scratch run of
+sample 25130006's deck from signoff's run folder, saving the REN latch's nodes, shows the race: the
+latches' enable PHLR falls through vdd/2 0.18 ns and through 10 % of vdd 0.29 ns after CLK, and REN
+crosses vdd/2 0.30 ns after it; the latch's storage node then dips to 0.775 V, below vdd/2 (0.81 V),
+and recovers in that run, while in the sample's own run it flipped: the two runs differ only in what
+they save, and a node this near vdd/2 may go either way. The same scratch run of the nominal deck
+finds the enable 6 ps earlier and the node's dip at 0.980 V, 170 mV from flipping. A late RD of 0000
+is the word of a row never written (the .ic zeros), so in samples 25130018 and 25130024 the row read
+changed within the cycle, as it does when an RA latch takes RA's next value; their inner nodes were
+not saved. The RA and REN latches (mb_latch, opened by mb_phlr on !CLK & !CLKD) therefore have about
+no hold margin at ss_1v62_m20 against the 0.3 ns of architecture section 3. This is a fault of the
+circuit, not of the bench; it is open (design review, H1) and needs a latch that closes earlier or a
+hold delay before the latches, with the read path's set-up cost of a delay on RA weighed.
+
+The earlier draw, on the deck before the inputs were centred on their limits (hold 0.425 ns at vdd/2):
 `signoff sim signoff/rf16x16.toml cycle --corner tt --samples 200 --seed 1131 -j 6`, on 3b5f77b (the
 deck, post and netlists of 801b39e): all 200 samples ran to their figures, none void; errors = 0 in
 every sample, every RBL at vdd at the end of the long high phase.
@@ -157,6 +211,18 @@ waveform points on either side of each crossing, interpolated linearly:
 So rd_latch_to_rbl_ns = 27.8147 - 27.5274 = 0.2873 ns (the post: 0.2872) and wwl_fall_to_wbl_ns =
 22.7158 - 22.4657 = 0.2501 ns (the post: 0.2500).
 
+rd_hold_ns, by hand at tt, on the cycle.dat of this change's tt run above (the post: 0.5718 ns at
+edge 2). Edge 1 reads A5C3 from row 5, edge 2 row 6's 5A3C; the first bit to leave A5C3 after edge
+2 is RD2 (0 to 1), just ahead of RD3:
+
+| Crossing | Points (ns, V) | Crossing at |
+|---|---|---|
+| CLK rising through 0.9 V, edge 2 | 21.9658, 0.6540 and 22.0627, 1.3516 | 22.0000 ns |
+| RD2 rising through 0.9 V | 22.5242, 0.474 and 22.5890, 1.054 | 22.5718 ns |
+| RD3 rising through 0.9 V | 22.5242, 0.467 and 22.5890, 1.044 | 22.5728 ns |
+
+So rd_hold_ns = 22.5718 - 22.0000 = 0.5718 ns, as printed.
+
 Error count, against a hand count on two faulted copies of signoff's extracted netlist (scratch
 runs of signoff's own run deck for the corner):
 
@@ -179,6 +245,7 @@ runs of signoff's own run deck for the corner):
 |---|---|---|
 | one corner, 801b39e (tt samples 11310010 and 11310030 beside three other runs; /usr/bin/time of ngspice) | 286 and 388 s user | not taken |
 | 21 corners: `signoff sim signoff/rf16x16.toml cycle -j 6` on 801b39e (/usr/bin/time, signoff and every child) | 6,287 s user (104.8 min) | 19 min 14 s |
+| one corner, this change's deck, six or seven runs at once (/usr/bin/time -v of the whole command) | 232 to 340 s user, 5,669 s for the 21 corners | 3 min 57 s to 8 min a run |
 
 In CI (`bash .ci/run` on a clean clone of f4674d6, 8 cores, W = 6) the whole signoff spec check, the
 cycle bench's 21 runs among its others, took 1,494 s, and the whole run 30 min 8 s wall

@@ -62,3 +62,19 @@ waveforms. The rows start at 0000 for the pattern and the March, at the .ic stat
 The decoder that ignores WA[0] passes the pattern bench, which reads each row once, one edge after
 its write and before its neighbour's write lands (design review, K1). The March and the cycle bench's
 storage check see both faults. The planted fault stays on pattern_errors (architecture, section 8).
+
+## Results
+
+`signoff sim signoff/rf16x16.toml march --corner C -j 1`, one command a corner, all on the march
+deck and netlist of 6fb272e: tt beside other runs, ss_1v62_m20 and ff_1v98_m20 on the working tree
+of this change with seven runs at once on 8 cores. CPU and wall are /usr/bin/time -v of the whole
+command (extraction, ngspice and the post).
+
+| Corner | errors | wrong_reads | Time points | CPU (user) | Wall | Peak memory |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | not kept | 1,005 s | 16 min 52 s | 3.07 GB |
+| ss_1v62_m20 | 0 | 0 | 6,740 | 809 s | 16 min 27 s | 3.07 GB |
+| ff_1v98_m20 | 0 | 0 | 7,230 | 1,001 s | 19 min 40 s | 3.07 GB |
+
+march_errors is met at tt, its row's one corner, and at the two others run once. Architecture
+section 8 budgets 970 to 1,080 s a run; signoff starts it second, after the workload's three runs.

@@ -41,15 +41,45 @@ check see that fault (doc/march.md).
 
 ## Results
 
-`signoff sim signoff/rf16x16.toml pattern --corner tt -j 1`, on the working tree of this change,
-beside six runs of the cycle bench's draw:
+On the decks of 6fb272e and of this change, which are the same (inputs through vdd/2 at the set-up
+and hold limits): `signoff sim signoff/rf16x16.toml pattern --corner C -j 1`, one command a corner;
+tt beside other runs, the 20 other corners six at once on 8 cores. CPU is /usr/bin/time -v of the
+whole command (extraction, ngspice and the post); one run peaks at 3.07 GB.
+
+| Corner | errors | wrong_reads | CPU (user) |
+|---|---|---|---|
+| tt | 0 | 0 | 342 s |
+| tt_1v62_m20 | 0 | 0 | 300 s |
+| tt_1v62_85 | 0 | 0 | 304 s |
+| tt_1v98_m20 | 0 | 0 | 358 s |
+| tt_1v98_85 | 0 | 0 | 340 s |
+| ss_1v62_m20 | 0 | 0 | 288 s |
+| ss_1v62_85 | 0 | 0 | 280 s |
+| ss_1v98_m20 | 0 | 0 | 311 s |
+| ss_1v98_85 | 0 | 0 | 284 s |
+| ff_1v62_m20 | 0 | 0 | 299 s |
+| ff_1v62_85 | 0 | 0 | 292 s |
+| ff_1v98_m20 | 0 | 0 | 366 s |
+| ff_1v98_85 | 0 | 0 | 343 s |
+| sf_1v62_m20 | 0 | 0 | 309 s |
+| sf_1v62_85 | 0 | 0 | 304 s |
+| sf_1v98_m20 | 0 | 0 | 346 s |
+| sf_1v98_85 | 0 | 0 | 319 s |
+| fs_1v62_m20 | 0 | 0 | 292 s |
+| fs_1v62_85 | 0 | 0 | 290 s |
+| fs_1v98_m20 | 0 | 0 | 337 s |
+| fs_1v98_85 | 0 | 0 | 308 s |
+
+Every row is written and read back right at all 21 corners, 280 to 366 s user a run (6,612 s for
+the 21). pattern_errors is judged at tt only (its row's one corner).
+
+On the deck before, whose inputs crossed vdd/2 1.125 ns before and 0.425 ns after each edge, at tt
+only, beside six runs of the cycle bench's draw:
 
 | Copy | errors | wrong_reads | CPU (user) | Wall | Peak memory |
 |---|---|---|---|---|---|
 | clean | 0 | 0 | 332 s | 5 min 38 s | 3.07 GB |
 | swapped_address_lines applied, built | 138 | 16 | 362 s | 6 min 9 s | 3.07 GB |
-
-CPU, wall and memory are /usr/bin/time -v of the whole command (extraction, ngspice and the post).
 
 ## Second reading
 

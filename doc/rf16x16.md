@@ -95,8 +95,8 @@ budget, with 3 s to spare. The fault re-ran the access row at all 21 corners, ab
 35 CPU-min again; since f4674d6 its command runs ss_1v62_85 alone (doc/access.md), and the CI figures
 of that commit are in doc/verification.md.
 
-The cycle bench (doc/cycle.md), the pattern bench (doc/pattern.md) and the workload
-(doc/controller.md) followed; what the whole sign-off costs with them, against the budget of
+The cycle bench (doc/cycle.md), the pattern bench (doc/pattern.md), the workload
+(doc/controller.md) and the march bench (doc/march.md) followed; what the whole sign-off costs with them, against the budget of
 architecture section 8, is in doc/verification.md.
 
 CI, whole: `bash .ci/run` on a clean clone of 0b7c944 with ../shared beside it and an empty HOME, on
