@@ -13,7 +13,8 @@ module workload (
     output wire [3:0]  ra,
     output reg  [7:0]  errors,
     output reg         done,
-    output reg         bad_pattern
+    output reg         bad_pattern,
+    output wire        take
 );
     `include "default_pattern.vh"
 
@@ -26,12 +27,17 @@ module workload (
     reg  [1:0]  phase;
     reg  [15:0] lfsr;
     reg  [5:0]  count;
-    reg  [15:0] unread;
-    reg  [3:0]  lowest;
+    reg  [15:0] unread, loaded, ever;
+    reg  [3:0]  lowest, first_loaded;
     integer     n;
     reg         opt_wr, opt_ptr, opt_rd;
+    reg  [1:0]  quiet;
     reg  [3:0]  opt_wa, opt_ra;
     reg  [15:0] opt_wd;
+    reg  [4:0]  loads_read;
+    reg  [7:0]  hot_swaps;
+    reg  [1:0]  hot_state;
+    reg  [15:0] hot_word;
     wire        ready, grant, arch_valid;
     wire [3:0]  arch_addr;
     wire [15:0] arch_data, knob, model_rd, wd;
@@ -57,9 +63,12 @@ module workload (
         done = 1'b0;
     end
 
-    // the controller takes RD two edges after it issued the read: compare the same word of the model
+    // the controller takes RD two edges after it issued the read: compare the same word of the model;
+    // take is high in the cycle before an edge at which RD is taken
+    assign take = u_ctrl.p2_v;
+
     always @(posedge clk)
-        if (!rst && u_ctrl.p2_v && u_model.rd_known && rd != model_rd && errors != 8'hFF)
+        if (!rst && u_ctrl.p2_v && u_model.rd_known && rd !== model_rd && errors != 8'hFF)
             errors <= errors + 8'd1;
 
     wire [15:0] lfsr_next = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
@@ -71,16 +80,73 @@ module workload (
     always @(posedge clk)
         unread <= rst ? 16'd0 : unread_next;
 
-    // the lowest archive word unread after this edge: a word whose read is on the pins now is not asked for
+    // words that hold their loaded word, not yet read (the first write of a word is its load), and the
+    // loaded words read back at the pins
+    wire [15:0] read_mask = (ren ? 16'd1 : 16'd0) << ra;
+    wire [15:0] write_mask = (wen ? 16'd1 : 16'd0) << wa;
+    wire [15:0] loaded_next = (loaded & ~read_mask & ~write_mask) | (write_mask & ~ever);
+
+    always @(posedge clk)
+        if (rst) begin
+            loaded <= 16'd0;
+            ever <= 16'd0;
+            loads_read <= 5'd0;
+        end else begin
+            loaded <= loaded_next;
+            ever <= ever | write_mask;
+            if (ren && loaded[ra])
+                loads_read <= loads_read + 5'd1;
+        end
+
+    // hot swaps at the pins: a write of word 0 at an edge that polls word 0, then a later poll, before
+    // word 0 is written again, whose RD (taken at the edge after it) is the new word
+    always @(posedge clk)
+        if (rst) begin
+            hot_state <= 2'd0;
+            hot_word <= 16'd0;
+            hot_swaps <= 8'd0;
+        end else begin
+            if (hot_state == 2'd2 && u_ctrl.p2_v && u_ctrl.p2_a == 4'd0 && rd === hot_word && hot_swaps != 8'hFF)
+                hot_swaps <= hot_swaps + 8'd1;
+            if (wen && wa == 4'd0) begin
+                hot_state <= (ren && ra == 4'd0) ? 2'd1 : 2'd0;
+                hot_word <= wd;
+            end else if (hot_state == 2'd1 && ren && ra == 4'd0)
+                hot_state <= 2'd2;
+            else if (hot_state == 2'd2)
+                hot_state <= 2'd0;
+        end
+
+    // the lowest archive word unread after this edge, and the lowest that still holds its loaded word; a
+    // word whose read is on the pins now is not asked for
     always @* begin
         lowest = 4'd0;
-        for (n = 15; n >= 1; n = n - 1)
+        first_loaded = 4'd0;
+        for (n = 15; n >= 1; n = n - 1) begin
             if (unread_next[n])
                 lowest = n[3:0];
+            if (loaded_next[n])
+                first_loaded = n[3:0];
+        end
     end
 
-    // optimiser: the seeded writes (word 0, a named word or the ring pointer) with an archive read of an
-    // unread word beside them, then the archive words still unread
+    // the next seeded write: every sixth to word 0 (at least four hot swaps whatever the seed), otherwise
+    // a quarter to word 0, a quarter to a named word, half through the ring pointer
+    wire        hot = (count % 6 == 6'd2) || (lfsr_next[1:0] == 2'd0);
+    wire        next_ptr = !hot && lfsr_next[1];
+    wire [3:0]  next_wa = hot ? 4'd0 : lfsr_next[7:4];
+    // the ring pointer that the controller uses for a write asked for now
+    wire [3:0]  ptr_then = (opt_wr && opt_ptr && ready) ? ((u_ctrl.ptr == 4'd15) ? 4'd1 : u_ctrl.ptr + 4'd1) : u_ctrl.ptr;
+    wire [3:0]  target = next_ptr ? ptr_then : next_wa;
+    // a write waits while its word holds a loaded word not yet read; a write of word 0 goes out at an edge
+    // that grants an archive read, so that it meets a poll, and not within three cycles of the last
+    wire        blocked = loaded_next[target] ||
+                          (target == 4'd0 && (quiet != 2'd0 || (!u_ctrl.opt_rd_grant && lowest != 4'd0)));
+    // the archive read beside: the word a write waits for, else loaded words first, then the lowest unread
+    wire [3:0]  want = (blocked && target != 4'd0) ? target : (first_loaded != 4'd0) ? first_loaded : lowest;
+
+    // optimiser: the seeded writes with an archive read beside them, then the archive words still unread;
+    // a write of word 0 asks for no read in its own cycle
     always @(posedge clk) begin
         if (rst_count != 2'd3)
             rst_count <= rst_count + 2'd1;
@@ -94,24 +160,30 @@ module workload (
             opt_wd <= 16'd0;
             opt_rd <= 1'b0;
             opt_ra <= 4'd0;
+            quiet <= 2'd0;
         end else begin
             case (phase)
                 LOAD: if (ready) phase <= WRITE;
                 WRITE: begin
-                    opt_rd <= lowest != 4'd0;
-                    opt_ra <= lowest;
+                    quiet <= (quiet != 2'd0) ? quiet - 2'd1 : 2'd0;
+                    opt_rd <= want != 4'd0;
+                    opt_ra <= want;
                     if (count == WRITES) begin
                         opt_wr <= 1'b0;
                         phase <= READ;
+                    end else if (blocked) begin
+                        opt_wr <= 1'b0;
                     end else begin
                         lfsr <= lfsr_next;
                         opt_wr <= 1'b1;
                         opt_wd <= lfsr_next;
-                        // a quarter to word 0 (the hot swap, during its poll), a quarter to a named
-                        // word, half through the ring pointer
-                        opt_ptr <= lfsr_next[1];
-                        opt_wa <= (lfsr_next[1:0] == 2'd0) ? 4'd0 : lfsr_next[7:4];
+                        opt_ptr <= next_ptr;
+                        opt_wa <= next_wa;
                         count <= count + 6'd1;
+                        if (target == 4'd0) begin
+                            opt_rd <= 1'b0;
+                            quiet <= 2'd3;
+                        end
                     end
                 end
                 READ: begin

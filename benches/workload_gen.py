@@ -11,13 +11,14 @@ from stimulus import macro_ports  # noqa: E402
 
 PERIOD = 10.0
 FIRST_EDGE = 5.0
-EDGES = 66                      # the harness raises done at its 65th edge (tests/rtl/tb_workload.v)
+EDGES = 80                      # the harness raises done at its 79th edge (tests/rtl/tb_workload.v)
 STOP = FIRST_EDGE + PERIOD * (EDGES - 1) + 2.0
 POWER_UP_SEED = 6012            # the macro's storage at power-up: a fixed pseudo-random word a row
 HARNESS = "$ROOT/build/cosim/workload.so"
 OUTPUTS = ["wen"] + [f"wa{i}" for i in (3, 2, 1, 0)] + [f"wd{j}" for j in range(15, -1, -1)] + ["ren"] + \
           [f"ra{i}" for i in (3, 2, 1, 0)]
 FLAGS = [f"err{b}" for b in range(7, -1, -1)] + ["done", "bad_pattern"]
+TAKE = "take"                   # high in the cycle before an edge at which the harness takes RD
 RD = [f"rd{j}" for j in range(15, -1, -1)]
 
 
@@ -26,8 +27,13 @@ def power_up():
     return [rng.getrandbits(16) for _ in range(16)]
 
 
+def edges():
+    """CLK's rising vdd/2 crossings (ns), nominal."""
+    return [FIRST_EDGE + PERIOD * k for k in range(EDGES)]
+
+
 def vectors():
-    return ["v(vdd)", "v(clk)"] + [f"v({n})" for n in FLAGS]
+    return ["v(vdd)", "v(clk)"] + [f"v({n})" for n in FLAGS + [TAKE] + RD]
 
 
 HEAD = """* workload: rf_ctrl and its harness co-simulated with the extracted mb_rf16x16 (architecture, section 6)
@@ -50,9 +56,9 @@ def main(path):
     a(f'.model harness d_cosim(simulation="{HARNESS}" delay=1n)')
     a("aclk [clk] [d_clk] to_digital")
     a("ard [" + " ".join(RD) + "] [" + " ".join(f"d_{n}" for n in RD) + "] to_digital")
-    a("aharness [d_clk " + " ".join(f"d_{n}" for n in RD) + "] [" +
-      " ".join(f"d_{n}" for n in OUTPUTS + FLAGS) + "] harness")
-    a("aout [" + " ".join(f"d_{n}" for n in OUTPUTS + FLAGS) + "] [" + " ".join(OUTPUTS + FLAGS) + "] to_analog")
+    out = OUTPUTS + FLAGS + [TAKE]
+    a("aharness [d_clk " + " ".join(f"d_{n}" for n in RD) + "] [" + " ".join(f"d_{n}" for n in out) + "] harness")
+    a("aout [" + " ".join(f"d_{n}" for n in out) + "] [" + " ".join(out) + "] to_analog")
     a("")
     a("xdut " + " ".join(macro_ports()) + " mb_rf16x16")
     a("* the interface's load on each RD bit")

@@ -1,0 +1,29 @@
+`timescale 1ns/1ps
+// A deliberate test bug: rf_model, except that word 5 is never written.
+// tb_workload with MACRO=standin_no_word5 must count errors.
+module standin_no_word5 (
+    input  wire        CLK,
+    input  wire        WEN,
+    input  wire [3:0]  WA,
+    input  wire [15:0] WD,
+    input  wire        REN,
+    input  wire [3:0]  RA,
+    output reg  [15:0] RD
+);
+    reg [15:0] mem [0:15];
+    reg [15:0] written;
+
+    initial begin
+        written = 16'd0;
+        RD = 16'bx;
+    end
+
+    always @(posedge CLK) begin
+        if (REN)
+            RD <= written[RA] ? mem[RA] : 16'bx;
+        if (WEN && WA != 4'd5) begin
+            mem[WA] <= WD;
+            written[WA] <= 1'b1;
+        end
+    end
+endmodule

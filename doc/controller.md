@@ -48,51 +48,95 @@ hex digits or a count other than 16 stops the build with the file and line named
 |---|---|
 | tb_rf_model | power-up x, a never-written word reads x, read-during-write returns the old word, RD holds with REN low |
 | tb_rf_ctrl | with rf_model as the macro: knob never x and always the last word-0 read, pattern word 0 from reset on; no read of a never-written word; a write requested during loading waits; the pattern loaded; the ring pointer covers 1 to 15 once and skips 0; a named write; the hot swap and its read-during-write; archive reads return the shadow word; a held request is granted every second cycle |
-| tb_workload | the harness with rf_model as the macro: errors = 0, done; with WA[0] and WA[1] swapped at the stand-in's input, errors > 0; with two equal pattern words, bad_pattern = 1 |
+| tb_workload | the harness with rf_model as the macro: errors = 0, done, every archive word read after its last write, 16 loaded words read back, six hot swaps; with WA[0] and WA[1] swapped at the stand-in's input, errors > 0; with each stand-in below, errors > 0; with two equal pattern words, bad_pattern = 1 |
 
 Five single-line changes to rf_ctrl (a grant without the back-to-back rule, REN high from reset, knob
 not loaded, a ring pointer that reaches 0, no loader) each fail tb_rf_ctrl (a scratch run).
 
 ## Workload harness
 
-benches/workload.v holds rf_ctrl, rf_model on the same inputs as the macro, and an optimiser: after
-the 16 default words it makes 24 writes whose data and address come from a 16-bit LFSR (seed ACE1):
-about a quarter to word 0 during its poll, a quarter to a named word, half through the ring pointer (three
-hot swaps with this seed). Beside the writes it asks for an archive read of the lowest archive word
-written and not read since (architecture, section 8: reads during the write phase count as checks);
-after the last write it reads the words still unread the same way. The harness keeps that set from the
-macro's pins: a write sets a word, a read clears it, and a read at the edge of a write to the same word
-leaves it set, since it returns the old word. Word 0 is read by every poll, at least every second
-cycle. Every read the controller takes is compared with rf_model's; errors counts the words that
-differ, done rises four edges after the last read, and bad_pattern is high unless the 16 pattern words
-are pairwise distinct. The run takes 65 edges: reset, 16 loads, 24 writes with 12 archive reads beside
-them, and 8 archive reads after them (79 when every archive word was read back after the writes). Its ports are all 8 bits or narrower,
-because Verilator lists ports by width class and d_cosim takes its pins in that order;
+benches/workload.v holds rf_ctrl, rf_model on the same inputs as the macro, and an optimiser. After
+the 16 default words it makes 24 writes (architecture section 6's floor: a fixed count, at least 24)
+whose data and address come from a 16-bit LFSR (seed ACE1): a quarter to word 0, a quarter to a named
+word, half through the ring pointer, and besides every sixth write to word 0, so that the run holds
+at least four hot swaps whatever the seed. Beside the writes it asks for archive reads; after the last
+write it reads the words still unread. The harness steers the sequence from the macro's pins, never
+from RD:
+
+- A word holds its loaded word until it is read or written again (the first write of a word is its
+  load). A write to a word whose loaded word is unread waits, and the archive read beside it asks for
+  that word; otherwise the reads visit the lowest word still holding its loaded word, then the lowest
+  word written and not read since. A read at the edge of a write to the same word returns the old word,
+  so it reads the loaded word and leaves the new one unread.
+- A write of word 0 goes out at an edge at which the controller grants an archive read, so that it
+  reaches the macro at the next edge, which polls word 0 (grants are never back to back), and it asks
+  for no archive read itself. The next write of word 0 waits three cycles, so that a poll between them
+  returns the new word.
+
+Every read the controller takes is compared with rf_model's with `!==`, so an x never matches; errors
+counts the reads whose word differs, not the bits. The harness counts the loaded words read back at
+the pins (loads_read) and the hot swaps (hot_swaps: a write of word 0 at an edge that polls word 0,
+then a poll before word 0's next write whose RD is the new word); tb_workload prints both, with edges
+and whether any archive word is still unread. done rises four edges after the last read, and
+bad_pattern is high unless the 16 pattern words are pairwise distinct. The output take is high in
+the cycle before each edge at which the controller takes RD.
+
+| Content of the run (tb_workload with rf_model) | Count |
+|---|---|
+| edges until done | 79 |
+| loaded words read back before their first optimiser write (word 0 by its first poll) | 16 |
+| writes of word 0, each at a poll of word 0 and read back new by a later poll (hot swaps) | 6 |
+| archive writes (named or through the ring pointer), to 11 distinct words | 18 |
+| archive reads: of loaded words, of written words; 17 of the 27 during the write phase | 15, 12 |
+| polls of word 0 | 47 |
+
+Neither the harness's steering nor its counts depend on the macro's RD, so an extracted run that ends
+with errors = 0 has the same content. The workload does not test set-up or hold: its inputs reach the
+macro 1 ns after the edge (the cycle bench tests both, doc/cycle.md). Its ports are all 8 bits or
+narrower, because Verilator lists ports by width class and d_cosim takes its pins in that order;
 tests/test_rtl.py checks the deck's pins against the built library's.
+
+Stand-in macros in tests/rtl/, each rf_model with one deliberate bug, must each give errors > 0 on the
+harness (tests/test_rtl.py):
+
+| Stand-in | Bug | errors |
+|---|---|---|
+| standin_rdw_drop | drops a write of word 0 at an edge that polls word 0 | 26 |
+| standin_no_load | drops the load writes of words 2 to 14 | 13 |
+| standin_no_word5 | never writes word 5 | 2 |
+| standin_write_through | a same-address read-during-write returns the new word | 6 |
+
+On the harness before this sequence (6fb272e), the first three gave errors = 0 and the last 2: the
+hot swap's new word was overwritten before any poll, words 2 to 14 were rewritten before their first
+read, and a never-written word read x, which `!=` took as a match (design review, K5 to K7).
 
 benches/workload.sp (generated by benches/workload_gen.py) runs the harness against the extracted
 macro through bridges at vdd/2, the harness's outputs leaving 1 ns after its clock edge with 0.25 ns
-ramps, 20 fF on each RD bit, the macro's storage at power-up a seeded word a row (.nodeset);
-benches/workload_post.py prints errors and fails the run unless done is high and bad_pattern low.
-The bench is signed off at the three corners of workload_errors. Its deck runs at reltol 3e-3 with
-a 1 ns step cap: the workload checks words, not times, and against the deck at ngspice's defaults
-with a 100 ps cap it prints the same errors and moves no RD edge by more than 8.8 ps, at half the CPU
-time (doc/verification.md, ngspice settings). Run: `signoff sim CONFIG wlc_base wlc_new --corner
-tt,ss_1v62_85,ff_1v98_m20 -j 6` on e413c62 with the deck of 83e8f12, where CONFIG adds two benches whose
-decks are the earlier and the committed one, each also saving RD and with `rusage all` after its
-`tran`; six runs at once on 8 cores. Time is ngspice's elapsed time of the run.
+ramps, 20 fF on each RD bit, the macro's storage at power-up a seeded word a row (.nodeset). It
+saves CLK, RD[15:0], take and the harness's flags. benches/workload_post.py prints errors and
+rd_checks, the edges at which RD was taken and judged; it fails the run unless done is high and
+bad_pattern low, and where an RD bit lies farther than 10 % of vdd from a rail at an edge where take
+is high, since the bridges would take a bit parked mid-rail as a valid 0 or 1 (design review, K7).
+The deck runs at reltol 3e-3 with a 1 ns step cap: the workload checks words, not times, and against
+the deck at ngspice's defaults with a 100 ps cap it printed the same errors and moved no RD edge by
+more than 8.8 ps, at half the CPU time (doc/verification.md, ngspice settings).
 
-| Corner | errors (words) | Time points | Run time | Earlier deck: time points, run time |
-|---|---|---|---|---|
-| tt | 0 | 6,949 | 759 s | 14,391, 1,315 s |
-| ss_1v62_85 | 0 | 6,981 | 764 s | 12,975, 1,249 s |
-| ff_1v98_m20 | 0 | 7,704 | 836 s | 15,587, 1,419 s |
+The bench is signed off at the three corners of workload_errors. Run: `signoff sim
+signoff/rf16x16.toml workload --corner C -j 1`, one command a corner, on the working tree of this
+change (the harness above), seven runs at once on 8 cores; CPU and wall are /usr/bin/time -v of the
+whole command (extraction, ngspice and the post).
 
-The run takes 65 edges and 24 seeded writes (657 ns). Against the 12 min a corner of architecture
-section 8 the three runs are 12.7 to 13.9 min with six at once: over by 0.7 to 1.9 min, or 6 to 16 %.
-The writes stay at 24, the brief's floor. One run peaks at 3.49 GB of ngspice program size with the
-co-simulation library loaded.
+| Corner | errors (words) | rd_checks | RD farthest from its rail where taken | Time points | CPU (user) | Wall |
+|---|---|---|---|---|---|---|
+| tt | 0 | 74 | 0.05 % of vdd (RD7, edge 25) | 6,912 | 989 s | 19 min 28 s |
+| ss_1v62_85 | 0 | 74 | 0.11 % of vdd (RD7, edge 54) | 6,687 | 992 s | 19 min 32 s |
+| ff_1v98_m20 | 0 | 74 | 0.02 % of vdd (RD5, edge 46) | 7,323 | 1,096 s | 21 min 15 s |
 
-A 200-sample mismatch draw of the bench has not been run: at about 760 CPU-s a sample it costs some
-42 CPU-h. The fault swapped_address_lines is caught by the pattern bench at tt (doc/pattern.md), as
+The run takes 79 edges (797 ns) for 16 loads, the 24 seeded writes of architecture section 6's
+floor and 74 reads (47 polls, 27 archive reads). Architecture section 8 budgets about 82 edges at 940
+to 1,180 s a run; the three runs are 989 to 1,096 s. One run peaks at 3.07 GB (/usr/bin/time). The
+RD levels come from the runs' workload.dat read with the post's own functions.
+
+A mismatch draw of the bench has not been run: at about 1,000 CPU-s a sample, 200 samples cost some
+55 CPU-h. The fault swapped_address_lines is caught by the pattern bench at tt (doc/pattern.md), as
 architecture section 8 budgets it; the workload on the patched macro has not been run.
