@@ -38,7 +38,7 @@ costs too much, low for area or a listed miss.
      - rtl/pattern_vh.py stops the build on a missing file, a line not of 4 hex digits or a count
        other than 16, naming file and line; the harness raises bad_pattern on two equal words
      - tests/test_rtl.py in Icarus (doc/controller.md); the workload bench's post fails a run
-       whose bad_pattern is high; workload_errors met at its three corners (CI on 83e8f12)
+       whose bad_pattern is high; workload_errors met at its three corners (CI on 5e85f7d)
    * - O4, L5
      - The first poll after reset reads never-written content
      - high
@@ -46,7 +46,7 @@ costs too much, low for area or a listed miss.
        compared
      - tb_rf_ctrl (tests/test_rtl.py): KNOB never x and the last word-0 read from reset on
        (doc/controller.md); the workload from a seeded word a row: errors 0 at tt, ss_1v62_85
-       and ff_1v98_m20 (CI on 83e8f12)
+       and ff_1v98_m20 (CI on 5e85f7d)
    * - O5
      - A tapless bitcell has no body terminals
      - high
@@ -73,15 +73,15 @@ costs too much, low for area or a listed miss.
      - medium
      - measured high phases of 10 ns (architecture, section 2); words written through the write
        port; a bit that never crosses gives the window's length as read_ns
-     - [[fault]] long_read_stack by command at ss_1v62_85: clean 2.2503 ns met, patched 3.0082 ns
-       missed (doc/access.md, Fault long_read_stack on the extraction); in CI on f4674d6
+     - [[fault]] long_read_stack by command at ss_1v62_85: in CI on 5e85f7d clean 2.3473 ns met,
+       patched 3.1056 ns missed (doc/access.md, Fault long_read_stack on the extraction)
    * - B1
      - signoff overruns 60 min
      - high
      - the budget of architecture section 8: 45 min on 8 cores at W = 6; KLU, parasitics "c",
        faults by command
-     - CI on 83e8f12: 39 min 59 s wall on 8 cores with the workload in; on cfd22c5 49 min 28 s,
-       over the 45; no two-core run (doc/verification.md, CI)
+     - CI on 5e85f7d: 49 min 11 s wall on 8 cores, over the 45 (on 83e8f12 39 min 59 s); no
+       two-core run (doc/verification.md, CI)
    * - B2
      - The default solver is too slow
      - medium
@@ -160,8 +160,8 @@ costs too much, low for area or a listed miss.
      - medium
      - the cuts of architecture section 8: long_read_stack by command, swapped_address_lines on the
        17-cycle pattern bench at tt, pytest beside signoff, a 79-edge workload
-     - CI on 83e8f12: 39 min 59 s on 8 cores, 10,921 CPU-s, spec 2,037 s, faults 313 s
-       (doc/verification.md); the workload 726 to 814 s a corner in it
+     - CI on 5e85f7d: 49 min 11 s on 8 cores, 14,737 CPU-s, spec 2,546 s, faults 344 s
+       (doc/verification.md); the workload 1,013 to 1,117 s a corner in it
    * - R5
      - The write port's hold margin is never printed
      - medium
@@ -178,9 +178,9 @@ costs too much, low for area or a listed miss.
      - high
      - the budget of architecture section 8: 45 min on 8 cores, 100 min on 2 measured; pytest
        beside signoff, faults by command, the pattern bench
-     - CI on a clean clone of 83e8f12: 39 min 59 s wall on 8 cores, spec 2,037 s, faults 313 s;
+     - CI on a clean clone of 5e85f7d: 49 min 11 s wall on 8 cores, spec 2,546 s, faults 344 s;
        one extracted run's split on 3b5f77b; the workload deck's settings (doc/verification.md);
-       open: no two-core run, the access deck still 66 ns
+       open: over the 45 min, no two-core run, the access deck still 66 ns
    * - V3
      - The Liberty allows what the contract forbids
      - medium

@@ -62,7 +62,7 @@ hand, `. .venv/bin/activate` first. `make signoff` runs
 peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions, `make check`, signoff/pending, then
 `signoff run` on each configuration with `-j W` while `make test BUILT=1` runs pytest beside it; it
 fails when pytest fails or either signoff run exits non-zero. On 8 cores and 23 GB (W = 6) it took
-40 min on 83e8f12 and 49 min on cfd22c5, the same decks on a slower run of the host (doc/verification.md); each worker needs about 3.5 GB. A run on two cores has not
+49 min on 5e85f7d (doc/verification.md); each worker needs about 3.5 GB. A run on two cores has not
 been measured yet.
 
 Only a run whose last line says `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that

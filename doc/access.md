@@ -330,7 +330,11 @@ access --corner ss_1v62_85 -j 1`, and is caught where it prints "row read_access
 (architecture, section 8): two runs, the command on a clean copy and on the patched one. Its first
 trial (`signoff run signoff/rf16x16.toml --only faults -j 1` on the working tree of this change, with the
 draw of doc/cycle.md running beside it): clean copy "row read_access, met: 2.2503 ns (at most 3) at
-ss_1v62_85", patched copy "row read_access, missed: 3.0082 ns (at most 3) at ss_1v62_85". A later change that speeds this read by 8 ps at ss_1v62_85 (a re-routed RBL, a stronger sense)
+ss_1v62_85", patched copy "row read_access, missed: 3.0082 ns (at most 3) at ss_1v62_85". With the
+inputs centred on their vdd/2 limits (design review, K3) the read at that corner is slower on both copies:
+in `bash .ci/run` on a clean clone of 5e85f7d the clean copy printed "row read_access, met: 2.3473 ns (at
+most 3) at ss_1v62_85" and the patched copy "row read_access, missed: 3.1056 ns (at most 3) at
+ss_1v62_85". A later change that speeds this read by 8 ps at ss_1v62_85 (a re-routed RBL, a stronger sense)
 leaves it uncaught; the sweep is then repeated with the same rule, not the limit moved.
 
 ## Time

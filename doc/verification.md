@@ -62,33 +62,56 @@ the earlier deck does, and its 1,010 to 1,012 RD edges after the first 10 ns are
 and sense and within 8.8 ps (doc/controller.md has the run and the cost, 759 to 836 s against 1,249
 to 1,419 s). The other decks print times to 1 %, and keep ngspice's defaults.
 
+## The benches after the bench and workload repairs
+
+CPU a run of the benches that the repairs of the interface (inputs through vdd/2 at the limits, the
+cycle bench's storage check and rd_hold_ns, the march bench) and of the workload (79 edges) changed
+or added, from single-corner `signoff sim` commands six or seven at once on 8 cores, /usr/bin/time -v
+of the whole command (extraction, ngspice and the post):
+
+| Bench | Runs in `signoff run` | CPU a run (user) | Runs |
+|---|---|---|---|
+| access | 21, and 2 of long_read_stack | 137 s on average (2,868 s for 21 at -j 6) | doc/access.md, Time |
+| cycle | 21 | 232 to 340 s | doc/cycle.md, Results at 21 corners |
+| pattern | 1, and 2 of swapped_address_lines | 280 to 366 s | doc/pattern.md, Results |
+| march | 1 | 809 to 1,005 s | doc/march.md, Results |
+| workload | 3 | 989 to 1,096 s | doc/controller.md |
+
 ## CI
 
-`bash .ci/run` on a clean clone of 83e8f12 with ../shared beside it and an empty HOME, on this
-machine (8 cores, 23 GB, W = 6), with no other simulation running but a few single pytest files of
-the doc move beside it for part of the time: 39 min 59 s wall, 10,921 s user and 193 s system (/usr/bin/time -v),
-both signoff runs SIGNOFF OPEN with only pending rows open, 660 tests passed. The checks' own times,
-as signoff printed them:
+`bash .ci/run` on a clean clone of 5e85f7d with ../shared beside it and an empty HOME, on this machine
+(8 cores, 23 GB, W = 6) with nothing else running: 49 min 11 s wall, 14,737 s user and 266 s system
+(/usr/bin/time -v), both signoff runs SIGNOFF OPEN with only pending rows open, 726 tests passed.
+The checks' own times, as signoff printed them:
 
 | Step | Time |
 |---|---|
-| rf16x16: lock, lef, drc, lvs, pex | 31 s |
-| rf16x16: spec (access and cycle at 21 corners, workload at three, pattern and leakage at tt, the bitcell benches) | 2,037 s |
-| rf16x16: faults (narrowed_pulldown, long_read_stack by command at ss_1v62_85, swapped_address_lines on pattern_errors) | 313 s |
-| primitives: every check | 19 s |
-| pytest, 660 tests, beside the signoff runs (`make test BUILT=1`) | 377 s |
+| rf16x16: lock, lef, lvs, pex, drc | 41 s |
+| rf16x16: spec (workload at three corners, march at tt, access and cycle at 21, leakage and pattern at tt, the bitcell benches) | 2,546 s |
+| rf16x16: faults (narrowed_pulldown; long_read_stack by command at ss_1v62_85; swapped_address_lines on pattern_errors) | 344 s |
+| primitives: every check | 15 s |
+| pytest, 726 tests, beside the signoff runs (`make test BUILT=1`) | 533 s |
 
-signoff starts its runs in the order of the specification's rows, so the three workload runs start
-after the last cycle run, some 20 min into the spec check, and take 726 to 814 s each (their run
-folders' times); the pattern run after them, 290 s. long_read_stack printed "row read_access,
-missed", and swapped_address_lines was caught on 138 bits. That is within the 45 min of architecture
-section 8 on 8 cores, with 5 min to spare. The run before the workload was in, on f4674d6, took
-30 min 8 s (8,965 s user; spec 1,494 s, faults 267 s). The same command on a clean clone of cfd22c5, which differs from 83e8f12 in documents and comments
-only, took 49 min 28 s wall and 13,935 s user on the same machine (spec 2,580 s, faults 329 s, pytest
-531 s; the workload runs 855 to 954 s): 4 min 28 s over the 45 min, within the 60. Its runs took some
-28 % more CPU for the same decks, so the host was slower than in the run before; with 5 min to spare
-in one run and 4.5 min over in the next, the 45 min on 8 cores is missed as measured, and the cuts
-still open (the access deck at 45 ns, the cycle bench's operating points) are needed. No run pinned
-to two cores has been made: at
-83e8f12's 10,921 CPU-s it would take about 91 min on two workers before the serial steps, so the
-100 min of section 8 is not yet shown either way.
+Each run's length from its run folder (the deck's creation to its last file), and when the first of
+its bench started, counted from the spec check's first run:
+
+| Bench | Runs | A run | Started from | Last ended |
+|---|---|---|---|---|
+| workload | 3 | 1,013 to 1,117 s | 0 s | 1,117 s |
+| march | 1 | 934 s | 0 s | 934 s |
+| access | 21 | 102 to 144 s (2,563 s in all) | 0 s | 1,159 s |
+| cycle | 21 | 234 to 413 s (6,154 s in all) | 1,065 s | 2,228 s |
+| leakage | 1 | 229 s | 2,041 s | 2,270 s |
+| snm, wtrip, retention | 61, 21, 21 | 0 to 20 s (282 s in all) | 2,074 s | 2,219 s |
+| pattern | 1 | 320 s | 2,214 s | 2,534 s |
+
+signoff starts runs in the order of the rows, and pattern_errors, a row of the project's own, comes
+after the locked rows: the pattern run starts last and runs alone for its final 264 s, with seven
+cores idle. long_read_stack printed "row read_access, met: 2.3473 ns" on the clean copy and "row
+read_access, missed: 3.1056 ns" on the patched one, and swapped_address_lines was caught on 132 bits.
+
+That is 4 min 11 s over the 45 min of architecture section 8 on 8 cores, within the 60. Earlier runs of
+the same command: 39 min 59 s on 83e8f12 (10,921 s user) and 49 min 28 s on cfd22c5 (13,935 s user),
+which differ in documents only, so the host's speed moves a run by some 25 %. No run pinned to two cores
+has been made: at 5e85f7d's 14,737 CPU-s it would take over 120 min on two workers, so the 100 min of
+section 8 would be missed at this cost.
