@@ -107,18 +107,18 @@ def long_vectors():
 
 
 def initial():
-    """.ic lines: the long high phase's state, which the sequence's start agrees with (CLK low there)."""
+    """.ic lines: the long high phase's state, which the sequence's start agrees with (CLK low there).
+    One node of each bistable loop: the first solution puts its other side, and each .ic node costs
+    the operating point a scan of the whole matrix in every iteration (doc/verification.md)."""
     v = lambda b: "{vdd}" if b else "0"
     lines = []
     for r in range(16):
         one = bool(initial_word(r))
-        lines.append(".ic " + " ".join(f"v(xdut.xarr_q{r}_{j})={v(one)} v(xdut.xarr_qb{r}_{j})={v(not one)}"
-                                       for j in range(BITS)))
-    lines.append(".ic " + " ".join(f"v(xdut.rbl{j})={{vdd}} v(xdut.sb{j})=0" for j in range(BITS)))
-    lines.append(".ic " + " ".join(f"v(xdut.xrdlat{j}_m)=0 v(rd{j})={{vdd}}" for j in range(BITS)))
-    lines.append(".ic " + " ".join(f"v(xdut.ra_l{i})={v(bit(OP_ROW, i))} v(xdut.xlra{i}_m)={v(bit(OP_ROW, i))} "
-                                   f"v(xdut.xlra{i}_mb)={v(not bit(OP_ROW, i))}" for i in range(4)))
-    lines.append(".ic v(xdut.ren_l)={vdd} v(xdut.xlren_m)={vdd} v(xdut.xlren_mb)=0")
+        lines.append(".ic " + " ".join(f"v(xdut.xarr_q{r}_{j})={v(one)}" for j in range(BITS)))
+    lines.append(".ic " + " ".join(f"v(xdut.rbl{j})={{vdd}}" for j in range(BITS)))
+    lines.append(".ic " + " ".join(f"v(xdut.xrdlat{j}_m)=0" for j in range(BITS)))
+    lines.append(".ic " + " ".join(f"v(xdut.xlra{i}_m)={v(bit(OP_ROW, i))}" for i in range(4)))
+    lines.append(".ic v(xdut.xlren_m)={vdd}")
     # CLK is low at t = 0, so the write port is open: WEN's flip-flop must hold no write, or the
     # operating point's WEN, WA and WD write some row before edge 0
     lines.append(".ic v(xdut.wen_q)=0 v(xdut.xdwen_s)={vdd}")

@@ -146,10 +146,11 @@ def test_deck_long_high_phase_and_load():
     ic = dict(p.split("=") for l in deck_lines() if l.startswith(".ic ") for p in l.split()[1:])
     for r in range(16):
         for j in range(16):
-            one = "{vdd}" if r == plan.OP_ROW else "0"
-            assert ic[f"v(xdut.xarr_q{r}_{j})"] == one
-            assert ic[f"v(xdut.xarr_qb{r}_{j})"] == ("0" if one != "0" else "{vdd}")
-    assert all(ic[f"v(xdut.rbl{j})"] == "{vdd}" and ic[f"v(rd{j})"] == "{vdd}" for j in range(16))
+            assert ic[f"v(xdut.xarr_q{r}_{j})"] == ("{vdd}" if r == plan.OP_ROW else "0")
+    # RD follows the latch node that is set low
+    assert all(ic[f"v(xdut.rbl{j})"] == "{vdd}" and ic[f"v(xdut.xrdlat{j}_m)"] == "0" for j in range(16))
+    assert [ic[f"v(xdut.xlra{i}_m)"] == "{vdd}" for i in range(4)] == [bool(plan.OP_ROW >> i & 1) for i in range(4)]
+    assert ic["v(xdut.xlren_m)"] == "{vdd}"
     # CLK is low at t = 0 and the write port open: WEN_q holds no write (its slave node s is Q's inverse)
     assert ic["v(xdut.wen_q)"] == "0" and ic["v(xdut.xdwen_s)"] == "{vdd}"
     assert not re.search(r"^\s*\.nodeset\b", text, re.M | re.I)
@@ -172,26 +173,31 @@ def test_deck_long_high_phase_and_load():
 
 def test_every_state_of_the_read_path_is_set():
     """The long high phase starts from a state that .ic clamps in the transient's first solution: every
-    bistable instance of mb_rf16x16's read path and array needs its state there (a cell added later too).
-    Of the write flip-flops only WEN's is set (test_deck_long_high_phase_and_load): WA and WD reach no
-    cell while WEN_q is low."""
+    bistable instance of mb_rf16x16's read path and array needs one node of its loop set there (a cell
+    added later too), and no more, since each .ic node slows the operating point. Of the write
+    flip-flops only WEN's is set (test_deck_long_high_phase_and_load): WA and WD reach no cell while
+    WEN_q is low."""
     sys.path.insert(0, str(ROOT))
     from motif_bank.cells import rf16x16
     ic = {p.split("=")[0] for l in deck_lines() if l.startswith(".ic ") for p in l.split()[1:]}
     body = rf16x16.schematic().split(".subckt mb_rf16x16", 1)[1]
-    states = {"mb_latch": ("m", "mb"), "mb_rdlat": ("m",), "mb_rbl": ()}
+    loop = {"mb_latch": "m", "mb_rdlat": "m", "mb_rbl": None}
     out = {"mb_latch": 3, "mb_rdlat": 4, "mb_rbl": 1}
     seen = 0
     for line in body.splitlines():
         f = line.split()
-        if f and f[0].startswith("x") and f[-1] in states:
+        if f and f[0].startswith("x") and f[-1] in loop:
             seen += 1
-            for node in states[f[-1]]:
-                assert f"v(xdut.{f[0]}_{node})" in ic, (f[0], node)
             net = f[out[f[-1]]]
-            assert f"v(xdut.{net})" in ic or f"v({net.lower()})" in ic, (f[0], net)
+            driven = f"v(xdut.{net})" in ic or f"v({net.lower()})" in ic
+            if loop[f[-1]]:
+                assert f"v(xdut.{f[0]}_{loop[f[-1]]})" in ic and not driven, (f[0], net)
+            else:
+                assert driven, (f[0], net)
     assert seen == 5 + 16 + 16
-    assert all(f"v(xdut.xarr_{n}{r}_{j})" in ic for n in ("q", "qb") for r in range(16) for j in range(16))
+    assert all(f"v(xdut.xarr_q{r}_{j})" in ic and f"v(xdut.xarr_qb{r}_{j})" not in ic
+               for r in range(16) for j in range(16))
+    assert len(ic) == 256 + 16 + 16 + 5 + 2
 
 
 def test_deck_saves_only_what_the_post_reads():

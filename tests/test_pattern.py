@@ -82,7 +82,8 @@ def test_deck_sequence_is_the_plan():
         wen, wa, wd, ren, ra = plan.plan()[k]
         assert level(source_points("vwen"), e) == wen and level(source_points("vren"), e) == ren
         assert (word("wa", 4, e), word("wd", 16, e), word("ra", 4, e)) == (wa, wd, ra)
-    assert re.search(rf"^tran 10p {plan.STOP:g}n 0 100p$", DECK.read_text(), re.M)
+    assert re.search(rf"^tran 10p {plan.STOP:g}n 0 1n$", DECK.read_text(), re.M)
+    assert re.search(r"^\.option reltol=3e-3$", DECK.read_text(), re.M)
     assert sum(1 for l in deck_lines() if re.match(r"crd\d+ rd\d+ 0 20f$", l)) == 16
     assert not any(l.startswith((".ic", ".nodeset")) for l in deck_lines())
 

@@ -48,7 +48,10 @@ The limit of an infinitely long high phase: after the sequence, the deck holds C
 RA at row 5 (alter on the sources) and runs 1 s from the state that its .ic lines set: row 5 stores
 ones and the 15 other rows zeros, so each RBL meets the leakage of 15 read stacks with QB high while
 only its keeper holds it (findings S2 and R1); RBL is precharged with SB low, the RD latches hold 1,
-and the RA and REN latches hold row 5's read. Steps grow to 10 ms (Gear), about 430 points. At the
+and the RA and REN latches hold row 5's read. The lines set one node of each bistable loop (Q of each
+cell, RBL, node m of each latch) and the first solution puts the other side: each .ic node slows that
+solution (doc/verification.md, The cycle bench's operating points). Steps grow to 10 ms (Gear), about
+430 points. At the
 end every RD bit must be 1 and every cell must still hold its .ic value; either miss counts as a
 wrong bit. The run fails as undecided if the phase did not start from the .ic state, or if any RBL
 still moves by more than 1 mV after 0.9 s. The sequence starts from the same .ic lines: with CLK low

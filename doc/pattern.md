@@ -23,7 +23,10 @@ vdd/2, 0.2 ns transitions, the inverse outside that window; 20 fF on each RD bit
 | 16 | idle (WEN low) | row 15 |
 
 The deck sets no .ic: the rows start where the operating point puts them, so that a fault in the layout
-shows. It runs 172 ns and saves v(vdd), CLK and RD.
+shows. It runs 172 ns and saves v(vdd), CLK and RD, with reltol 3e-3 and steps of at most 1 ns, the
+workload's settings: at tt they move no RD edge by more than 37 ps and cut the run by 29 %, while at
+ss_1v62_m20 a read's last edge moves by up to 0.2 ns, so the bench checks addresses at tt and times
+nothing (doc/verification.md, ngspice settings).
 
 ## Figures
 
@@ -41,8 +44,8 @@ check see that fault (doc/march.md).
 
 ## Results
 
-On the decks of 6fb272e and of this change, which are the same (inputs through vdd/2 at the set-up
-and hold limits): `signoff sim signoff/rf16x16.toml pattern --corner C -j 1`, one command a corner;
+On the decks of 6fb272e and ad8cc89, which are the same (inputs through vdd/2 at the set-up and hold
+limits; ngspice's defaults and a 100 ps step cap): `signoff sim signoff/rf16x16.toml pattern --corner C -j 1`, one command a corner;
 tt beside other runs, the 20 other corners six at once on 8 cores. CPU is /usr/bin/time -v of the
 whole command (extraction, ngspice and the post); one run peaks at 3.07 GB.
 

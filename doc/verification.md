@@ -62,6 +62,50 @@ the earlier deck does, and its 1,010 to 1,012 RD edges after the first 10 ns are
 and sense and within 8.8 ps (doc/controller.md has the run and the cost, 759 to 836 s against 1,249
 to 1,419 s). The other decks print times to 1 %, and keep ngspice's defaults.
 
+The pattern bench prints only errors too, and runs at tt alone: in the spec check, where it is the
+last run to start, and again for swapped_address_lines after every other check, so its length adds
+twice to CI's wall time. Its deck against the committed one at ngspice's defaults with a 100 ps cap
+(errors 0 in every run; every RD crossing of vdd/2 after 10 ns compared; `signoff sim CONFIG VARIANTS
+--corner C -j 2 to 4` on 6acb3d8 with scratch copies of the deck, beside a CI run pinned to two other
+cores, so run times compare only within a corner):
+
+| Settings | tt: ngspice's time, worst RD edge shift (252 edges) | ss_1v62_m20 (248 edges) | ff_1v98_m20 (258 edges) |
+|---|---|---|---|
+| defaults, cap 100 ps | 327 s | 314 s | 351 s |
+| reltol 3e-3, cap 100 ps | 306 s, 18.2 ps | 274 s, 12.4 ps | not run |
+| reltol 2e-3, cap 500 ps | 267 s, 26.6 ps | 248 s, 99.1 ps | not run |
+| reltol 3e-3, cap 1 ns | 231 s, 36.7 ps | 223 s, 194.6 ps | 237 s, 28.7 ps |
+
+The deck took reltol 3e-3 and a 1 ns cap, the workload's settings: 29 % less at tt. The largest shifts
+are RD falling at ss_1v62_m20, 2.4 ns after the edge, still 0.4 ns before the sample at 3 ns; at tt,
+where the bench runs, no edge moves more than 37 ps. With these settings it is an address check, not a
+timing bench; read_access and cycle_errors time the reads at every corner on decks at ngspice's defaults.
+
+## The cycle bench's operating points
+
+Each transient of the cycle bench starts from an operating point with its .ic nodes clamped, and those
+cost in proportion to their number: with `rusage all` after each tran (scratch copies of the deck,
+`signoff sim CONFIG cyc_v0 cyc_v2 --corner tt -j 2` on 6acb3d8), the sequence's operating point took
+45 iterations and 37.1 s with the 593 .ic nodes of 5e85f7d (36.3 s of it loading the matrix, 0.8 s an
+iteration, against 16 ms an iteration in the transient), and 49 iterations and 18.5 s with 295. The
+deck now sets one node of each bistable loop: Q of each cell (QB follows), RBL (SB follows), the RD
+latches' node m (RD follows), node m of the RA and REN latches (their outputs follow), and WEN's
+flip-flop as before. The long high phase's operating point falls alike, from 36.5 s to 15.3 s, and
+the whole run at tt from 265 to 226 s of ngspice's time. Every figure the post prints is the same to
+the last digit as on the deck of 5e85f7d (doc/cycle.md, Results at 21 corners) at tt and ff_1v98_m20
+(the scratch copy with `rusage all`) and at ss_1v62_m20 (the committed deck, `signoff sim
+signoff/rf16x16.toml cycle --corner ss_1v62_m20 -j 1`).
+
+## The access deck's length
+
+Architecture section 8 names the access deck at about 45 ns as a lever. The definition of section 2
+fixes its length near 66 ns: two writes at the 10 ns cycle (edges at 2 and 12 ns, the second also
+reading the first word so that RD holds it), the read after a read with its measured high phase of
+10 ns and a 5 ns low phase (22 ns), an idle cycle with the same clock so that the energy's two windows
+differ only in the read (37 ns), and the read after the idle cycle with its 10 ns high phase (52 to
+62 ns). Moving the energy's windows onto edges 3 and 4 would end the deck at about 63 ns, 5 % of one
+access run, and change the read that energy_pj integrates; the deck stays at 66 ns.
+
 ## The benches after the bench and workload repairs
 
 CPU a run of the benches that the repairs of the interface (inputs through vdd/2 at the limits, the
