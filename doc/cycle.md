@@ -183,6 +183,17 @@ no hold margin at ss_1v62_m20 against the 0.3 ns of architecture section 3. This
 circuit, not of the bench; it is open (design review, H1) and needs a latch that closes earlier or a
 hold delay before the latches, with the read path's set-up cost of a delay on RA weighed.
 
+On the deck that sets one .ic node of each bistable loop (doc/verification.md, The cycle bench's
+operating points): `signoff sim signoff/rf16x16.toml cycle --corner tt --samples 24 --seed 2601 -j 2`
+on 33e1c98, beside the pattern bench's draw and a CI run pinned to two other cores: 54 min 1 s wall,
+6,389 s user for the nominal run and 24 samples. None was void, and every sample gave errors = 0:
+
+| Figure | Nominal tt | Mean of 24 | Sigma | Least |
+|---|---|---|---|---|
+| rd_latch_to_rbl_ns | 0.5297 | 0.5182 | 0.0148 | 0.4800 |
+| wwl_fall_to_wbl_ns | 0.4013 | 0.3870 | 0.0145 | 0.3663 |
+| rd_hold_ns | 0.5718 | 0.5619 | 0.0077 | 0.5476 |
+
 The earlier draw, on the deck before the inputs were centred on their limits (hold 0.425 ns at vdd/2):
 `signoff sim signoff/rf16x16.toml cycle --corner tt --samples 200 --seed 1131 -j 6`, on 3b5f77b (the
 deck, post and netlists of 801b39e): all 200 samples ran to their figures, none void; errors = 0 in

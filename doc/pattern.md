@@ -84,6 +84,11 @@ only, beside six runs of the cycle bench's draw:
 | clean | 0 | 0 | 332 s | 5 min 38 s | 3.07 GB |
 | swapped_address_lines applied, built | 138 | 16 | 362 s | 6 min 9 s | 3.07 GB |
 
+On the deck at reltol 3e-3 and a 1 ns step cap, a mismatch draw at tt: `signoff sim
+signoff/rf16x16.toml pattern --samples 24 --seed 2602 -j 2` on 33e1c98, beside the cycle bench's draw
+and a CI run pinned to two other cores: 49 min 39 s wall, 5,650 s user for the nominal run and 24
+samples (226 s a run). None was void; every sample gave errors = 0 and wrong_reads = 0.
+
 ## Second reading
 
 The faulted count, by hand from the plan. With WA[0] and WA[1] swapped at the write decoder, the write
