@@ -25,7 +25,29 @@ and parsing; the operating point is the analysis time less the transient's.
 | pattern | ss_1v62_m20 | 17.9 s | 5.6 s | 314.1 s (2,371) | | 332.6 s | 3,006 MB |
 | pattern | ff_1v98_m20 | 17.0 s | 2.4 s | 352.0 s (2,894) | | 366.7 s | 3,005 MB |
 
-The whole command took 2,337 s user and 39 min 26 s wall (/usr/bin/time -v), extraction included.
+On the decks of 33e1c98 (the cycle deck with one .ic node a loop, the pattern deck at reltol 3e-3 and a
+1 ns cap) and of the march and workload, the same accounting from scratch copies with `rusage all`
+(`signoff sim CONFIG BENCHES --corner C -j 1 to 3`, beside other runs; the cycle deck's rows at tt and
+ff_1v98_m20 are of 6acb3d8's working tree, whose .ic lines are the committed ones). Every figure equals
+the committed deck's. The march and workload were run at tt only, the one corner of march_errors and
+the first of workload_errors; their other corners are not split here.
+
+| Bench | Corner | Netlist read | Operating point | Transient (time points) | Long high phase: operating point, transient (time points) | Whole run | Peak memory |
+|---|---|---|---|---|---|---|---|
+| cycle | tt | 18.3 s | 18.5 s | 149.6 s (1,315) | 15.3 s, 28.3 s (432) | 226.3 s | 3,013 MB |
+| cycle | ss_1v62_m20 | 17.0 s | 20.6 s | 159.2 s (1,236) | 19.9 s, 34.0 s (429) | 247.4 s | 3,012 MB |
+| cycle | ff_1v98_m20 | 24.1 s | 22.9 s | 174.7 s (1,429) | 20.4 s, 32.6 s (463) | 271.2 s | 3,013 MB |
+| pattern | tt | 22.7 s | 3.5 s | 208.5 s (1,391) | | 230.6 s | 3,005 MB |
+| pattern | ss_1v62_m20 | 21.2 s | 4.8 s | 201.5 s (1,343) | | 223.3 s | 3,006 MB |
+| pattern | ff_1v98_m20 | 21.8 s | 2.3 s | 216.7 s (1,413) | | 236.7 s | 3,005 MB |
+| march | tt | 26.2 s | 8.9 s | 900.4 s (7,355) | | 929.5 s | 3,006 MB |
+| workload | tt | 24.7 s | 49.1 s | 1,001.8 s (8,507) | | 1,069.6 s | 3,295 MB |
+
+The workload's operating point, 49 s against the pattern deck's 2 to 5 s, starts from .nodeset lines on
+both nodes of all 256 cells; whether one node a cell shortens it, as it did the cycle bench's .ic lines,
+was not tried.
+
+The first table's command took 2,337 s user and 39 min 26 s wall (/usr/bin/time -v), extraction included.
 The device models dominate each transient: loading the matrix takes 63 to 65 % of it, factorising 24 %.
 The cycle bench's two operating points from .ic, 62 to 112 s, are a third of its run: the access and
 pattern decks start from a plain operating point in 2 to 6 s.
