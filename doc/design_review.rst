@@ -80,8 +80,8 @@ costs too much, low for area or a listed miss.
      - high
      - the budget of architecture section 8: 45 min on 8 cores at W = 6; KLU, parasitics "c",
        faults by command
-     - CI on 5e85f7d: 49 min 11 s wall on 8 cores, over the 45 (on 83e8f12 39 min 59 s); no
-       two-core run (doc/verification.md, CI)
+     - CI on 44c92d6: 50 min 48 s wall on 8 cores, over the 45 (5e85f7d 49 min 11 s, 83e8f12
+       39 min 59 s); on two cores 2 h 9 min 57 s on 6acb3d8 (doc/verification.md, CI)
    * - B2
      - The default solver is too slow
      - medium
@@ -160,8 +160,8 @@ costs too much, low for area or a listed miss.
      - medium
      - the cuts of architecture section 8: long_read_stack by command, swapped_address_lines on the
        17-cycle pattern bench at tt, pytest beside signoff, a 79-edge workload
-     - CI on 5e85f7d: 49 min 11 s on 8 cores, 14,737 CPU-s, spec 2,546 s, faults 344 s
-       (doc/verification.md); the workload 1,013 to 1,117 s a corner in it
+     - CI on 44c92d6: 50 min 48 s on 8 cores, 16,372 CPU-s, spec 2,706 s, faults 284 s
+       (doc/verification.md); the workload 1,196 to 1,390 s a corner in it
    * - R5
      - The write port's hold margin is never printed
      - medium
@@ -177,10 +177,11 @@ costs too much, low for area or a listed miss.
      - CI cost over budget
      - high
      - the budget of architecture section 8: 45 min on 8 cores, 100 min on 2 measured; pytest
-       beside signoff, faults by command, the pattern bench
-     - CI on a clean clone of 5e85f7d: 49 min 11 s wall on 8 cores, spec 2,546 s, faults 344 s;
-       one extracted run's split on 3b5f77b; the workload deck's settings (doc/verification.md);
-       open: over the 45 min, no two-core run, the access deck still 66 ns
+       beside signoff, faults by command, the pattern bench at reltol 3e-3 and a 1 ns cap, one
+       .ic node a loop in the cycle bench; the access deck stays 66 ns (section 2's cycles)
+     - CI on a clean clone of 44c92d6: 50 min 48 s wall on 8 cores, spec 2,706 s, faults 284 s;
+       on two cores (6acb3d8) 2 h 9 min 57 s; splits of one run on 3b5f77b and 33e1c98
+       (doc/verification.md); open: both over budget
    * - V3
      - The Liberty allows what the contract forbids
      - medium

@@ -61,9 +61,10 @@ hand, `. .venv/bin/activate` first. `make signoff` runs
 `-j JOBS`, JOBS = min(cores, available memory / 3.5 GiB), since one ngspice run of the whole macro
 peaks near 2.9 GB. CI is `.ci/run`: venv, tool versions, `make check`, signoff/pending, then
 `signoff run` on each configuration with `-j W` while `make test BUILT=1` runs pytest beside it; it
-fails when pytest fails or either signoff run exits non-zero. On 8 cores and 23 GB (W = 6) it took
-49 min on 5e85f7d (doc/verification.md); each worker needs about 3.5 GB. A run on two cores has not
-been measured yet.
+fails when pytest fails or either signoff run exits non-zero. Each worker needs about 3.5 GB, so W = 6
+on 8 cores and 23 GB: there it took 51 min on 44c92d6 and 49 min on 5e85f7d, over the 45 min that
+architecture section 8 budgets. Pinned to two cores (`taskset -c 0,1`, W = 2) it took 2 h 10 min on
+6acb3d8, over the budget's 100 min (doc/verification.md).
 
 Only a run whose last line says `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
 failed is on signoff/pending: the project is not finished.

@@ -261,9 +261,9 @@ runs of signoff's own run deck for the corner):
 | 21 corners: `signoff sim signoff/rf16x16.toml cycle -j 6` on 801b39e (/usr/bin/time, signoff and every child) | 6,287 s user (104.8 min) | 19 min 14 s |
 | one corner, this change's deck, six or seven runs at once (/usr/bin/time -v of the whole command) | 232 to 340 s user, 5,669 s for the 21 corners | 3 min 57 s to 8 min a run |
 
-In CI (`bash .ci/run` on a clean clone of f4674d6, 8 cores, W = 6) the whole signoff spec check, the
-cycle bench's 21 runs among its others, took 1,494 s, and the whole run 30 min 8 s wall
-(doc/verification.md).
+In CI (`bash .ci/run` on a clean clone, 8 cores, W = 6; doc/verification.md, CI) the 21 runs took 234 to
+413 s each, 6,154 s in all, on 5e85f7d, and on 44c92d6, with one .ic node a loop and a host that ran the
+unchanged access runs 18 % slower, 243 to 521 s each, 6,645 s in all.
 
 A run is 85 ns of sequence and the long high phase (about 440 points); it peaks at 3,076 MB
 (/usr/bin/time), as the access run does.

@@ -116,7 +116,13 @@ flip-flop as before. The long high phase's operating point falls alike, from 36.
 the whole run at tt from 265 to 226 s of ngspice's time. Every figure the post prints is the same to
 the last digit as on the deck of 5e85f7d (doc/cycle.md, Results at 21 corners) at tt and ff_1v98_m20
 (the scratch copy with `rusage all`) and at ss_1v62_m20 (the committed deck, `signoff sim
-signoff/rf16x16.toml cycle --corner ss_1v62_m20 -j 1`).
+signoff/rf16x16.toml cycle --corner ss_1v62_m20 -j 1`):
+
+| Corner | errors | rd_latch_to_rbl_ns | wwl_fall_to_wbl_ns | rd_hold_ns | rbl_long_min_v |
+|---|---|---|---|---|---|
+| tt | 0, was 0 | 0.5297, was 0.5297 | 0.4013, was 0.4013 | 0.5718, was 0.5718 | 1.8, was 1.8 |
+| ss_1v62_m20 | 0, was 0 | 0.8180, was 0.8180 | 0.6168, was 0.6168 | 0.8558, was 0.8558 | 1.62, was 1.62 |
+| ff_1v98_m20 | 0, was 0 | 0.2802, was 0.2802 | 0.2726, was 0.2726 | 0.4297, was 0.4297 | 1.98, was 1.98 |
 
 ## The access deck's length
 
@@ -145,39 +151,79 @@ of the whole command (extraction, ngspice and the post):
 
 ## CI
 
-`bash .ci/run` on a clean clone of 5e85f7d with ../shared beside it and an empty HOME, on this machine
-(8 cores, 23 GB, W = 6) with nothing else running: 49 min 11 s wall, 14,737 s user and 266 s system
-(/usr/bin/time -v), both signoff runs SIGNOFF OPEN with only pending rows open, 726 tests passed.
-The checks' own times, as signoff printed them:
+`bash .ci/run` on a clean clone with ../shared beside it and an empty HOME, on this machine (8 cores,
+23 GB, W = 6) with nothing else running, /usr/bin/time -v of the whole command; both signoff runs
+SIGNOFF OPEN with only pending rows open, 726 tests passed, in each run:
+
+| Commit | Wall | User, system | rf16x16: lock to pex | spec | faults | primitives | pytest beside |
+|---|---|---|---|---|---|---|---|
+| 44c92d6 (the cuts of 33e1c98) | 50 min 48 s | 16,372 s, 236 s | 42 s | 2,706 s | 284 s | 15 s | 598 s |
+| 5e85f7d | 49 min 11 s | 14,737 s, 266 s | 41 s | 2,546 s | 344 s | 15 s | 533 s |
+
+Each run's length from its run folder (the deck's creation to its last file), the sum of a bench's
+runs (one ngspice thread a run, so about its CPU time), and when its first and last runs started and
+ended, counted from the spec check's first run:
+
+| Bench | Runs | 44c92d6: a run | in all | from, to | 5e85f7d: a run | in all | from, to |
+|---|---|---|---|---|---|---|---|
+| workload | 3 | 1,196 to 1,390 s | 3,841 s (64 CPU-min) | 0, 1,390 s | 1,013 to 1,117 s | 3,195 s | 0, 1,117 s |
+| march | 1 | 1,051 s | 1,051 s (18 CPU-min) | 0, 1,051 s | 934 s | 934 s | 0, 934 s |
+| access | 21 | 112 to 176 s | 3,026 s (50 CPU-min) | 0, 1,360 s | 102 to 144 s | 2,563 s | 0, 1,159 s |
+| cycle | 21 | 243 to 521 s | 6,645 s (111 CPU-min) | 1,240, 2,589 s | 234 to 413 s | 6,154 s | 1,065, 2,228 s |
+| leakage | 1 | 238 s | 238 s (4 CPU-min) | 2,270, 2,508 s | 229 s | 229 s | 2,041, 2,270 s |
+| snm, wtrip, retention | 61, 21, 21 | 0 to 16 s | 261 s (4 CPU-min) | 2,275, 2,482 s | 0 to 20 s | 282 s | 2,074, 2,219 s |
+| pattern | 1 | 212 s | 212 s (4 CPU-min) | 2,480, 2,692 s | 320 s | 320 s | 2,214, 2,534 s |
+
+The faults of 44c92d6: narrowed_pulldown 13 s (open, its listed miss); swapped_address_lines 264 s,
+caught on 138 bits; long_read_stack 282 s, its command run on the clean copy (130 s, "row read_access,
+met: 2.3473 ns") and then on the patched one (152 s, "row read_access, missed: 3.1056 ns"). On 5e85f7d
+swapped_address_lines was the longest, 343 s, caught on 132 bits.
+
+signoff starts runs in the order of the rows, the locked file's first: pattern_errors, a row of the
+project's own, starts last, and on 5e85f7d ran alone for its last 264 s with seven cores idle. A
+configuration whose include list names a project file before the locked one does not change that (a
+scratch copy of signoff/primitives.toml with a row on the switch bench so included: the pair bench, the
+locked file's first, still started first).
+
+Both runs miss the 45 min of architecture section 8 on 8 cores, by 4 min 11 s and 5 min 48 s, and keep
+within the 60. The cuts of 33e1c98 shortened what they touched (the pattern run 320 to 212 s, the faults
+check 344 to 284 s), but the host ran slower during 44c92d6: the access and workload decks, which did not
+change, took 18 % and 20 % longer a run, and the user time rose from 14,737 to 16,372 s. Scaled by the
+access runs, 44c92d6's run would take about 43 min at 5e85f7d's host speed; as measured, the 45 min is
+missed. Earlier runs of the same command: 39 min 59 s on 83e8f12 (10,921 s user, before the repairs of
+the interface and the workload) and 49 min 28 s on cfd22c5 (13,935 s user), which differ in documents
+only, so the host's speed alone moves a run by some 25 %. The levers left are the compact floorplan's
+smaller netlist (architecture, section 3), the workload's .nodeset lines, and the march deck at the
+pattern deck's settings (a 24-sample draw of the march is about 4 CPU-h); none is made here.
+
+## CI on two cores
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of 6acb3d8 (the decks of 5e85f7d) with ../shared beside
+it and an empty HOME: nproc gives 2, so W = 2, and pytest shares the same two cores. The other six
+cores ran up to four simulations of this issue's trials and draws at the same time, so the figure is
+somewhat long. Green, both signoff runs SIGNOFF OPEN with only pending rows open, 726 tests passed:
+2 h 9 min 57 s wall, 14,862 s user and 205 s system (/usr/bin/time -v).
 
 | Step | Time |
 |---|---|
-| rf16x16: lock, lef, lvs, pex, drc | 41 s |
-| rf16x16: spec (workload at three corners, march at tt, access and cycle at 21, leakage and pattern at tt, the bitcell benches) | 2,546 s |
-| rf16x16: faults (narrowed_pulldown; long_read_stack by command at ss_1v62_85; swapped_address_lines on pattern_errors) | 344 s |
-| primitives: every check | 15 s |
-| pytest, 726 tests, beside the signoff runs (`make test BUILT=1`) | 533 s |
-
-Each run's length from its run folder (the deck's creation to its last file), and when the first of
-its bench started, counted from the spec check's first run:
+| rf16x16: lock, lef, drc, lvs, pex | 85 s |
+| rf16x16: spec | 7,331 s |
+| rf16x16: faults | 387 s |
+| primitives: every check | 48 s |
+| pytest, 726 tests, beside the signoff runs | 1,062 s |
 
 | Bench | Runs | A run | Started from | Last ended |
 |---|---|---|---|---|
-| workload | 3 | 1,013 to 1,117 s | 0 s | 1,117 s |
-| march | 1 | 934 s | 0 s | 934 s |
-| access | 21 | 102 to 144 s (2,563 s in all) | 0 s | 1,159 s |
-| cycle | 21 | 234 to 413 s (6,154 s in all) | 1,065 s | 2,228 s |
-| leakage | 1 | 229 s | 2,041 s | 2,270 s |
-| snm, wtrip, retention | 61, 21, 21 | 0 to 20 s (282 s in all) | 2,074 s | 2,219 s |
-| pattern | 1 | 320 s | 2,214 s | 2,534 s |
+| workload | 3 | 1,137 to 1,272 s | 0 s | 2,366 s |
+| march | 1 | 881 s | 1,272 s | 2,153 s |
+| access | 21 | 99 to 132 s (2,396 s in all) | 2,153 s | 3,480 s |
+| cycle | 21 | 215 to 462 s (6,542 s in all) | 3,436 s | 6,811 s |
+| leakage, snm, wtrip, retention | 1, 61, 21, 21 | 0 to 224 s (462 s in all) | 6,649 s | 6,963 s |
+| pattern | 1 | 338 s | 6,963 s | 7,301 s |
 
-signoff starts runs in the order of the rows, and pattern_errors, a row of the project's own, comes
-after the locked rows: the pattern run starts last and runs alone for its final 264 s, with seven
-cores idle. long_read_stack printed "row read_access, met: 2.3473 ns" on the clean copy and "row
-read_access, missed: 3.1056 ns" on the patched one, and swapped_address_lines was caught on 132 bits.
-
-That is 4 min 11 s over the 45 min of architecture section 8 on 8 cores, within the 60. Earlier runs of
-the same command: 39 min 59 s on 83e8f12 (10,921 s user) and 49 min 28 s on cfd22c5 (13,935 s user),
-which differ in documents only, so the host's speed moves a run by some 25 %. No run pinned to two cores
-has been made: at 5e85f7d's 14,737 CPU-s it would take over 120 min on two workers, so the 100 min of
-section 8 would be missed at this cost.
+That is 30 min over the 100 min of architecture section 8: missed. Two workers run the spec check's
+14,256 s of simulation in about 7,130 s before its serial tail, so at this simulator rate two cores need
+about 2 hours, and 60 min is out of reach: the 45 runs of the whole macro that the locked corners ask
+for (21 access, 21 cycle, three workload) cost 12,575 s of it, 105 min on two workers alone. The cuts of
+33e1c98 take about 930 CPU-s off (the cycle bench's operating points, the pattern deck in the spec check
+and in swapped_address_lines), some 8 min on two cores; the two-core run was not repeated on them.
