@@ -108,8 +108,8 @@ def long_vectors():
 
 def initial():
     """.ic lines: the long high phase's state, which the sequence's start agrees with (CLK low there).
-    One node of each bistable loop: the first solution puts its other side, and each .ic node costs
-    the operating point a scan of the whole matrix in every iteration (doc/verification.md)."""
+    One node of each bistable loop: the first solution puts its other side, and the operating point's
+    time grows with the number of .ic nodes (doc/verification.md)."""
     v = lambda b: "{vdd}" if b else "0"
     lines = []
     for r in range(16):
