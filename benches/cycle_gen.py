@@ -9,7 +9,7 @@ from pathlib import Path
 from stimulus import bit, clk, macro_ports, pwl
 
 PERIOD = 10.0
-EDGES = [2.0 + PERIOD * k for k in range(9)]
+EDGES = [2.0 + PERIOD * k for k in range(9)]   # CLK through vdd/2 at the macro's pin
 FALLS = [e + PERIOD / 2 for e in EDGES]
 STOP = 85.0
 A, B, C, D, E, G = 0xA5C3, 0xACD2, 0x5B3D, 0x132F, 0x6996, 0x0FF0
@@ -34,6 +34,13 @@ OP_ROW = 5
 LONG_S = 1.0                   # the long high phase's length, s
 SETTLED_FROM_S = 0.9           # RBL must be still from here to the end
 BITS = 16
+# CLK reaches the pin through the kit's strongest clock buffer. Its input ramp is written CLK_LEAD early and
+# delayed by the source's td: a first pass up to CAL_STOP finds the buffer's delay d at the run's corner and
+# sample, and td = CLK_LEAD - d puts the pin's crossings on EDGES, the time base of every input.
+CLK_BUFFER = "sky130_fd_sc_hd__clkbuf_16"
+CLK_LIBRARY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CLK_LEAD = 1.0
+CAL_STOP = EDGES[0] + 0.6
 
 def column(field):
     return [row[field] for row in PLAN]
@@ -127,8 +134,26 @@ def initial():
 
 def held_sources():
     """alter lines for the long high phase: CLK, REN and RA held at OP_ROW's read, WEN low."""
-    held = [("vclk", 1), ("vren", 1), ("vwen", 0)] + [(f"vra{i}", bit(OP_ROW, i)) for i in range(4)]
+    held = [("vclkin", 1), ("vren", 1), ("vwen", 0)] + [(f"vra{i}", bit(OP_ROW, i)) for i in range(4)]
     return [f"alter @{src}[pwl] = [ 0 {'$vtop' if b else '0'} 1 {'$vtop' if b else '0'} ]" for src, b in held]
+
+
+def calibration():
+    """Control lines that find the buffer's delay in a first pass to just past edge 0 and set the source's td
+    so that CLK crosses vdd/2 at the pin on EDGES. A CLK that never crosses ends the run with an error."""
+    return f"""* the clock buffer's delay: a first pass to just past edge 0, then the pin's crossing moved onto it
+tran 10p {CAL_STOP:g}n 0 100p
+let half = v(vdd)[0] / 2
+let k = 1
+while k lt length(v(clk))
+  if v(clk)[k] ge half
+    break
+  end
+  let k = k + 1
+end
+let pin = time[k - 1] + (half - v(clk)[k - 1]) * (time[k] - time[k - 1]) / (v(clk)[k] - v(clk)[k - 1])
+let clk_td = {CLK_LEAD:g}n - (pin - {EDGES[0]:g}n)
+alter @vclkin[td] = clk_td"""
 
 
 HEAD = """* cycle: both ports of mb_rf16x16 at a 10 ns cycle, the long high phase and two timing margins
@@ -140,6 +165,7 @@ TAIL = """.control
 set wr_vecnames
 set wr_singlescale
 save @SAVE@
+@CALIBRATE@
 * the sequence, from the .ic state
 tran 10p @STOP@ 0 100p
 wrdata cycle.dat @TRAN@
@@ -158,8 +184,11 @@ wrdata cycle_long.dat @LONGV@
 def main(path):
     L = [HEAD, "vdd vdd 0 {vdd}"]
     a = L.append
-    a("* CLK rises through vdd/2 at " + ", ".join(f"{e:g}" for e in EDGES) + " ns, 50 % duty")
-    a("vclk clk 0 " + clk(EDGES, FALLS))
+    a("* CLK rises through vdd/2 at its pin at " + ", ".join(f"{e:g}" for e in EDGES) + " ns, 50 % duty at the")
+    a(f"* buffer's input, whose ramp td moves (the control block)")
+    a(f".include {CLK_LIBRARY}")
+    a("vclkin clkin 0 " + clk([e - CLK_LEAD for e in EDGES], [f - CLK_LEAD for f in FALLS]) + f" td={CLK_LEAD:g}n")
+    a(f"xclkbuf clkin 0 0 vdd vdd clk {CLK_BUFFER}")
     a("vwen wen 0 " + pwl(column(0), EDGES, STOP, PERIOD))
     for i in (3, 2, 1, 0):
         a(f"vwa{i} wa{i} 0 " + pwl([bit(w, i) for w in column(1)], EDGES, STOP, PERIOD))
@@ -181,7 +210,8 @@ def main(path):
     tran, long = tran_vectors(), long_vectors()
     save = tran + [v for v in long if v not in tran]
     a(TAIL.replace("@SAVE@", " ".join(save)).replace("@LONGV@", " ".join(long)).replace("@TRAN@", " ".join(tran))
-        .replace("@STOP@", f"{STOP:g}n").replace("@HELD@", "\n".join(held_sources())).replace("@LONG@", f"{LONG_S:g}"))
+        .replace("@STOP@", f"{STOP:g}n")
+        .replace("@CALIBRATE@", calibration()).replace("@HELD@", "\n".join(held_sources())).replace("@LONG@", f"{LONG_S:g}"))
     Path(path).write_text("\n".join(L) + "\n")
 
 

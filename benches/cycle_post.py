@@ -2,7 +2,8 @@
 two files that benches/cycle.sp writes in $SIGNOFF_DIR (architecture, section 2: cycle errors). The plan of
 the deck and the words it must give come from benches/cycle_gen.py.
 
-A file that is missing or garbled, a CLK that is not the deck's, a long high phase that did not start
+A file that is missing or garbled, a CLK that is not the deck's or does not cross vdd/2 at the pin on the
+plan's edges (so that the inputs are not at their set-up and hold), a long high phase that did not start
 from the .ic state or had not settled, or a margin with no crossing to measure fails the run (exit 1):
 an undecided figure is never a pass.
 """
@@ -24,6 +25,7 @@ WAVEFORM = "cycle.dat"
 LONG_FILE = "cycle_long.dat"
 SETTLED_V = 1e-3             # RBL's largest move over the long high phase's last tenth
 EDGE_SLACK_NS = 0.5          # a CLK crossing must lie this close to its nominal time
+PIN_SLACK_NS = 0.005         # and a rising one at the pin this close to its edge, the inputs' time base
 EARLY_SAMPLE_NS = 3.0        # the two sample points of a read (architecture, section 2)
 LATE_SAMPLE_NS = 0.1
 SEARCH_NS = (-0.5, 3.0)      # where a margin's crossings are looked for, about its CLK edge
@@ -85,7 +87,23 @@ def clock(waves, vdd):
             if hit is None:
                 raise CurveError(f"CLK does not {sense} through vdd/2 near {at:g} ns")
             found[sense].append(hit)
+    for k, (hit, at) in enumerate(zip(found["rise"], plan.EDGES)):
+        if abs(hit - at) > PIN_SLACK_NS:
+            raise CurveError(f"CLK rises through vdd/2 at the pin {hit - at:+.4f} ns from edge {k}: the inputs are "
+                             f"not at their set-up and hold")
     return found["rise"], found["fall"]
+
+
+def clk_rise(waves, rises, vdd):
+    """The greatest 10 to 90 % rise time of CLK at the pin over the sequence's edges (ns)."""
+    worst = 0.0
+    for at in rises:
+        lo = crossing(waves["time"], waves["clk"], 0.1 * vdd, "rise", at - EDGE_SLACK_NS, at + EDGE_SLACK_NS)
+        hi = crossing(waves["time"], waves["clk"], 0.9 * vdd, "rise", at - EDGE_SLACK_NS, at + EDGE_SLACK_NS)
+        if lo is None or hi is None:
+            raise CurveError(f"CLK does not rise from 10 to 90 % of vdd within {EDGE_SLACK_NS} ns of {at:.3f} ns")
+        worst = max(worst, hi - lo)
+    return worst
 
 
 def word(levels, vdd):
@@ -221,7 +239,8 @@ def error_figures(waves, long):
     if lw:
         notes.append(f"long high phase: RD = {word([long[f'rd{j}'][-1] for j in range(BITS)], vdd):04X} at its end, "
                      f"{lw} wrong bits with the storage")
-    fig = {"rd_errors": rd, "stored_errors": st, "long_errors": lw, "errors": rd + st + lw, "rbl_long_min_v": rbl_min}
+    fig = {"rd_errors": rd, "stored_errors": st, "long_errors": lw, "errors": rd + st + lw, "rbl_long_min_v": rbl_min,
+           "clk_rise_ns": clk_rise(waves, rises, vdd)}
     return fig, notes, (rises, falls, vdd)
 
 
@@ -257,6 +276,7 @@ def main():
     for key in ("rd_errors", "stored_errors", "long_errors", "errors"):
         print(f"{key} = {fig[key]:d}")
     print(f"rbl_long_min_v = {fig['rbl_long_min_v']:.4f}")
+    print(f"clk_rise_ns = {fig['clk_rise_ns']:.4f}")
     # errors stand printed even where a margin can't be measured (a write to another row leaves no WWL to time)
     try:
         fig, notes = margin_figures(waves, *clock_vdd)

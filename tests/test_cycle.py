@@ -114,6 +114,32 @@ def test_committed_deck_is_what_its_generator_writes(tmp_path):
     assert out.read_text() == DECK.read_text()
 
 
+def calibration_deck(source):
+    """A small deck of the committed clock source and the kit's buffer into 150 fF (about the macro's CLK
+    pin), with the deck's first pass and move, then the pin's vdd/2 crossings at the first three edges."""
+    return "\n".join(["* the cycle deck's clock calibration", ".param vdd=1.8", "vdd vdd 0 {vdd}", source,
+                      f"xclkbuf clkin 0 0 vdd vdd clk {plan.CLK_BUFFER}", "cload clk 0 150f", ".control",
+                      "save v(vdd) v(clk)", plan.calibration(), f"tran 10p {plan.EDGES[2] + 3:g}n 0 100p",
+                      "let half = v(vdd)[0] / 2"]
+                     + [f"meas tran pin{k} when v(clk)=$&half rise={k + 1}" for k in range(3)] + [".endc", ".end"]) + "\n"
+
+
+@pytest.mark.parametrize("corner, temp, vdd", [("tt", 27, 1.8), ("ss", -20, 1.62)])
+def test_clock_calibration_puts_the_pin_on_the_edges(tmp_path, corner, temp, vdd):
+    import os
+    import run_deck
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    source = next(l for l in deck_lines() if l.startswith("vclkin "))
+    (tmp_path / "cal.sp").write_text(calibration_deck(source))
+    out = run_deck.run(tmp_path / "cal.sp", tmp_path / "run", corner=corner, temp=temp, vdd=vdd, cell=library)
+    pins = [float(re.search(rf"^pin{k}\s*=\s*(\S+)", out, re.M).group(1)) * 1e9 for k in range(3)]
+    assert pins == pytest.approx(plan.EDGES[:3], abs=post.PIN_SLACK_NS / 5)
+    # a clock that never reaches the pin ends the run with an error, never a figure
+    (tmp_path / "dead.sp").write_text(calibration_deck("vclkin clkin 0 0"))
+    with pytest.raises(RuntimeError, match="Error"):
+        run_deck.run(tmp_path / "dead.sp", tmp_path / "dead", corner=corner, temp=temp, vdd=vdd, cell=library)
+
+
 def test_deck_inputs_at_the_interface_limits():
     sources = [l.split()[0] for l in deck_lines() if re.match(r"v(wen|wa\d|wd\d+|ren|ra\d) ", l)]
     assert len(sources) == 26
@@ -132,10 +158,28 @@ def test_deck_sequence_is_the_plan():
         wen, wa, wd, ren, ra = plan.PLAN[k]
         assert level(source_points("vwen"), e) == wen and level(source_points("vren"), e) == ren
         assert (word("wa", 4, e), word("wd", 16, e), word("ra", 4, e)) == (wa, wd, ra)
-    clk = source_points("vclk")
+    # the buffer's input, written CLK_LEAD early and delayed by td: before the first pass moves it, its
+    # ramps cross vdd/2 on the edges
+    clk = source_points("vclkin")
     for e, f in zip(plan.EDGES, plan.FALLS):
+        e, f = e - plan.CLK_LEAD, f - plan.CLK_LEAD
         assert level(clk, e) == 0.5 and (f > plan.STOP or level(clk, f) == 0.5)
-    assert re.search(rf"^tran 10p {plan.STOP:g}n 0 100p$", DECK.read_text(), re.M)
+    text = DECK.read_text()
+    assert re.search(rf"^vclkin clkin 0 pwl\(.*\) td={plan.CLK_LEAD:g}n$", text, re.M)
+    assert re.search(rf"^tran 10p {plan.STOP:g}n 0 100p$", text, re.M)
+
+
+def test_deck_clock_through_the_kit_buffer():
+    text = DECK.read_text()
+    assert re.search(r"^\.include \$PDK_ROOT/sky130A/libs\.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd\.spice$", text, re.M)
+    assert re.search(r"^xclkbuf clkin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_16$", text, re.M)
+    assert not re.search(r"^vclk ", text, re.M)
+    # the first pass and the move come before the sequence's transient
+    lines = deck_lines()
+    first = lines.index(f"tran 10p {plan.CAL_STOP:g}n 0 100p")
+    assert lines[first:first + len(plan.calibration().splitlines()) - 1] == plan.calibration().splitlines()[1:]
+    assert first < lines.index(f"tran 10p {plan.STOP:g}n 0 100p")
+    assert plan.EDGES[0] < plan.CAL_STOP < plan.EDGES[0] + 1.0 and plan.EDGES[0] - plan.CLK_LEAD > 0.125
 
 
 def test_deck_long_high_phase_and_load():
@@ -156,7 +200,7 @@ def test_deck_long_high_phase_and_load():
     assert not re.search(r"^\s*\.nodeset\b", text, re.M | re.I)
     # then CLK, REN and RA held at OP_ROW's read for LONG_S, after the sequence
     held = dict(re.findall(r"^alter @(\w+)\[pwl\] = \[ 0 (\S+) 1 \S+ \]$", text, re.M))
-    assert held["vclk"] == held["vren"] == "$vtop" and held["vwen"] == "0"
+    assert held["vclkin"] == held["vren"] == "$vtop" and held["vwen"] == "0"
     assert [held[f"vra{i}"] == "$vtop" for i in range(4)] == [bool(plan.OP_ROW >> i & 1) for i in range(4)]
     order = [l.split()[0] for l in deck_lines() if re.match(r"(tran|alter|option|wrdata) ", l)]
     assert order.index("alter") > order.index("tran") and order[-2:] == ["tran", "wrdata"]
@@ -436,9 +480,32 @@ def test_least_breaks_a_tie_by_the_lower_edge():
 
 
 def test_clock_just_inside_and_past_its_slack(tmp_path):
-    figs(tmp_path, clk_shift={4: 0.49})
     with pytest.raises(CurveError, match="CLK does not rise"):
         figs(tmp_path, clk_shift={4: 0.51})
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_pin_crossing_just_inside_and_past_its_edge(tmp_path, sense):
+    # the inputs are placed on the plan's edges, so CLK must cross vdd/2 at the pin there
+    figs(tmp_path, clk_shift={4: sense * 0.0049})
+    with pytest.raises(CurveError, match=r"edge 4: the inputs are not at their set-up and hold"):
+        figs(tmp_path, clk_shift={4: sense * 0.0051})
+
+
+def test_clk_rise_by_hand_and_the_greatest_in_both_orders(tmp_path):
+    # linear ramps, 10 to 90 % in 0.8 of their length: 0.2 ns for the 0.25 ns ramps of the cases
+    fig, _ = figs(tmp_path)
+    assert fig["clk_rise_ns"] == pytest.approx(0.2, abs=1e-6)
+    fig, _ = figs(tmp_path, clk_ramp={2: 0.5, 6: 0.4})
+    assert fig["clk_rise_ns"] == pytest.approx(0.4, abs=1e-6)
+    fig, _ = figs(tmp_path, clk_ramp={2: 0.4, 6: 0.5})
+    assert fig["clk_rise_ns"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_clk_rise_without_its_90_percent_fails(tmp_path):
+    with pytest.raises(CurveError, match="CLK does not rise from 10 to 90 %"):
+        figs(tmp_path, clk_top={3: 0.89})
+    figs(tmp_path, clk_top={3: 0.91})
 
 
 # --- the post as signoff runs it

@@ -45,9 +45,11 @@ def _merge(pts, extra):
     return sorted([p for p in pts if not lo <= p[0] <= hi] + list(extra))
 
 
-def waves(clk_shift=None, re_start=None, reb_start=None, phlb_start=None, bl_start=None, rd_extra=None,
+def waves(clk_shift=None, clk_ramp=None, clk_top=None, re_start=None, reb_start=None, phlb_start=None, bl_start=None, rd_extra=None,
           q_end=None, wwl_never_falls=None, line_start=None, shown=None, stored=None):
-    """{column: PWL points}. Each change is {edge: value} (clk_shift: ns added to that rising edge; re_start,
+    """{column: PWL points}. Each change is {edge: value} (clk_shift: ns added to that rising edge; clk_ramp:
+    that rising edge's ramp in ns, 0 to 100 %, in place of 0.25; clk_top: the fraction of vdd at which that
+    edge's ramp stops, CLK holding it until its fall; re_start,
     reb_start, phlb_start: ns after the fall where the ramp begins; bl_start: ns after the edge where the
     moving bit lines begin), line_start {(edge, net): ns} for one bit line, rd_extra {bit: [(t, v)]}, q_end
     {(row, bit): (q, qb)}, wwl_never_falls: a row; shown {edge: word} replaces the word RD shows after that
@@ -58,10 +60,12 @@ def waves(clk_shift=None, re_start=None, reb_start=None, phlb_start=None, bl_sta
     edges = [e + (clk_shift or {}).get(k, 0.0) for k, e in enumerate(plan.EDGES)]
     cols = {"v(vdd)": [(0.0, VDD), (plan.STOP, VDD)]}
     clk = [(0.0, 0.0)]
-    for e, f in zip(edges, plan.FALLS):
-        clk += [(e - 0.125, 0.0), (e + 0.125, VDD)]
+    for k, (e, f) in enumerate(zip(edges, plan.FALLS)):
+        half = (clk_ramp or {}).get(k, 0.25) / 2
+        top = (clk_top or {}).get(k, 1.0)
+        clk += [(e - half, 0.0), (e - half + 2 * half * top, top * VDD)]
         if f + 0.125 <= plan.STOP:
-            clk += [(f - 0.125, VDD), (f + 0.125, 0.0)]
+            clk += [(f - 0.125, top * VDD), (f + 0.125, 0.0)]
     cols["v(clk)"] = clk + [(plan.STOP, clk[-1][1])]
     reads, _ = plan.model()
     for j in range(BITS):
