@@ -20,6 +20,15 @@ OUTPUTS = ["wen"] + [f"wa{i}" for i in (3, 2, 1, 0)] + [f"wd{j}" for j in range(
 FLAGS = [f"err{b}" for b in range(7, -1, -1)] + ["done", "bad_pattern"]
 TAKE = "take"                   # high in the cycle before an edge at which the harness takes RD
 RD = [f"rd{j}" for j in range(15, -1, -1)]
+# CLK reaches the pin through the kit's strongest clock buffer, as in benches/cycle_gen.py; the harness
+# takes the pin's vdd/2 crossing as its clock, and its outputs cross vdd/2 at the pins HOLD_NS after it,
+# the contract's hold (architecture, section 3): 1 ps in the bridge, the rest in d_cosim, half the ramp.
+CLK_BUFFER = "sky130_fd_sc_hd__clkbuf_16"
+CLK_LIBRARY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+HOLD_NS = 0.3
+BRIDGE_NS = 0.001
+RAMP_NS = 0.25
+OUTPUT_DELAY_NS = round(HOLD_NS - BRIDGE_NS - RAMP_NS / 2, 6)
 
 
 def power_up():
@@ -28,7 +37,7 @@ def power_up():
 
 
 def edges():
-    """CLK's rising vdd/2 crossings (ns), nominal."""
+    """CLK's rising vdd/2 crossings (ns) at the buffer's input; the pin's follow by the buffer's delay."""
     return [FIRST_EDGE + PERIOD * k for k in range(EDGES)]
 
 
@@ -47,13 +56,15 @@ HEAD = """* workload: rf_ctrl and its harness co-simulated with the extracted mb
 def main(path):
     L = [HEAD, "vdd vdd 0 {vdd}"]
     a = L.append
-    first = FIRST_EDGE - 0.125
-    a(f"* CLK rises through vdd/2 at {FIRST_EDGE:g} ns and every {PERIOD:g} ns, 0.2 ns from 10 to 90 %")
-    a(f"vclk clk 0 pulse(0 {{vdd}} {first:g}n 0.25n 0.25n 4.75n {PERIOD:g}n)")
-    a("* bridges at vdd/2; the harness's outputs leave 1 ns after its clock edge, 0.25 ns ramps")
-    a(".model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)")
-    a(".model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=0.25n t_fall=0.25n)")
-    a(f'.model harness d_cosim(simulation="{HARNESS}" delay=1n)')
+    first = FIRST_EDGE - RAMP_NS / 2
+    a(f"* CLK at the buffer's input rises through vdd/2 at {FIRST_EDGE:g} ns and every {PERIOD:g} ns, 0.2 ns from 10 to 90 %")
+    a(f".include {CLK_LIBRARY}")
+    a(f"vclkin clkin 0 pulse(0 {{vdd}} {first:g}n {RAMP_NS:g}n {RAMP_NS:g}n {PERIOD / 2 - RAMP_NS:g}n {PERIOD:g}n)")
+    a(f"xclkbuf clkin 0 0 vdd vdd clk {CLK_BUFFER}")
+    a(f"* bridges at vdd/2; the harness's outputs cross vdd/2 at the pins {HOLD_NS:g} ns after CLK does, {RAMP_NS:g} ns ramps")
+    a(f".model to_digital adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_NS * 1000:g}p fall_delay={BRIDGE_NS * 1000:g}p)")
+    a(f".model to_analog dac_bridge(out_low=0 out_high={{vdd}} t_rise={RAMP_NS:g}n t_fall={RAMP_NS:g}n)")
+    a(f'.model harness d_cosim(simulation="{HARNESS}" delay={OUTPUT_DELAY_NS * 1000:g}p)')
     a("aclk [clk] [d_clk] to_digital")
     a("ard [" + " ".join(RD) + "] [" + " ".join(f"d_{n}" for n in RD) + "] to_digital")
     out = OUTPUTS + FLAGS + [TAKE]
