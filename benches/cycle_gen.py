@@ -35,11 +35,14 @@ LONG_S = 1.0                   # the long high phase's length, s
 SETTLED_FROM_S = 0.9           # RBL must be still from here to the end
 BITS = 16
 # CLK reaches the pin through the kit's strongest clock buffer. Its input ramp is written CLK_LEAD early and
-# delayed by the source's td: a first pass up to CAL_STOP finds the buffer's delay d at the run's corner and
-# sample, and td = CLK_LEAD - d puts the pin's crossings on EDGES, the time base of every input.
+# delayed by the source's td, first CLK_LEAD - CLK_GUESS: a first pass up to CAL_STOP finds the buffer's
+# delay d at edge 0 at the run's corner and sample, and td = CLK_LEAD - d puts the pin's crossing on edge 0,
+# the time base of every input. The guess keeps the first pass's inputs about where the second's are,
+# since the moves of 26 inputs near an edge change the buffer's delay there by up to 9 ps (ff_1v98_m20).
 CLK_BUFFER = "sky130_fd_sc_hd__clkbuf_16"
 CLK_LIBRARY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CLK_LEAD = 1.0
+CLK_GUESS = 0.25
 CAL_STOP = EDGES[0] + 0.6
 
 def column(field):
@@ -124,8 +127,9 @@ def initial():
         lines.append(".ic " + " ".join(f"v(xdut.xarr_q{r}_{j})={v(one)}" for j in range(BITS)))
     lines.append(".ic " + " ".join(f"v(xdut.rbl{j})={{vdd}}" for j in range(BITS)))
     lines.append(".ic " + " ".join(f"v(xdut.xrdlat{j}_m)=0" for j in range(BITS)))
-    lines.append(".ic " + " ".join(f"v(xdut.xlra{i}_m)={v(bit(OP_ROW, i))}" for i in range(4)))
-    lines.append(".ic v(xdut.xlren_m)={vdd}")
+    # the input latches' node m is the inverse of their input
+    lines.append(".ic " + " ".join(f"v(xdut.xlra{i}_m)={v(not bit(OP_ROW, i))}" for i in range(4)))
+    lines.append(".ic v(xdut.xlren_m)=0")
     # CLK is low at t = 0, so the write port is open: WEN's flip-flop must hold no write, or the
     # operating point's WEN, WA and WD write some row before edge 0
     lines.append(".ic v(xdut.wen_q)=0 v(xdut.xdwen_s)={vdd}")
@@ -152,7 +156,7 @@ while k lt length(v(clk))
   let k = k + 1
 end
 let pin = time[k - 1] + (half - v(clk)[k - 1]) * (time[k] - time[k - 1]) / (v(clk)[k] - v(clk)[k - 1])
-let clk_td = {CLK_LEAD:g}n - (pin - {EDGES[0]:g}n)
+let clk_td = {CLK_LEAD - CLK_GUESS:g}n - (pin - {EDGES[0]:g}n)
 alter @vclkin[td] = clk_td"""
 
 
@@ -187,7 +191,7 @@ def main(path):
     a("* CLK rises through vdd/2 at its pin at " + ", ".join(f"{e:g}" for e in EDGES) + " ns, 50 % duty at the")
     a(f"* buffer's input, whose ramp td moves (the control block)")
     a(f".include {CLK_LIBRARY}")
-    a("vclkin clkin 0 " + clk([e - CLK_LEAD for e in EDGES], [f - CLK_LEAD for f in FALLS]) + f" td={CLK_LEAD:g}n")
+    a("vclkin clkin 0 " + clk([e - CLK_LEAD for e in EDGES], [f - CLK_LEAD for f in FALLS]) + f" td={CLK_LEAD - CLK_GUESS:g}n")
     a(f"xclkbuf clkin 0 0 vdd vdd clk {CLK_BUFFER}")
     a("vwen wen 0 " + pwl(column(0), EDGES, STOP, PERIOD))
     for i in (3, 2, 1, 0):

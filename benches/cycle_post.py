@@ -25,7 +25,9 @@ WAVEFORM = "cycle.dat"
 LONG_FILE = "cycle_long.dat"
 SETTLED_V = 1e-3             # RBL's largest move over the long high phase's last tenth
 EDGE_SLACK_NS = 0.5          # a CLK crossing must lie this close to its nominal time
-PIN_SLACK_NS = 0.005         # and a rising one at the pin this close to its edge, the inputs' time base
+PIN_SLACK_NS = 0.02          # and a rising one at the pin this close to its edge, the inputs' time base: the
+                             # deck sets edge 0, and the buffer's delay moves with the macro's state by up
+                             # to 12 ps from edge to edge (sf_1v98_m20)
 EARLY_SAMPLE_NS = 3.0        # the two sample points of a read (architecture, section 2)
 LATE_SAMPLE_NS = 0.1
 SEARCH_NS = (-0.5, 3.0)      # where a margin's crossings are looked for, about its CLK edge
@@ -92,6 +94,12 @@ def clock(waves, vdd):
             raise CurveError(f"CLK rises through vdd/2 at the pin {hit - at:+.4f} ns from edge {k}: the inputs are "
                              f"not at their set-up and hold")
     return found["rise"], found["fall"]
+
+
+def clk_offset(rises):
+    """The greatest distance of CLK's rising vdd/2 crossing at the pin from its edge (ns): how far set-up and
+    hold at the pin stand from the plan's."""
+    return max(abs(hit - at) for hit, at in zip(rises, plan.EDGES))
 
 
 def clk_rise(waves, rises, vdd):
@@ -240,7 +248,7 @@ def error_figures(waves, long):
         notes.append(f"long high phase: RD = {word([long[f'rd{j}'][-1] for j in range(BITS)], vdd):04X} at its end, "
                      f"{lw} wrong bits with the storage")
     fig = {"rd_errors": rd, "stored_errors": st, "long_errors": lw, "errors": rd + st + lw, "rbl_long_min_v": rbl_min,
-           "clk_rise_ns": clk_rise(waves, rises, vdd)}
+           "clk_rise_ns": clk_rise(waves, rises, vdd), "clk_offset_ns": clk_offset(rises)}
     return fig, notes, (rises, falls, vdd)
 
 
@@ -277,6 +285,7 @@ def main():
         print(f"{key} = {fig[key]:d}")
     print(f"rbl_long_min_v = {fig['rbl_long_min_v']:.4f}")
     print(f"clk_rise_ns = {fig['clk_rise_ns']:.4f}")
+    print(f"clk_offset_ns = {fig['clk_offset_ns']:.4f}")
     # errors stand printed even where a margin can't be measured (a write to another row leaves no WWL to time)
     try:
         fig, notes = margin_figures(waves, *clock_vdd)

@@ -21,15 +21,15 @@ costs too much, low for area or a listed miss.
      - The falling CLK edge races: precharge, WWL and the RA latch against the RD latch closing
      - high
      - RWL falls and the RD latch closes on CLK fall; precharge, WWL and the read latches start on
-       !CLK & !CLKD (mb_clkd, mb_phlr)
+       !CLK & !CLKD (mb_clkd; mb_latch's own NOR)
      - cycle bench, 21 corners: a same-address read-during-write returns the old word, then the
-       new; rd_latch_to_rbl_ns least 0.2802 ns at ff_1v98_m20, 0.2872 ns on 801b39e (doc/cycle.md)
+       new; rd_latch_to_rbl_ns least 0.4269 ns at ff_1v98_m20 (doc/cycle.md)
    * - O2, L2
      - A swap of address lines shared by both ports is a correct memory
      - medium
      - two decoder instances; the fault swaps WA[0] and WA[1] at the write decoder's inputs,
        schematic and layout
-     - [[fault]] swapped_address_lines on spec:pattern_errors, pattern bench at tt: 138 wrong bits
+     - [[fault]] swapped_address_lines on spec:pattern_errors, pattern bench at tt: 122 wrong bits
        patched, 0 clean (doc/pattern.md), as architecture section 8 budgets it; the workload on the
        patched macro has not been run
    * - O3, L4
@@ -132,7 +132,7 @@ costs too much, low for area or a listed miss.
      - medium
      - 0.2 ns transitions, set-up 1.0 ns, hold 0.3 ns, 20 fF on each RD bit (architecture,
        section 3), in the access, cycle and pattern benches
-     - access bench on the extraction: read_ns 2.4984 ns worst at ss_1v62_m20 (doc/access.md);
+     - access bench on the extraction: read_ns 2.5017 ns worst at ss_1v62_m20 (doc/access.md);
        the Liberty view is open (todo:view:liberty)
    * - R1
      - A 1 us long read cannot fail, and costs 100,000 time points
@@ -150,11 +150,11 @@ costs too much, low for area or a listed miss.
    * - R3
      - What CLKD starts also ends late
      - high
-     - precharge, WWL and the RA/REN latches on !CLK & !CLKD: mb_phlr for the latches, PHLB =
-       CLK | CLKD in mb_rdctl
-     - cycle bench, inputs crossing vdd/2 0.3 ns after the edge: no wrong bit at 21 corners; 3 of
-       24 mismatch samples at ss_1v62_m20 read wrong words (H1, open; doc/cycle.md); read column
-       bench: no other RWL above 4.4 mV (doc/read_column.md)
+     - precharge, WWL and the RA/REN latches on !CLK & !CLKD: each latch's own NOR and inverter,
+       PHLB = CLK | CLKD in mb_rdctl
+     - cycle bench, CLK from clkbuf_16, inputs crossing vdd/2 0.3 ns after CLK at the pin: no wrong
+       bit at 21 corners (doc/cycle.md; H1); read column bench: no other RWL above 4.4 mV
+       (doc/read_column.md)
    * - R4
      - The budgets do not add up
      - medium
@@ -222,7 +222,7 @@ costs too much, low for area or a listed miss.
        1.0 ns before and 0.3 ns after the edge
      - the deck tests of access, cycle, pattern and march check the committed decks' vdd/2
        crossings (tests/deck_sources.py); access, cycle and pattern at 21 corners: worst read_ns
-       2.4984 ns at ss_1v62_m20, was 2.4229 ns (doc/access.md); the cycle draw finds H1
+       2.4984 ns at ss_1v62_m20, was 2.4229 ns (doc/access.md)
    * - K4
      - RD is never looked at after edge k + 1
      - medium
@@ -287,15 +287,11 @@ costs too much, low for area or a listed miss.
        3.0046 ns over the 11 samples that read every word, the twelfth reads a wrong word (H1)
        (doc/access.md)
    * - H1
-     - The RA and REN latches close too late for the 0.3 ns hold under mismatch at ss_1v62_m20
+     - RA and REN latches open past the 0.3 ns hold
      - high
-     - open: their enable from mb_phlr falls through 10 % of vdd 0.29 ns after CLK there; a latch
-       that closes earlier, or a hold delay before the latches weighed against the read path's
-       set-up
-     - cycle draw at ss_1v62_m20, seed 2513: 3 of 24 samples read wrong words (104, 24 and 80
-       bits); sample 25130006's REN latch node dips to 0.775 V, the nominal's to 0.980 V
-       (doc/cycle.md, Mismatch draws); access draw there, seed 2512: 1 of 12 (doc/access.md); the
-       21 nominal corners give 0
+     - mb_latch: clocked-inverter input, its own NOR and inverter of CLK and CLKD
+     - cycle, CLK via clkbuf_16: 0 errors at 21 corners, 24 samples at ss_1v62_m20, hold 0
+       (doc/cycle.md)
    * - W1
      - The write flip-flops' new data outrun WWL's fall
      - high

@@ -158,14 +158,13 @@ def test_deck_sequence_is_the_plan():
         wen, wa, wd, ren, ra = plan.PLAN[k]
         assert level(source_points("vwen"), e) == wen and level(source_points("vren"), e) == ren
         assert (word("wa", 4, e), word("wd", 16, e), word("ra", 4, e)) == (wa, wd, ra)
-    # the buffer's input, written CLK_LEAD early and delayed by td: before the first pass moves it, its
-    # ramps cross vdd/2 on the edges
+    # the buffer's input, written CLK_LEAD early: its points cross vdd/2 there, before td delays them
     clk = source_points("vclkin")
     for e, f in zip(plan.EDGES, plan.FALLS):
         e, f = e - plan.CLK_LEAD, f - plan.CLK_LEAD
         assert level(clk, e) == 0.5 and (f > plan.STOP or level(clk, f) == 0.5)
     text = DECK.read_text()
-    assert re.search(rf"^vclkin clkin 0 pwl\(.*\) td={plan.CLK_LEAD:g}n$", text, re.M)
+    assert re.search(rf"^vclkin clkin 0 pwl\(.*\) td={plan.CLK_LEAD - plan.CLK_GUESS:g}n$", text, re.M)
     assert re.search(rf"^tran 10p {plan.STOP:g}n 0 100p$", text, re.M)
 
 
@@ -193,8 +192,9 @@ def test_deck_long_high_phase_and_load():
             assert ic[f"v(xdut.xarr_q{r}_{j})"] == ("{vdd}" if r == plan.OP_ROW else "0")
     # RD follows the latch node that is set low
     assert all(ic[f"v(xdut.rbl{j})"] == "{vdd}" and ic[f"v(xdut.xrdlat{j}_m)"] == "0" for j in range(16))
-    assert [ic[f"v(xdut.xlra{i}_m)"] == "{vdd}" for i in range(4)] == [bool(plan.OP_ROW >> i & 1) for i in range(4)]
-    assert ic["v(xdut.xlren_m)"] == "{vdd}"
+    # the input latches' m is the inverse of the input they hold
+    assert [ic[f"v(xdut.xlra{i}_m)"] == "0" for i in range(4)] == [bool(plan.OP_ROW >> i & 1) for i in range(4)]
+    assert ic["v(xdut.xlren_m)"] == "0"
     # CLK is low at t = 0 and the write port open: WEN_q holds no write (its slave node s is Q's inverse)
     assert ic["v(xdut.wen_q)"] == "0" and ic["v(xdut.xdwen_s)"] == "{vdd}"
     assert not re.search(r"^\s*\.nodeset\b", text, re.M | re.I)
@@ -487,9 +487,17 @@ def test_clock_just_inside_and_past_its_slack(tmp_path):
 @pytest.mark.parametrize("sense", [1, -1])
 def test_pin_crossing_just_inside_and_past_its_edge(tmp_path, sense):
     # the inputs are placed on the plan's edges, so CLK must cross vdd/2 at the pin there
-    figs(tmp_path, clk_shift={4: sense * 0.0049})
+    fig, _ = figs(tmp_path, clk_shift={4: sense * 0.0199})
+    assert fig["clk_offset_ns"] == pytest.approx(0.0199, abs=1e-6)
     with pytest.raises(CurveError, match=r"edge 4: the inputs are not at their set-up and hold"):
-        figs(tmp_path, clk_shift={4: sense * 0.0051})
+        figs(tmp_path, clk_shift={4: sense * 0.0201})
+
+
+def test_clk_offset_is_the_greatest_distance_in_both_orders(tmp_path):
+    assert figs(tmp_path)[0]["clk_offset_ns"] == pytest.approx(0.0, abs=1e-6)
+    for shift in ({2: 0.012, 6: -0.008}, {2: -0.008, 6: 0.012}, {2: 0.008, 6: -0.012}):
+        fig, _ = figs(tmp_path, clk_shift=shift)
+        assert fig["clk_offset_ns"] == pytest.approx(0.012, abs=1e-6), shift
 
 
 def test_clk_rise_by_hand_and_the_greatest_in_both_orders(tmp_path):

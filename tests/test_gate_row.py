@@ -124,7 +124,7 @@ def test_port_cell_pins_every_port(name, tmp_path):
 
 @pytest.mark.parametrize("name, key, value", [
     ("mb_dff", "tg_fingers", 2), ("mb_wldrv", "drv_p_fingers", 4), ("mb_wrdrv", "out_n_fingers", 3),
-    ("mb_clkd", "delay_stages", 3), ("mb_dec4x16", "nand_n_fingers", 2), ("mb_latch", "tg_fingers", 2),
+    ("mb_clkd", "delay_stages", 3), ("mb_dec4x16", "nand_n_fingers", 2), ("mb_latch", "in_fingers", 3),
     ("mb_rdctl", "nor_fingers", 2), ("mb_rbl", "keeper_l", 0.1), ("mb_rdlat", "drv_fingers", 3),
     ("mb_wldrv2", "nand_fingers", 2)])
 def test_sizes_the_row_cannot_draw_are_refused(name, key, value):

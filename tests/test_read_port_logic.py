@@ -1,5 +1,5 @@
 """The read port's cells do their logic at transistor level (tt, 1.8 V, 27 C, the schematics rendered
-by the build): the RA/REN latch (transparent while EN is high, holding while it is low), the column
+by the build): the RA/REN latch (open while CLK and CLKD are both low, closed by either), the column
 controls (PHLB = CLK | CLKD, RE = CLK & REN_L, REB = !RE), the word-line pair's 16 codes, and one read
 column (precharge, sense, RD latch) through a read of 0, a read of 1 and an idle cycle (architecture,
 section 3; design review, S1). The decks are in tests/cases/; signoff's lvs ties each layout to the
@@ -14,13 +14,16 @@ def spice(tmp_path_factory):
     return built_cells(tmp_path_factory, "mb_latch", "mb_rdctl", "mb_wldrv2", "mb_rbl", "mb_rdlat")
 
 
-def test_latch_is_transparent_while_en_is_high(spice, tmp_path):
+def test_latch_opens_on_clkd_and_closes_on_clk(spice, tmp_path):
     data, _ = simulate("latch", spice, tmp_path)
-    q = lambda t: level(at(data, t * 1e-9)[3])  # noqa: E731
-    assert q(3.5) == 1   # open: D = 1
-    assert q(7.5) == 1   # closed at 4 ns with 1; D fell at 5 ns
-    assert q(9.5) == 0   # open: D = 0
-    assert q(13.5) == 0  # closed at 10 ns with 0; D rose at 11 ns
+    q = lambda t: level(at(data, t * 1e-9)[4])  # noqa: E731
+    assert q(1.9) == 1   # open: D = 1
+    assert q(4.5) == 1   # closed by CLK at 2 ns with 1, CLKD still low; D fell 0.3 ns after CLK
+    assert q(5.9) == 1   # CLK low again, CLKD high: still closed
+    assert q(7.5) == 0   # open from CLKD's fall at 6 ns: D = 0
+    assert q(10.5) == 0  # closed at 8 ns with 0; D rose 0.3 ns after CLK
+    assert q(11.9) == 0  # CLK low, CLKD high: still closed
+    assert q(13.5) == 1  # open from 12 ns: D = 1
 
 
 def test_column_controls(spice, tmp_path):

@@ -16,7 +16,7 @@ CELL = "mb_rf16x16"
 # one of each port's cells: 21 flip-flops (WEN, WA[3:0], WD[15:0]), 5 latches (REN, RA[3:0]), a word-line
 # driver pair for every two rows of each port, and a precharge/sense and an RD latch for each column
 COUNTS = {"mb_array16x16": 1, "mb_clkd": 1, "mb_dff": 21, "mb_dec4x16": 2, "mb_wwldrv2": 8, "mb_wrdrv": 16,
-          "mb_phlr": 1, "mb_latch": 5, "mb_wldrv2": 8, "mb_rdctl": 1, "mb_rbl": 16, "mb_rdlat": 16}
+          "mb_latch": 5, "mb_wldrv2": 8, "mb_rdctl": 1, "mb_rbl": 16, "mb_rdlat": 16}
 METAL_LABELS = {(68, 5), (69, 5), (70, 5), (71, 5)}  # met1 to met4 label purposes
 
 
@@ -55,12 +55,11 @@ def test_schematic_holds_each_cell_as_counted():
         assert len(re.findall(rf"^\.subckt {cell} ", text, re.M)) == 1, cell
 
 
-def test_read_input_latches_open_on_phlr_one_nor_from_clk():
+def test_read_input_latches_take_clk_itself():
     lines = {fields[0]: fields for fields in (line.split() for line in top_body().splitlines()) if fields}
-    assert lines["xphlr"][1:4] == ["CLK", "clkd", "phlr"]
     latches = [f for name, f in lines.items() if f[-1] == "mb_latch"]
     assert sorted(f[1] for f in latches) == ["RA0", "RA1", "RA2", "RA3", "REN"]
-    assert all(f[2] == "phlr" for f in latches)
+    assert all(f[2:4] == ["CLK", "clkd"] for f in latches)
     # the write port's word lines keep mb_clkd's PHL; the read word lines are CLK-gated
     assert all(f[4] == "phl" for name, f in lines.items() if f[-1] == "mb_wwldrv2")
     assert all(f[3:5] == ["ren_l", "CLK"] for name, f in lines.items() if f[-1] == "mb_wldrv2")

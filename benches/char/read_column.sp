@@ -1,8 +1,8 @@
 * read_column: one column of mb_rf16x16's read port: CLK rising to RD, split; the long high phase
 * Own characterisation (issue 9), not a signoff bench; benches/char/read_column.py runs it at every corner
 * and computes the figures from the waveform it writes (benches/char/read_column_calc.py).
-* The circuit (architecture, section 3): mb_clkd; mb_latch for REN and RA[3:0] (EN = PHL, giving REN_l,
-* RA_l); the read decoder mb_dec4x16 on RA_l; 8 mb_wldrv2 (RWL = DEC & REN_l & CLK) on the 16 rows of
+* The circuit (architecture, section 3): mb_clkd; mb_latch for REN and RA[3:0] (open while CLK and CLKD
+* are low, giving REN_l, RA_l); the read decoder mb_dec4x16 on RA_l; 8 mb_wldrv2 (RWL = DEC & REN_l & CLK) on the 16 rows of
 * mb_array16x16; column 0's mb_rbl and mb_rdlat with 20 fF on RD; mb_rdctl (PHLB, RE, REB). Columns 1-15
 * get their own mb_rbl and mb_rdlat, so that PHLB, RE and REB carry their 16 columns' gates, but their
 * RBL is held at vdd by a source: only column 0 is read.
@@ -48,11 +48,11 @@ vra2 ra2 0 dc {1*vdd} pwl(0 {1*vdd} 0.75n {1*vdd} 1n {0*vdd} 2.3n {0*vdd} 2.55n 
 vra3 ra3 0 dc {0*vdd} pwl(0 {0*vdd} 0.75n {0*vdd} 1n {1*vdd} 2.3n {1*vdd} 2.55n {0*vdd} 9.5n {0*vdd} 9.75n {1*vdd} 10.75n {1*vdd} 11n {0*vdd} 12.3n {0*vdd} 12.55n {1*vdd} 25.75n {1*vdd} 26n {0*vdd} 27.3n {0*vdd} 27.55n {1*vdd} 34.5n {1*vdd} 34.75n {0*vdd} 35.75n {0*vdd} 36n {1*vdd} 37.3n {1*vdd} 37.55n {0*vdd})
 
 xclkd clk clkd phl vdd vss mb_clkd
-xlren ren phl ren_l vdd vss mb_latch
-xlra0 ra0 phl ra_l0 vdd vss mb_latch
-xlra1 ra1 phl ra_l1 vdd vss mb_latch
-xlra2 ra2 phl ra_l2 vdd vss mb_latch
-xlra3 ra3 phl ra_l3 vdd vss mb_latch
+xlren ren clk clkd ren_l vdd vss mb_latch
+xlra0 ra0 clk clkd ra_l0 vdd vss mb_latch
+xlra1 ra1 clk clkd ra_l1 vdd vss mb_latch
+xlra2 ra2 clk clkd ra_l2 vdd vss mb_latch
+xlra3 ra3 clk clkd ra_l3 vdd vss mb_latch
 xdec ra_l0 ra_l1 ra_l2 ra_l3 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 vdd vss mb_dec4x16
 xrwl0 dec0 dec1 ren_l clk rwl0 rwl1 vdd vss mb_wldrv2
 xrwl1 dec2 dec3 ren_l clk rwl2 rwl3 vdd vss mb_wldrv2
@@ -187,7 +187,7 @@ crd15 rd15 0 20f
 .ic v(rd0)={rd_case*vdd} v(rd1)={vdd} v(rd2)={vdd} v(rd3)={vdd} v(rd4)={vdd} v(rd5)={vdd} v(rd6)={vdd} v(rd7)={vdd} v(rd8)={vdd} v(rd9)={vdd} v(rd10)={vdd} v(rd11)={vdd} v(rd12)={vdd} v(rd13)={vdd} v(rd14)={vdd} v(rd15)={vdd}
 * the input latches' loops hold REN = 1, RA = A (closed in the long high phase: PHL is low); RBL starts
 * precharged (at t = 0 the precharge is on in the transient; the long high phase starts from it)
-.ic v(xlren.m)={vdd} v(xlren.mb)=0 v(xlra0.m)={1*vdd} v(xlra0.mb)={0*vdd} v(xlra1.m)={0*vdd} v(xlra1.mb)={1*vdd} v(xlra2.m)={1*vdd} v(xlra2.mb)={0*vdd} v(xlra3.m)={0*vdd} v(xlra3.mb)={1*vdd}
+.ic v(xlren.m)=0 v(xlra0.m)={0*vdd} v(xlra1.m)={1*vdd} v(xlra2.m)={0*vdd} v(xlra3.m)={1*vdd}
 .ic v(rbl0)={vdd} v(sb0)=0
 
 .control

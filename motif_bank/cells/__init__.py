@@ -24,7 +24,6 @@ REGISTRY = {
     "mb_rdlat": "motif_bank.cells.read_latch",
     "mb_wldrv2": "motif_bank.cells.wl_driver2",
     "mb_wwldrv2": "motif_bank.cells.wwl_driver2",
-    "mb_phlr": "motif_bank.cells.latch_enable",
     # the register file laid out whole (architecture, section 3)
     "mb_rf16x16": "motif_bank.cells.rf16x16",
     # layout primitives, each as its default instance (signoff/primitives.toml)

@@ -9,7 +9,7 @@ from motif_bank.cells import module
 NAME = "mb_rf16x16"
 BITS = WORDS = 16
 SUBCELLS = ["mb_array16x16", "mb_dff", "mb_clkd", "mb_dec4x16", "mb_wwldrv2", "mb_wrdrv", "mb_latch",
-            "mb_phlr", "mb_dec4x16", "mb_wldrv2", "mb_rdctl", "mb_rbl", "mb_rdlat"]
+            "mb_dec4x16", "mb_wldrv2", "mb_rdctl", "mb_rbl", "mb_rdlat"]
 
 
 def ports():

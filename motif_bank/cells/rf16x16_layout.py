@@ -8,8 +8,8 @@ macro's lower left corner is at the origin:
 - above the array, pitch-matched to its columns (odd columns mirrored in X, as the bitcells are):
   mb_rbl (RBL meets the array's at the edge), then mb_rdlat mirrored in Y (SB meets mb_rbl's), with
   fillers at the two inner strap columns carrying the rails, wells, taps and the through lines PHLB, RE
-  and REB; above them the read decoder, a strip of mb_clkd and mb_rdctl, and the five mb_latch (REN, RA)
-  with their own enable mb_phlr;
+  and REB; above them the read decoder, a strip of mb_clkd and mb_rdctl, and the five mb_latch (REN, RA),
+  abutted, so that their CLK and CLKD tracks run through the strip;
 - below the array: a channel whose VDD rail takes the array's VDD from its strap columns, two strips of
   mb_wrdrv, three strips of mb_dff (WD, then WEN and WA) and the write decoder;
 - strips abut in Y, mirrored in turn, so that each shares its rails with the next; every rail runs out on
@@ -232,8 +232,7 @@ def layout():
     clk_row = m.strip(["mb_clkd", "mb_rdctl"], 20.0, y, True)
     clkd, rdctl = clk_row
     y = clkd.top
-    latch_row = m.strip(["mb_latch"] * 5 + ["mb_phlr"], 18.0, y, False)
-    latches, phlr = latch_row[:5], latch_row[5]
+    latches = m.strip(["mb_latch"] * 5, 18.0, y, False)
     top = latches[0].top
 
     # --- below the array: the channel's VDD rail is the first write strip's top rail
@@ -323,8 +322,7 @@ def layout():
     box = (r(spines["VSS"][0][1] + 0.6), outer[1], r(spines["VSS"][1][0] - 0.6), outer[3])
     obstacles = [box for p in m.placed for box in met3_shapes(p)]
     obstacles += [(x0, r(bottom), x1, r(top)) for pair in spines.values() for x0, x1 in pair]
-    args = (m, array, col_x, drivers, rbl, rdlat, rdec, clkd, rdctl, latches, phlr, wrdrv, dff_wd, dff_ctl, wdec,
-            outer)
+    args = (m, array, col_x, drivers, rbl, rdlat, rdec, clkd, rdctl, latches, wrdrv, dff_wd, dff_ctl, wdec, outer)
     route_all(d, box, obstacles, args).draw()
 
     # --- the macro's box, moved to the origin
@@ -441,8 +439,8 @@ def _stack(d, x0, y0, x1, y1, vias_x=None):
         d.rect("via2", r(xc - v2 / 2), r(yc - v2 / 2), r(xc + v2 / 2), r(yc + v2 / 2))
 
 
-def _nets(router, m, array, col_x, drivers, rbl, rdlat, rdec, clkd, rdctl, latches, phlr, wrdrv, dff_wd,
-          dff_ctl, wdec, outer):
+def _nets(router, m, array, col_x, drivers, rbl, rdlat, rdec, clkd, rdctl, latches, wrdrv, dff_wd, dff_ctl,
+          wdec, outer):
     """[(net, [terminal, ...])]: each terminal a list of router Accesses."""
     tr = router.track_accesses
     bit_w = module("mb_bit8t").layout().width
@@ -467,14 +465,12 @@ def _nets(router, m, array, col_x, drivers, rbl, rdlat, rdec, clkd, rdctl, latch
         add("CLK", tr(p.track("EN2")))
     add("clkd", tr(clkd.track("CLKD")))
     add("clkd", tr(rdctl.track("CLKD")))
-    add("clkd", tr(phlr.track("CLKD")))
+    # the latches' CLK and CLKD tracks meet at their abutted edges: one way into the strip each
+    add("clkd", tr(latches[2].track("CLKD")))
     add("phl", tr(clkd.track("PHL")))
     for p in drivers["WWL"]:
         add("phl", tr(p.track("EN2")))
-    add("CLK", tr(phlr.track("CLK")))
-    add("phlr", tr(phlr.track("PHL")))
-    for p in latches:
-        add("phlr", tr(p.track("EN")))
+    add("CLK", tr(latches[2].track("CLK")))
     # write port
     names = ["WEN"] + [f"WA{k}" for k in range(4)]
     for p, net in zip(dff_ctl, names):

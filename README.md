@@ -31,16 +31,18 @@ cell mb_clkd (CLKD and PHL = !CLK & !CLKD); and the read port's cells: the RA/RE
 the column controls mb_rdctl, the word-line pair mb_wldrv2 (two bitcell rows tall), and per column
 mb_rbl (precharge, keeper, sense) and mb_rdlat (RD latch and driver), both one bitcell wide; each with
 drc, lvs and pex in signoff/rf16x16.toml; and the macro mb_rf16x16 laid out whole (array, both
-ports, the clock cell, the read latches' enable mb_phlr, the write word-line pair mb_wwldrv2, a p+
+ports, the clock cell, the write word-line pair mb_wwldrv2, a p+
 and an n-well guard ring; signals routed on met3 and met4 by motif_bank/primitives/router.py), with
 its benches access (read_ns, energy_pj), leakage (array_ua), cycle (errors over RD and all 256
-cells, with the three timing margins rd_latch_to_rbl_ns, wwl_fall_to_wbl_ns and rd_hold_ns), pattern
+cells, with the three timing margins rd_latch_to_rbl_ns, wwl_fall_to_wbl_ns and rd_hold_ns, CLK through
+the kit's clock buffer sky130_fd_sc_hd__clkbuf_16), pattern
 (every row written and read back at tt) and march (every cell written and read back with both values
 at tt), all with inputs passing vdd/2 at the set-up and hold limits, and the faults long_read_stack and
 swapped_address_lines (doc/rf16x16.md, doc/access.md, doc/leakage.md, doc/cycle.md, doc/pattern.md,
 doc/march.md). The controller rtl/rf_ctrl.v, the behavioural model
 rtl/rf_model.v and the workload's harness are tested in Icarus, and the bench workload runs them
-against the extracted macro at the three corners of workload_errors (doc/controller.md). The
+against the extracted macro at the three corners of workload_errors, CLK through the same buffer and
+the controller's outputs at the pins 0.3 ns after CLK, the contract's hold (doc/controller.md). The
 hand-over views are not built yet; signoff/pending lists them, so `make` ends with SIGNOFF OPEN, not
 PASS.
 

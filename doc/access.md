@@ -152,42 +152,39 @@ wire (about 10 fF on each of RE and REB by the column bench's estimate, 0.065 pJ
 
 ## Runs on the extraction (the figures the rows judge)
 
-`signoff sim signoff/rf16x16.toml access -j 6` on the decks of 6fb272e (inputs through vdd/2 at the
-limits), beside the figures of the deck before it, whose ramps ended 1.0 ns before the edge and began
-0.3 ns after (so its inputs crossed vdd/2 1.125 ns before and 0.425 ns after; run with the layout of
-issue 10 by `signoff sim CONFIG access -j 5`, a scratch configuration; the fault's clean copy, run on
-later layouts with that deck, gave the same 2.2503 ns at ss_1v62_85):
+`signoff run signoff/rf16x16.toml -j 6` on the working tree of the latch mend (mb_latch with its own
+enables, design review H1) before its commit, beside the figures of 6fb272e's layout and decks (the
+latch before the mend, inputs through vdd/2 at the same limits):
 
-| Corner | read_ns | was | read_after_read_ns | read_after_idle_ns | was | energy_pj | was |
-|---|---|---|---|---|---|---|---|
-| tt | 1.1887 | 1.1639 | 1.1887 | 1.1356 | 1.1162 | 2.8241 | 2.7758 |
-| tt_1v62_m20 | 1.7809 | 1.661 | 1.7809 | 1.689 | 1.571 | 2.1897 | 2.1723 |
-| tt_1v62_85 | 1.6361 | 1.513 | 1.6361 | 1.5537 | 1.422 | 2.2833 | 2.222 |
-| tt_1v98_m20 | 0.9786 | 0.9805 | 0.9786 | 0.9307 | 0.9282 | 3.3397 | 3.267 |
-| tt_1v98_85 | 1.0252 | 1.0217 | 1.0252 | 0.9856 | 0.9865 | 3.487 | 3.5234 |
-| ss_1v62_m20 | 2.4984 | 2.4229 | 2.4984 | 2.453 | 2.3102 | 2.2566 | 2.2704 |
-| ss_1v62_85 | 2.3473 | 2.2503 | 2.3473 | 2.2743 | 2.1473 | 2.3476 | 2.2464 |
-| ss_1v98_m20 | 1.2909 | 1.2468 | 1.2909 | 1.2131 | 1.1915 | 3.3723 | 3.3629 |
-| ss_1v98_85 | 1.3654 | 1.322 | 1.3654 | 1.2932 | 1.2755 | 3.5495 | 3.4265 |
-| ff_1v62_m20 | 1.2379 | 1.1218 | 1.2379 | 1.166 | 1.0674 | 2.2055 | 2.1041 |
-| ff_1v62_85 | 1.1244 | 1.0844 | 1.1244 | 1.0707 | 1.0496 | 2.2482 | 2.2335 |
-| ff_1v98_m20 | 0.7761 | 0.7791 | 0.7761 | 0.7536 | 0.7513 | 3.339 | 3.2438 |
-| ff_1v98_85 | 0.818 | 0.8116 | 0.818 | 0.7912 | 0.7848 | 3.4843 | 3.5048 |
-| sf_1v62_m20 | 1.9321 | 1.8391 | 1.9321 | 1.812 | 1.6966 | 2.1766 | 2.1558 |
-| sf_1v62_85 | 1.613 | 1.4969 | 1.613 | 1.5054 | 1.3812 | 2.2022 | 2.1805 |
-| sf_1v98_m20 | 0.9667 | 0.9689 | 0.9667 | 0.9203 | 0.9156 | 3.2658 | 3.3347 |
-| sf_1v98_85 | 0.9813 | 0.9816 | 0.9813 | 0.9381 | 0.9367 | 3.4294 | 3.3776 |
-| fs_1v62_m20 | 1.8069 | 1.6949 | 1.8069 | 1.7374 | 1.6237 | 2.2418 | 2.1769 |
-| fs_1v62_85 | 1.7714 | 1.6557 | 1.7714 | 1.711 | 1.583 | 2.359 | 2.2724 |
-| fs_1v98_m20 | 1.0299 | 1.0322 | 1.0299 | 0.9933 | 0.9942 | 3.3665 | 3.3641 |
-| fs_1v98_85 | 1.1057 | 1.1102 | 1.1057 | 1.0641 | 1.0651 | 3.5333 | 3.5067 |
+| Corner | read_ns | before | read_after_idle_ns | before | energy_pj | before |
+|---|---|---|---|---|---|---|
+| tt | 1.1939 | 1.1887 | 1.1396 | 1.1356 | 2.8223 | 2.8241 |
+| tt_1v62_m20 | 1.7875 | 1.7809 | 1.7023 | 1.689 | 2.3074 | 2.1897 |
+| tt_1v62_85 | 1.6481 | 1.6361 | 1.5670 | 1.5537 | 2.2957 | 2.2833 |
+| tt_1v98_m20 | 0.9822 | 0.9786 | 0.9292 | 0.9307 | 3.4305 | 3.3397 |
+| tt_1v98_85 | 1.0258 | 1.0252 | 0.9835 | 0.9856 | 3.3658 | 3.487 |
+| ss_1v62_m20 | 2.5017 | 2.4984 | 2.4687 | 2.453 | 2.3020 | 2.2566 |
+| ss_1v62_85 | 2.3675 | 2.3473 | 2.3039 | 2.2743 | 2.3157 | 2.3476 |
+| ss_1v98_m20 | 1.2785 | 1.2909 | 1.2174 | 1.2131 | 3.4509 | 3.3723 |
+| ss_1v98_85 | 1.3703 | 1.3654 | 1.3016 | 1.2932 | 3.5112 | 3.5495 |
+| ff_1v62_m20 | 1.2206 | 1.2379 | 1.1722 | 1.166 | 2.1964 | 2.2055 |
+| ff_1v62_85 | 1.1232 | 1.1244 | 1.0762 | 1.0707 | 2.2208 | 2.2482 |
+| ff_1v98_m20 | 0.7789 | 0.7761 | 0.7461 | 0.7536 | 3.2373 | 3.339 |
+| ff_1v98_85 | 0.8154 | 0.818 | 0.7914 | 0.7912 | 3.4233 | 3.4843 |
+| sf_1v62_m20 | 1.9514 | 1.9321 | 1.8437 | 1.812 | 2.2024 | 2.1766 |
+| sf_1v62_85 | 1.6230 | 1.613 | 1.5275 | 1.5054 | 2.2379 | 2.2022 |
+| sf_1v98_m20 | 0.9671 | 0.9667 | 0.9186 | 0.9203 | 3.3441 | 3.2658 |
+| sf_1v98_85 | 0.9809 | 0.9813 | 0.9396 | 0.9381 | 3.6273 | 3.4294 |
+| fs_1v62_m20 | 1.8183 | 1.8069 | 1.7370 | 1.7374 | 2.2740 | 2.2418 |
+| fs_1v62_85 | 1.7872 | 1.7714 | 1.7095 | 1.711 | 2.3378 | 2.359 |
+| fs_1v98_m20 | 1.0316 | 1.0299 | 0.9935 | 0.9933 | 3.4216 | 3.3665 |
+| fs_1v98_85 | 1.1053 | 1.1057 | 1.0637 | 1.0641 | 3.5205 | 3.5333 |
 
-read_access is met at all 21 corners: worst read_ns 2.4984 ns at ss_1v62_m20, a read after a read
-(was 2.4229 ns); the worst first read after an idle cycle is 2.4530 ns, also at ss_1v62_m20 (was
-2.3102 ns). Moving RA's vdd/2 crossing 0.125 ns later adds up to 123 ps (8 %) at 1.62 V and nothing
-beyond 6 ps at 1.98 V: at the low supply the row select settles after CLK, so RA's arrival is in the
-read path (Read path, below). The read after a read is the slower of the two at every corner.
-read_energy (stretch, no limit): 2.8241 pJ at tt, 2.18 to 3.55 pJ over the corners.
+read_access is met at all 21 corners: worst read_ns 2.5017 ns at ss_1v62_m20, a read after a read (was
+2.4984 ns); the worst first read after an idle cycle is 2.4687 ns, also at ss_1v62_m20 (was 2.4530 ns).
+The read after a read is the slower of the two at every corner. The mend moved read_ns by -17 to +20 ps
+a corner (Read path, below). read_energy (stretch, no limit): 2.8223 pJ at tt, 2.20 to 3.63 pJ over the
+corners.
 
 Against the read column bench on the extracted read-port cells (doc/read_column.md, worst 2.084 ns at
 ss_1v62_m20, tt 1.104 ns) the macro is 16 % slower at ss_1v62_m20 and 5 % at tt: the same corner is the
@@ -202,27 +199,29 @@ vdd/2 crossing, 1.0 ns before CLK: RA through the RA latches (mb_latch, open whi
 low) and the read decoder to the row select settled (the new row's decoder output risen and the old
 one's fallen through vdd/2); the select's margin to the later of CLK and REN_l rising, the enables of
 the word-line NAND3; CLK to RWL; RWL to RBL through vdd/2 and RBL to RD for the slowest bit that reads
-0. Runs on the access runs of 6fb272e above (`python3 benches/char/read_path.py RUN OUT`), 129 and
-147 CPU-s:
+0. Runs on the access runs of the latch mend above (`python3 benches/char/read_path.py RUN OUT`), 126 and
+149 CPU-s, beside the figures of 6fb272e's layout (the latch before the mend):
 
-| Stage (ns) | ss_1v62_m20, after a read | ss_1v62_m20, after idle | tt, after a read | tt, after idle |
-|---|---|---|---|---|
-| RA to RA_l (the latches) | 0.3284 | 0.3199 | 0.2237 | 0.2283 |
-| RA to row select settled | 1.6593 | 1.5901 | 1.0355 | 1.0024 |
-| select margin to CLK & REN_l | -0.6593 | -0.5901 | -0.0355 | -0.0024 |
-| CLK to RWL | 1.2522 | 1.2032 | 0.3757 | 0.3716 |
-| RWL to RBL (bit) | 0.4979 (RD8) | 0.4952 (RD9) | 0.3740 (RD8) | 0.3174 (RD9) |
-| RBL to RD | 0.7482 | 0.7546 | 0.4390 | 0.4465 |
-| CLK to RD, that bit | 2.4984 | 2.4530 | 1.1887 | 1.1356 |
-| read_ns (access_post, same run) | 2.4984 | 2.4530 | 1.1887 | 1.1356 |
+| Stage (ns) | ss_1v62_m20, after a read | after idle | tt, after a read | after idle | ss_1v62_m20 after a read, before |
+|---|---|---|---|---|---|
+| RA to RA_l (the latches) | 0.4067 | 0.4069 | 0.2760 | 0.2782 | 0.3284 |
+| RA to row select settled | 1.6504 | 1.6102 | 1.0406 | 1.0214 | 1.6593 |
+| select margin to CLK & REN_l | -0.6504 | -0.6102 | -0.0406 | -0.0214 | -0.6593 |
+| CLK to RWL | 1.2526 | 1.2204 | 0.3801 | 0.3777 | 1.2522 |
+| RWL to RBL (bit) | 0.4989 (RD8) | 0.4958 (RD9) | 0.3740 (RD8) | 0.3174 (RD9) | 0.4979 (RD8) |
+| RBL to RD | 0.7502 | 0.7524 | 0.4398 | 0.4446 | 0.7482 |
+| CLK to RD, that bit | 2.5017 | 2.4687 | 1.1939 | 1.1396 | 2.4984 |
+| read_ns (access_post, same run) | 2.5017 | 2.4687 | 1.1939 | 1.1396 | 2.4984 |
 
 The row select is not hidden in the set-up time: at ss_1v62_m20 the new row's decoder output rises
-0.66 ns after CLK, and at tt 36 ps after it, so CLK to RWL is the decoder's rising output plus the
-NAND3 and driver, not the clock path. The old row's output falls before CLK at both corners (0.28
-and 0.50 ns before it), so no second word line rises. Of the 1.66 ns from RA, the latches take 0.33 ns
-and the 4-to-16 decoder 1.33 ns: its output's rise is the lever (the predecoders of issues 18 and 19).
-The slowest bit's stages add up to the read figure that access_post prints for the same run, to the
-last digit.
+0.65 ns after CLK, and at tt 41 ps after it, so CLK to RWL is the decoder's rising output plus the
+NAND3 and driver, not the clock path. The old row's output falls before CLK at both corners (0.26
+and 0.47 ns before it), so no second word line rises. Of the 1.65 ns from RA, the latches take 0.41 ns
+and the 4-to-16 decoder 1.24 ns: its output's rise is the lever (the predecoders of issues 18 and 19).
+The mended latch passes RA 78 ps later than the one before (its input is a clocked inverter with two
+devices in series each side, where the one before had a transmission gate), and drives the decoder so
+that the select settles 9 ps sooner; read_ns moved by 3 ps. The slowest bit's stages add up to the read
+figure that access_post prints for the same run, to the last digit.
 
 ## Mismatch draw on the extraction
 
@@ -334,8 +333,10 @@ ss_1v62_85", patched copy "row read_access, missed: 3.0082 ns (at most 3) at ss_
 inputs centred on their vdd/2 limits (design review, K3) the read at that corner is slower on both copies:
 in `bash .ci/run` on a clean clone of 5e85f7d the clean copy printed "row read_access, met: 2.3473 ns (at
 most 3) at ss_1v62_85" and the patched copy "row read_access, missed: 3.1056 ns (at most 3) at
-ss_1v62_85". A later change that speeds this read by 8 ps at ss_1v62_85 (a re-routed RBL, a stronger sense)
-leaves it uncaught; the sweep is then repeated with the same rule, not the limit moved.
+ss_1v62_85". With the mended input latches (`signoff run signoff/rf16x16.toml -j 6` on the working tree
+before its commit): clean 2.3675 ns, met; patched 3.1097 ns, missed. The patched read now stands 110 ps over the limit; a later change that speeds
+it below 3 ns (a re-routed RBL, a stronger sense) leaves the fault uncaught, and the sweep is then
+repeated with the same rule, not the limit moved.
 
 ## Time
 

@@ -15,10 +15,20 @@ project's own configuration (rd_latch_margin, wwl_hold_margin, rd_hold_margin).
 
 ## Sequence
 
-CLK rises through vdd/2 at 2, 12, ..., 82 ns (edges 0 to 8) with a 50 % duty cycle. Every input
-passes vdd/2 into its edge's value 1.0 ns before the edge and out of it 0.3 ns after, the set-up and
-hold of the contract counted between vdd/2 crossings (architecture, section 3), with 0.2 ns
-transitions centred on those crossings; each RD bit carries 20 fF. The transient stops at 85 ns.
+CLK reaches the macro's pin through the kit's clock buffer sky130_fd_sc_hd__clkbuf_16, driven by a
+ramp of 0.2 ns from 10 to 90 % at a 10 ns period and 50 % duty. The pin crosses vdd/2 at 2, 12, ...,
+82 ns (edges 0 to 8). Every input passes vdd/2 into its edge's value 1.0 ns before CLK passes vdd/2
+at the pin and out of it 0.3 ns after, the set-up and hold of the contract counted between vdd/2
+crossings (architecture, section 3), with 0.2 ns transitions centred on those crossings; each RD bit
+carries 20 fF. The transient stops at 85 ns.
+
+The inputs' sources are fixed in time, so the deck moves the clock onto them: its control block first
+runs to 2.6 ns, finds the pin's crossing at edge 0, and delays the buffer's input by the source's td
+so that the crossing falls on 2 ns; then it runs the sequence. The first pass starts from a guess of
+the buffer's delay (0.25 ns), so that its inputs move about where the second pass's do: 26 inputs
+moving near an edge change the buffer's delay there by up to 9 ps. The delay also moves with the
+macro's state from edge to edge, so the pin crosses within 20 ps of each edge; the post fails a run
+beyond that. The signoff runs below met each edge within 10.7 ps.
 
 | Edge | Write | Read | RD until the next edge |
 |---|---|---|---|
@@ -86,127 +96,92 @@ those samples' headers).
 | wwl_fall_to_wbl_ns | least, over the seven edges that follow a write, of the first bit line moving 10 % of vdd (a low WBL or WBLB rising through 10 %, a high one falling through 90 %) less the written row's WWL falling through 10 % |
 | rd_hold_ns | least, over the reads at edges 1 to 4, 6 and 7, of the first RD bit crossing vdd/2 away from the word read at edge k (searched from 3 ns after edge k) less CLK's rise at edge k + 1; where no bit leaves before 85 ns, 85 ns less that edge, a lower bound |
 | rd_latch_edge, wwl_fall_edge, rd_hold_edge | the edge of each least margin (for rd_hold, edge k + 1); of equal margins, the lower edge |
+| clk_rise_ns | the greatest 10 to 90 % rise of CLK at the pin over the edges |
+| clk_offset_ns | the greatest distance of CLK's vdd/2 crossing at the pin from its edge: how far set-up and hold at the pin stand from 1.0 and 0.3 ns |
 
 Both margins take the conservative threshold on each side: the latch counts as closed only when
 both halves of its gate are off, and precharge as started when PHLB has left the rail by 10 %.
 
 A missing or garbled file (a column of the deck's wrdata line missing, all 512 storage nodes among
 them; a value that is not a number or not finite; time that does not rise), a CLK that is not the
-deck's, or a margin with a crossing missing fails the run. The error figures are printed before the margins, so that a write into the wrong row still
+deck's or crosses vdd/2 at the pin more than 20 ps from an edge, or a margin with a crossing missing fails the run. The error figures are printed before the margins, so that a write into the wrong row still
 prints its error count before the run fails on a WWL that never falls.
 
 ## Results at 21 corners
 
-`signoff sim signoff/rf16x16.toml cycle --corner C -j 1`, one command a corner, on the working tree
-of this change (inputs through vdd/2 at the set-up and hold limits, all 256 cells compared, WEN's
-flip-flop set at t = 0), six or seven runs at once on 8 cores. Beside each margin stands the figure
-of 801b39e's deck, whose inputs crossed vdd/2 1.125 ns before and 0.425 ns after each edge. CPU is
-/usr/bin/time -v of the whole command (extraction, ngspice and the post).
+`signoff run signoff/rf16x16.toml -j 6` on the working tree of the latch mend (mb_latch with its own
+enables, design review H1), before its commit, alone on 8 cores. signoff simulates the kit's clock
+buffer from its own extraction of the buffer's layout. Wall is the run's ngspice time, six runs at
+once (run.sp written to run.log's last line).
 
-| Corner | errors | rd_latch_to_rbl_ns (edge) | was | wwl_fall_to_wbl_ns (edge) | was | rd_hold_ns (edge k + 1) | CPU (user) |
+| Corner | errors | clk_rise_ns | clk_offset_ns | rd_latch_to_rbl_ns (edge) | wwl_fall_to_wbl_ns (edge) | rd_hold_ns (edge k + 1) | Wall |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.5297 (3) | 0.5137 (3) | 0.4013 (4) | 0.4008 (2) | 0.5718 (2) | 244 s |
-| tt_1v62_m20 | 0 | 0.7333 (1) | 0.7436 (7) | 0.5694 (2) | 0.5817 (1) | 0.7045 (2) | 322 s |
-| tt_1v62_85 | 0 | 0.7427 (2) | 0.7341 (1) | 0.5741 (2) | 0.5807 (4) | 0.6833 (4) | 232 s |
-| tt_1v98_m20 | 0 | 0.3474 (2) | 0.3474 (2) | 0.2887 (1) | 0.2566 (2) | 0.4873 (2) | 294 s |
-| tt_1v98_85 | 0 | 0.4408 (2) | 0.4393 (3) | 0.3291 (2) | 0.3345 (4) | 0.5020 (2) | 278 s |
-| ss_1v62_m20 | 0 | 0.8180 (3) | 0.8186 (6) | 0.6168 (2) | 0.5965 (2) | 0.8558 (4) | 234 s |
-| ss_1v62_85 | 0 | 0.8301 (3) | 0.8286 (7) | 0.5997 (2) | 0.5976 (2) | 0.8234 (4) | 237 s |
-| ss_1v98_m20 | 0 | 0.3905 (2) | 0.3901 (3) | 0.2734 (4) | 0.2595 (1) | 0.5730 (7) | 268 s |
-| ss_1v98_85 | 0 | 0.4757 (3) | 0.4748 (2) | 0.3219 (2) | 0.3421 (1) | 0.5938 (2) | 261 s |
-| ff_1v62_m20 | 0 | 0.6269 (4) | 0.6307 (1) | 0.5556 (2) | 0.5891 (1) | 0.6019 (2) | 330 s |
-| ff_1v62_85 | 0 | 0.6456 (7) | 0.6459 (3) | 0.5663 (2) | 0.5686 (2) | 0.5824 (4) | 248 s |
-| ff_1v98_m20 | 0 | 0.2802 (3) | 0.2872 (2) | 0.2726 (2) | 0.2500 (2) | 0.4297 (2) | 302 s |
-| ff_1v98_85 | 0 | 0.3799 (2) | 0.3827 (6) | 0.3235 (4) | 0.3197 (2) | 0.4423 (4) | 299 s |
-| sf_1v62_m20 | 0 | 0.7831 (4) | 0.7830 (4) | 0.5825 (1) | 0.5862 (2) | 0.7354 (4) | 257 s |
-| sf_1v62_85 | 0 | 0.7699 (1) | 0.7723 (4) | 0.5898 (2) | 0.6030 (4) | 0.6795 (2) | 243 s |
-| sf_1v98_m20 | 0 | 0.3519 (7) | 0.3586 (7) | 0.2697 (4) | 0.2729 (2) | 0.4951 (4) | 340 s |
-| sf_1v98_85 | 0 | 0.4371 (2) | 0.4317 (4) | 0.3417 (2) | 0.3332 (4) | 0.5005 (7) | 260 s |
-| fs_1v62_m20 | 0 | 0.6835 (3) | 0.6836 (3) | 0.5181 (1) | 0.5374 (4) | 0.7034 (4) | 239 s |
-| fs_1v62_85 | 0 | 0.7064 (2) | 0.7063 (2) | 0.5434 (2) | 0.5352 (1) | 0.7058 (4) | 269 s |
-| fs_1v98_m20 | 0 | 0.3444 (6) | 0.3443 (4) | 0.2522 (2) | 0.2429 (2) | 0.4860 (3) | 267 s |
-| fs_1v98_85 | 0 | 0.4432 (1) | 0.4431 (7) | 0.3235 (4) | 0.3205 (2) | 0.5131 (4) | 245 s |
+| tt | 0 | 0.2309 | 0.0034 | 0.7063 (4) | 0.4069 (2) | 0.5937 (2) | 315 s |
+| tt_1v62_m20 | 0 | 0.2911 | 0.0036 | 0.9513 (2) | 0.5995 (2) | 0.7558 (4) | 260 s |
+| tt_1v62_85 | 0 | 0.2514 | 0.0002 | 0.9803 (2) | 0.5849 (1) | 0.7236 (2) | 254 s |
+| tt_1v98_m20 | 0 | 0.2169 | 0.0107 | 0.4872 (4) | 0.2723 (1) | 0.4985 (4) | 302 s |
+| tt_1v98_85 | 0 | 0.2155 | 0.0054 | 0.6078 (2) | 0.3294 (1) | 0.5149 (4) | 300 s |
+| ss_1v62_m20 | 0 | 0.3559 | 0.0019 | 1.0972 (4) | 0.6499 (2) | 0.9314 (2) | 219 s |
+| ss_1v62_85 | 0 | 0.3058 | 0.0014 | 1.1312 (2) | 0.6056 (2) | 0.8840 (2) | 222 s |
+| ss_1v98_m20 | 0 | 0.2366 | 0.0011 | 0.5579 (7) | 0.2679 (4) | 0.5954 (7) | 226 s |
+| ss_1v98_85 | 0 | 0.2398 | 0.0024 | 0.6940 (7) | 0.3440 (1) | 0.6140 (2) | 241 s |
+| ff_1v62_m20 | 0 | 0.2563 | 0.0002 | 0.8261 (6) | 0.5897 (1) | 0.6321 (2) | 244 s |
+| ff_1v62_85 | 0 | 0.2396 | 0.0007 | 0.8506 (2) | 0.5600 (2) | 0.6087 (4) | 261 s |
+| ff_1v98_m20 | 0 | 0.2119 | 0.0102 | 0.4269 (4) | 0.2885 (2) | 0.4432 (2) | 268 s |
+| ff_1v98_85 | 0 | 0.2118 | 0.0007 | 0.5274 (2) | 0.3246 (2) | 0.4516 (7) | 252 s |
+| sf_1v62_m20 | 0 | 0.3610 | 0.0040 | 1.0199 (4) | 0.6007 (2) | 0.7935 (7) | 243 s |
+| sf_1v62_85 | 0 | 0.2951 | 0.0011 | 1.0046 (2) | 0.5964 (1) | 0.7185 (4) | 276 s |
+| sf_1v98_m20 | 0 | 0.2442 | 0.0003 | 0.4847 (1) | 0.2510 (2) | 0.5119 (2) | 292 s |
+| sf_1v98_85 | 0 | 0.2322 | 0.0072 | 0.5987 (4) | 0.3308 (4) | 0.5136 (3) | 269 s |
+| fs_1v62_m20 | 0 | 0.2361 | 0.0009 | 0.9081 (3) | 0.5329 (2) | 0.7427 (7) | 258 s |
+| fs_1v62_85 | 0 | 0.2266 | 0.0003 | 0.9661 (2) | 0.5480 (2) | 0.7360 (2) | 287 s |
+| fs_1v98_m20 | 0 | 0.1828 | 0.0050 | 0.4916 (6) | 0.2454 (2) | 0.4928 (2) | 324 s |
+| fs_1v98_85 | 0 | 0.1877 | 0.0019 | 0.6119 (3) | 0.3104 (2) | 0.5221 (4) | 491 s |
 
 cycle_errors is met at all 21 corners: rd_errors, stored_errors and long_errors are 0 at each, and at
 the end of the long high phase every RBL is at vdd to the fourth decimal. The least margins:
+rd_latch_to_rbl_ns 0.4269 ns at ff_1v98_m20, wwl_fall_to_wbl_ns 0.2454 ns at fs_1v98_m20 and
+rd_hold_ns 0.4432 ns at ff_1v98_m20. All three shrink with supply: at 1.98 V the clock cell's delay
+chain (gate length 0.5 um) and the write flip-flops are fastest against the word-line gates. CLK's
+edge at the pin is slowest at sf_1v62_m20 (0.3610 ns) and ss_1v62_m20 (0.3559 ns), fastest at
+fs_1v98_m20 (0.1828 ns).
 
-| Margin | Least, this deck | Least, 801b39e |
-|---|---|---|
-| rd_latch_to_rbl_ns | 0.2802 ns at ff_1v98_m20 | 0.2872 ns at ff_1v98_m20 |
-| wwl_fall_to_wbl_ns | 0.2522 ns at fs_1v98_m20 | 0.2429 ns at fs_1v98_m20 |
-| rd_hold_ns | 0.4297 ns at ff_1v98_m20 | not printed |
+The same deck on the layout before the mend (the extraction of 67da7ce, scratch runs with signoff's
+header and the kit buffer's schematic) read 104 wrong bits at each of ss_1v62_m20 and ss_1v62_85: REN's
+latch took REN's next value, which crosses vdd/2 at the 0.3 ns hold, and RD stayed FFFF from edge 1.
 
-Centring the inputs on their limits moves rd_latch_to_rbl_ns by at most 16 ps (tt) and
-wwl_fall_to_wbl_ns by at most 34 ps, in either sense (ff_1v62_m20 down 33.5 ps, tt_1v98_m20 up 32.1
-ps); the edge of each least margin moves among the edges of like cycles. All three margins shrink
-with supply: at 1.98 V the clock cell's delay chain (gate length 0.5 um) and the write flip-flops
-are fastest against the word-line gates. At tt the first RD bit to leave after edge 2 is RD2, which
-turns from 0 to 1 as RE opens the latch onto the precharged RBL (Second readings, below).
+## Hold of the read port's input latches
 
-The 21 runs took 5,669 s user in all, 232 to 340 s a run.
+mb_latch closes on CLK rising through its own NOR, phl = !(CLK | CLKD), and inverter, phlb = !phl,
+one and two gates after CLK, and its input is a clocked inverter, so that an input has to cross a
+threshold before it can move the latch's node (design review, H1). The deck with the sources of REN
+and RA[3:0] alone written at hold 0 (benches/stimulus.py's HOLD = 0 for those five: they leave their
+values as CLK crosses vdd/2 at the pin; every other input at 0.3 ns) gave errors = 0 at ss_1v62_m20,
+ff_1v98_m20 and fs_1v98_85, the corner of the slowest read and two of the fastest latches (scratch runs
+with signoff's header and the kit buffer's schematic on this change's extraction, 352 to 446 CPU-s).
+The latches hold there with the contract's 0.3 ns to spare.
 
-## Mismatch draws
+## Mismatch draw
 
-At ss_1v62_m20 and ff_1v98_m20, the corners of the slowest read and of the least margins: `signoff
-sim signoff/rf16x16.toml cycle --corner C --samples 24 --seed S -j 3`, seeds 2513 and 2514, on the
-working tree of this change, two draws at once on 8 cores: 42 min 23 s and 42 min 59 s wall, 7,363
-and 7,274 s user (/usr/bin/time -v, the nominal run of each included).
+At ss_1v62_m20, the corner of the slowest read and of the draw that found design review H1:
+`signoff sim signoff/rf16x16.toml cycle --corner ss_1v62_m20 --samples 24 --seed 2513 -j 2` on the
+working tree of the latch mend before its commit, beside the workload's draw on four other workers:
+78 min 15 s wall, 9,114 s user (time of the whole command, the nominal run and extraction included).
+None was void; every sample gave errors = 0, among them samples 25130006, 25130018 and 25130024, which
+read wrong words with the latch before the mend (104, 24 and 80 bits).
 
-| Figure | ff_1v98_m20, 24 samples: mean | sigma | least | ss_1v62_m20, the 21 with errors 0: mean | sigma | least |
-|---|---|---|---|---|---|---|
-| rd_latch_to_rbl_ns | 0.2883 | 0.0095 | 0.2765 (25140014) | 0.8256 | 0.0235 | 0.7868 (25130002) |
-| wwl_fall_to_wbl_ns | 0.2648 | 0.0102 | 0.2403 (25140004) | 0.5824 | 0.0247 | 0.5401 (25130002) |
-| rd_hold_ns | 0.4250 | 0.0044 | 0.4175 (25140007) | 0.8346 | 0.0127 | 0.8078 (25130023) |
-
-At ff_1v98_m20 every sample gave errors = 0, and mean - 6 sigma stays above 0 for each margin
-(0.2313, 0.2035 and 0.3988 ns). At ss_1v62_m20 three of the 24 samples read wrong words, so
-cycle_errors fails there under mismatch:
-
-| Sample | rd_errors | What the post printed |
-|---|---|---|
-| 25130006 | 104 | RD stays FFFF at every read from edge 1 on; then the run fails: RE does not fall through 10 % of vdd near edge 1's CLK fall, having fallen through vdd/2 about 1.2 ns after CLK rose |
-| 25130018 | 24 | edge 1 reads FFF3, then 0000, in place of A5C3; edge 7 reads 372F, then 0000, in place of 132F; rd_hold_ns -6.3742 |
-| 25130024 | 80 | edges 1 to 5 read FFFF, FFFC or FFD7, then 0000; rd_hold_ns -6.8242 |
-
-RE = CLK & REN_l, so an RE that falls while CLK is high is REN_l falling: REN's latch took REN's
-next value, which the bench drives 0.3 ns after the edge (the contract's hold). A scratch run of
-sample 25130006's deck from signoff's run folder, saving the REN latch's nodes, shows the race: the
-latches' enable PHLR falls through vdd/2 0.18 ns and through 10 % of vdd 0.29 ns after CLK, and REN
-crosses vdd/2 0.30 ns after it; the latch's storage node then dips to 0.775 V, below vdd/2 (0.81 V),
-and recovers in that run, while in the sample's own run it flipped: the two runs differ only in what
-they save, and a node this near vdd/2 may go either way. The same scratch run of the nominal deck
-finds the enable 6 ps earlier and the node's dip at 0.980 V, 170 mV from flipping. A late RD of 0000
-is the word of a row never written (the .ic zeros), so in samples 25130018 and 25130024 the row read
-changed within the cycle, as it does when an RA latch takes RA's next value; their inner nodes were
-not saved. The RA and REN latches (mb_latch, opened by mb_phlr on !CLK & !CLKD) therefore have about
-no hold margin at ss_1v62_m20 against the 0.3 ns of architecture section 3. This is a fault of the
-circuit, not of the bench; it is open (design review, H1) and needs a latch that closes earlier or a
-hold delay before the latches, with the read path's set-up cost of a delay on RA weighed.
-
-On the deck that sets one .ic node of each bistable loop (doc/verification.md, The cycle bench's
-operating points): `signoff sim signoff/rf16x16.toml cycle --corner tt --samples 24 --seed 2601 -j 2`
-on 33e1c98, beside the pattern bench's draw and a CI run pinned to two other cores: 54 min 1 s wall,
-6,389 s user for the nominal run and 24 samples. None was void, and every sample gave errors = 0:
-
-| Figure | Nominal tt | Mean of 24 | Sigma | Least |
-|---|---|---|---|---|
-| rd_latch_to_rbl_ns | 0.5297 | 0.5182 | 0.0148 | 0.4800 |
-| wwl_fall_to_wbl_ns | 0.4013 | 0.3870 | 0.0145 | 0.3663 |
-| rd_hold_ns | 0.5718 | 0.5619 | 0.0077 | 0.5476 |
-
-The earlier draw, on the deck before the inputs were centred on their limits (hold 0.425 ns at vdd/2):
-`signoff sim signoff/rf16x16.toml cycle --corner tt --samples 200 --seed 1131 -j 6`, on 3b5f77b (the
-deck, post and netlists of 801b39e): all 200 samples ran to their figures, none void; errors = 0 in
-every sample, every RBL at vdd at the end of the long high phase.
-
-| Figure | Nominal tt | Mean of 200 | Sigma (signoff) | Least | Greatest |
+| Figure | Nominal | Mean of 24 | Sigma | Least | Mean - 6 sigma |
 |---|---|---|---|---|---|
-| rd_latch_to_rbl_ns | 0.5137 | 0.5226 | 0.013 | 0.4817 (sample 11310090) | 0.5494 |
-| wwl_fall_to_wbl_ns | 0.4008 | 0.3983 | 0.0138 | 0.3589 (sample 11310158) | 0.4456 |
+| rd_latch_to_rbl_ns | 1.0972 | 1.0900 | 0.0302 | 1.0253 (25130022) | 0.9089 |
+| wwl_fall_to_wbl_ns | 0.6499 | 0.6090 | 0.0265 | 0.5635 (25130018) | 0.4499 |
+| rd_hold_ns | 0.9314 | 0.9079 | 0.0211 | 0.8648 (25130004) | 0.7813 |
+| clk_rise_ns | 0.3559 | 0.3549 | 0.0027 | 0.3494 (25130004) | |
 
-It took 2 h 53 min wall and 61,240 s user (/usr/bin/time -v), with other runs beside it at times. An
-earlier start of the same draw was cut off after 182 samples by a restart of the machine, with no void
-among them; the draw above was run again from the start.
+clk_offset_ns stayed between 0.6 and 2.3 ps in every sample.
+
+Earlier draws, on the layout and decks before the mend (an ideal CLK ramp at the pin): at tt, 200
+samples of seed 1131 on 3b5f77b and 24 of seed 2601 on 33e1c98, and at ff_1v98_m20, 24 of seed 2514;
+none was void and every sample gave errors = 0. They have not been run again on this layout.
 
 ## Second readings
 
@@ -237,6 +212,20 @@ edge 2). Edge 1 reads A5C3 from row 5, edge 2 row 6's 5A3C; the first bit to lea
 
 So rd_hold_ns = 22.5718 - 22.0000 = 0.5718 ns, as printed.
 
+clk_offset_ns and clk_rise_ns, by hand at tt, on the cycle.dat of the signoff run of Results above (the
+post: 0.0034 ns, and 0.2309 ns). CLK at the pin, points on either side of each crossing, interpolated
+linearly:
+
+| Crossing | Points (ns, V) | Crossing at |
+|---|---|---|
+| edge 7 through 0.9 V | 71.9903, 0.8537 and 72.0485, 1.2778 | 71.9966 ns |
+| edge 2 through 0.18 V | 21.9135, 0.1457 and 21.9286, 0.2642 | 21.9178 ns |
+| edge 2 through 1.62 V | 22.0710, 1.3788 and 22.1710, 1.6890 | 22.1488 ns |
+
+So edge 7 crosses 72 - 71.9966 = 0.0034 ns early, the greatest distance over the nine edges, and
+edge 2 rises in 22.1488 - 21.9178 = 0.2310 ns (the post: 0.2309, from the unrounded points), the
+slowest of the nine.
+
 Error count, against a hand count on two faulted copies of signoff's extracted netlist (scratch
 runs of signoff's own run deck for the corner):
 
@@ -257,13 +246,11 @@ runs of signoff's own run deck for the corner):
 
 | Run | CPU | Wall |
 |---|---|---|
-| one corner, 801b39e (tt samples 11310010 and 11310030 beside three other runs; /usr/bin/time of ngspice) | 286 and 388 s user | not taken |
-| 21 corners: `signoff sim signoff/rf16x16.toml cycle -j 6` on 801b39e (/usr/bin/time, signoff and every child) | 6,287 s user (104.8 min) | 19 min 14 s |
-| one corner, this change's deck, six or seven runs at once (/usr/bin/time -v of the whole command) | 232 to 340 s user, 5,669 s for the 21 corners | 3 min 57 s to 8 min a run |
+| 21 corners in `signoff run signoff/rf16x16.toml -j 6` on the mend's working tree, six runs at once (each run's ngspice time, run.sp written to run.log's last line) | about the wall time: one ngspice thread a run | 220 to 492 s a run, 5,776 s for the 21 |
+| one corner, scratch runs of the deck with signoff's header and the kit buffer's schematic, five at once (wait4 of ngspice) | 435 to 529 s | 440 to 534 s |
+| the draw above: nominal and 24 samples at ss_1v62_m20, two at once (time of the whole command) | 9,114 s user, 365 s a run | 78 min 15 s |
 
-In CI (`bash .ci/run` on a clean clone, 8 cores, W = 6; doc/verification.md, CI) the 21 runs took 234 to
-413 s each, 6,154 s in all, on 5e85f7d, and on 44c92d6, with one .ic node a loop and a host that ran the
-unchanged access runs 18 % slower, 243 to 521 s each, 6,645 s in all.
-
-A run is 85 ns of sequence and the long high phase (about 440 points); it peaks at 3,076 MB
-(/usr/bin/time), as the access run does.
+In CI on 44c92d6, before the clock buffer and the latch mend, the 21 runs took 243 to 521 s each,
+6,645 s in all (doc/verification.md, CI). A run is the first pass (an operating point and 2.6 ns), 85 ns
+of sequence and the long high phase (about 440 points); it peaks at 3,076 MB (/usr/bin/time), as the
+access run does.

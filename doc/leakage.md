@@ -34,17 +34,21 @@ low, no port enabled, checkerboard stored; it bounds the array's own leakage fro
 
 ## Runs
 
+The two schematic runs were made with the RA and REN latch before the mend of design review H1, whose
+standby leakage the hand sum puts 0.02 nA higher.
+
 | Run | Netlist | Corner | array_ua | Settle (5 us, 10 us) | CPU | Wall | Peak memory |
 |---|---|---|---|---|---|---|---|
 | `signoff sim DEV leakage --corner tt --schematic -j 1` (DEV: a scratch configuration on the schematic, as in doc/access.md) | schematic | tt, 1.8 V, 27 C | 0.072843 uA (row met on the schematic) | 0.0728711, 0.072843 uA | 97 s | 98 s | 2.78 GB |
 | benches/run_deck.py | schematic | ff_1v98_85 (information) | 12.4024 uA | 12.4024, 12.4024 uA | 105 s | 105 s | 2.79 GB |
-| `signoff sim CONFIG leakage --corner tt -j 1` (issue 10's working tree before its commit; CONFIG holds mb_wwldrv2, mb_phlr, mb_rf16x16 and the benches of signoff/rf16x16.toml) | signoff's pex of the laid-out macro | tt, 1.8 V, 27 C | 0.0729625 uA (row met) | 0.0731498, 0.0729625 uA | 190 s | 194 s | 3.08 GB |
+| `signoff run signoff/rf16x16.toml -j 6` (the working tree of the latch mend before its commit, six runs at once) | signoff's pex of the laid-out macro | tt, 1.8 V, 27 C | 0.0729526 uA (row met) | not saved | not taken | 290 s | not taken |
 
 The row is judged at tt only; at the hot fast corner the macro leaks 12.4 uA, which the
 specification does not bound. On the extraction the deck's own checks held (all 256 bits of the
-checkerboard and row 0's word on RD within 10 % of their rails: "0 wrong bits"), and the figure is
-0.16 % (0.12 nA) above the schematic's. That difference was not traced; the extracted devices carry
-drain and source areas, and so junction currents, that the schematic's devices (ad = as = 0) lack. No mismatch draw was run.
+checkerboard and row 0's word on RD within 10 % of their rails: "0 wrong bits"). The extracted
+figure lies 0.22 % (0.16 nA) above the hand sum, which counts the schematic's devices; the extracted
+devices carry drain and source areas, and so junction currents, that the schematic's (ad = as = 0)
+lack. No mismatch draw was run.
 
 ## The hand sum, benches/leakage_hand.py
 
@@ -132,9 +136,10 @@ Counts (instances x devices each) and currents at tt:
 | mb_wldrv2 (REN_l = 0, CLK = 0) | 8 | DR0P x3, DR1P x3 | pfet 0.42 single | 6 | 0.697 |
 | mb_wldrv2, driver of row 0 | 1 | NA0N3-NA0N2 | nfet 0.42 stack2 | 1 | 0.000 |
 | mb_wldrv2, other 15 drivers | 15 | NAN3-NAN2-NAN1 | nfet 0.42 stack3 | 1 | 0.000 |
-| mb_latch, D = 0, EN = 1 | 5 | E2N, M1N | nfet 0.65 single | 2 | 0.001 |
-| mb_latch, D = 0, EN = 1 | 5 | E1P, QP x2 | pfet 1.0 single | 3 | 4.772 |
-| mb_latch, D = 0, EN = 1 | 5 | FBP1-FBP2 | pfet 1.0 stack2 | 1 | 0.023 |
+| mb_latch, D = 0, CLK = CLKD = 0 | 5 | NRN1, NRN2 | nfet 0.65 single | 2 | 0.001 |
+| mb_latch, D = 0, CLK = CLKD = 0 | 5 | IN1 x2 (through IN2 to m = 1) | nfet 0.65 pass | 2 | 0.001 |
+| mb_latch, D = 0, CLK = CLKD = 0 | 5 | PBP, QP x2 | pfet 1.0 single | 3 | 4.772 |
+| mb_latch, D = 0, CLK = CLKD = 0 | 5 | FN2-FN1 | nfet 0.65 stack2 | 1 | 0.000 |
 | mb_clkd, CLK = 0 | 1 | D1N, D3N | nfet 0.65/0.5 single | 2 | 0.000 |
 | mb_clkd, CLK = 0 | 1 | D2P, D4P | pfet 1.0/0.5 single | 2 | 0.001 |
 | mb_clkd, CLK = 0 | 1 | NRN1, NRN2, B2N x3 | nfet 0.65 single | 5 | 0.001 |
@@ -158,9 +163,9 @@ all nfets together 0.075 nA. The array's own leakage is about 3.8 nA of the 72.8
 
 | Corner | Hand sum | Bench | bench / hand |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 0.0728136 uA (single 0.0694654, pass 0.0032617, stacks 0.0000864) | 0.072843 uA | 1.0004 |
-| ff_1v98_85 (information) | 12.4037 uA | 12.4024 uA | 0.9999 |
-| tt, extracted macro | 0.0728136 uA (the schematic's devices) | 0.0729625 uA | 1.0020 |
+| tt, extracted macro | 0.0727924 uA (single 0.0694654, pass 0.003263, stacks 0.0000639) | 0.0729526 uA | 1.0022 |
+| tt, schematic, the latch before the mend | 0.0728136 uA | 0.072843 uA | 1.0004 |
+| ff_1v98_85 (information), schematic, the latch before the mend | 12.4037 uA | 12.4024 uA | 0.9999 |
 
 `python3 benches/leakage_hand.py --bench-ua X` exits 1 unless the bench lies within a factor
 1.1 of the hand sum, either way (AGREE): a figure off by 2 fails. The test

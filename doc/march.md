@@ -76,5 +76,7 @@ command (extraction, ngspice and the post).
 | ss_1v62_m20 | 0 | 0 | 6,740 | 809 s | 16 min 27 s | 3.07 GB |
 | ff_1v98_m20 | 0 | 0 | 7,230 | 1,001 s | 19 min 40 s | 3.07 GB |
 
-march_errors is met at tt, its row's one corner, and at the two others run once. Architecture
+march_errors is met at tt, its row's one corner, and at the two others run once. On the layout of the latch mend (design
+review, H1), in `signoff run signoff/rf16x16.toml -j 6` on its working tree before its commit: errors 0
+at tt, 908 s of ngspice beside five other runs. Architecture
 section 8 budgets 970 to 1,080 s a run; signoff starts it second, after the workload's three runs.

@@ -74,7 +74,9 @@ whole command (extraction, ngspice and the post); one run peaks at 3.07 GB.
 | fs_1v98_85 | 0 | 0 | 308 s |
 
 Every row is written and read back right at all 21 corners, 280 to 366 s user a run (6,612 s for
-the 21). pattern_errors is judged at tt only (its row's one corner).
+the 21). pattern_errors is judged at tt only (its row's one corner). On the layout of the latch mend (design review, H1), in
+`signoff run signoff/rf16x16.toml -j 6` on its working tree before its commit, tt alone: errors 0, 254 s
+of ngspice beside five other runs; the fault swapped_address_lines was caught on 122 wrong bits.
 
 On the deck before, whose inputs crossed vdd/2 1.125 ns before and 0.425 ns after each edge, at tt
 only, beside six runs of the cycle bench's draw:
@@ -97,6 +99,7 @@ the word meant for rows 1, 5, 9 and 13, written an edge earlier: each read shows
 word r; the two differ in 8 bits (1 and 2, 5 and 6, 9 and 10, 13 and 14 each differ in two bits of a
 nibble), 64 bits over both samples.
 Rows 1, 5, 9 and 13 are read at the very edge whose write lands in them, so each read shows the row's
-old content, the operating point's: the post printed 6FC0, EFFF, 4FFF and 7FFF against the words 1E1E, 5A5A,
-9696 and D2D2, which differ in 10, 9, 9 and 9 bits, 74 over both samples. 64 + 74 = 138, as
-printed; rows 0, 3, 4, 7, 8, 11, 12 and 15 read right.
+old content, the operating point's. On the layout of the latch mend the post printed F03F, 0000, 9000
+and 8000 against the words 1E1E, 5A5A, 9696 and D2D2, which differ in 8, 8, 6 and 7 bits, 58 over both
+samples: 64 + 58 = 122, as printed (the layout before it held 6FC0, EFFF, 4FFF and 7FFF there: 138).
+Rows 0, 3, 4, 7, 8, 11, 12 and 15 read right.

@@ -8,8 +8,7 @@ waveforms the deck writes), benches/char/read_column.py (the driver), benches/ch
 ## The circuit and the stimulus
 
 One column of the macro's read path (architecture, section 3), every cell from signoff's extraction:
-mb_clkd; mb_latch for REN and RA[3:0] (EN = PHL = !CLK & !CLKD; in mb_rf16x16 the latches take this
-enable from their own NOR gate mb_phlr, doc/rf16x16.md); the read decoder mb_dec4x16 on RA_l;
+mb_clkd; mb_latch for REN and RA[3:0] (open while CLK and CLKD are low); the read decoder mb_dec4x16 on RA_l;
 8 mb_wldrv2 (RWL = DEC & REN_l & CLK) on the 16 rows of mb_array16x16; column 0's mb_rbl (precharge,
 keeper, sense) and mb_rdlat (RD latch and driver) with 20 fF on RD; mb_rdctl (PHLB, RE, REB). Columns
 1 to 15 have their own mb_rbl and mb_rdlat, so that PHLB, RE and REB carry all 16 columns' gates,
@@ -74,6 +73,12 @@ wp 0.84, keeper 0.84/1.0; mb_wldrv2 wn 0.42, wp 0.42, 3 driver fingers; mb_latch
 as in their modules. The committed bench (5d0f0b8) run again at tt and ss_1v62_m20 on the extraction
 of the same cells (`read_column.py -j 4 --corner tt --corner ss_1v62_m20`, 8 runs, 776 CPU-s) gives
 every figure of those two rows below the same, to the picosecond and the millivolt.
+
+The table is of the RA and REN latch before the mend of design review H1. With the mended latch (the
+extraction of `signoff run signoff/rf16x16.toml -j 6` on the mend's working tree before its commit,
+`read_column.py -j 1 --corner tt --corner ss_1v62_m20 --netlists DIR`, 8 runs, 829 CPU-s): READ COLUMN
+PASS at both; read_ns 1.104 ns at tt (unchanged) and 2.110 ns at ss_1v62_m20 (was 2.084), rwl_ns 0.343
+and 0.780 ns (was 0.343 and 0.739), every other check as before.
 
 Result READ COLUMN PASS: every check at every corner (RD right at edges 1, 2 and 4 and held through
 edge 3, no second or idle RWL above 10 % of vdd, RD = 1 in the long high phase with the keeper,

@@ -13,20 +13,19 @@ tests/test_rf16x16.py; the router that joins its cells is motif_bank/primitives/
 | array | mb_array16x16 (256 mb_bit8t, tap straps before columns 0, 6, 12 and after 15) |
 | write port | 21 mb_dff (WEN, WA[3:0], WD[15:0]), mb_dec4x16, 8 mb_wwldrv2 (WWL = decode(WA_q) & WEN_q & PHL), 16 mb_wrdrv |
 | clock | mb_clkd: CLKD and PHL = !CLK & !CLKD, for the write word lines |
-| read port | mb_phlr, 5 mb_latch (REN, RA[3:0]), mb_dec4x16, 8 mb_wldrv2 (RWL = decode(RA_l) & REN_l & CLK), mb_rdctl (PHLB, RE, REB), 16 mb_rbl, 16 mb_rdlat |
+| read port | 5 mb_latch (REN, RA[3:0]), mb_dec4x16, 8 mb_wldrv2 (RWL = decode(RA_l) & REN_l & CLK), mb_rdctl (PHLB, RE, REB), 16 mb_rbl, 16 mb_rdlat |
 | ring | p+ ring to VSS inside an n-well ring to VDD, around everything |
 
-Two cells are new with this issue:
+mb_wwldrv2 is mb_wldrv2's circuit and lanes with its outputs leaving at the WWL heights of the two rows
+it drives (mb_wldrv2's leave at the RWL heights), so that both driver columns bridge to the array on
+met1 without a jog.
 
-- mb_wwldrv2: mb_wldrv2's circuit and lanes with its outputs leaving at the WWL heights of the two rows
-  it drives (mb_wldrv2's leave at the RWL heights), so that both driver columns bridge to the array on
-  met1 without a jog.
-- mb_phlr: the read input latches' own enable, PHL = NOR(CLK, CLKD), one gate from CLK (finding R3). The
-  first layout fed the five latches from mb_clkd's PHL, the net that also drives the 16 WWL drivers and
-  crosses the macro. At ss_1v62_85 and ss_1v62_m20 that PHL fell so late after CLK rose that the RA
-  latches were still open at the 0.3 ns hold: RA_l took the value after the edge, and the read at edge 2
-  returned 0xFFFF (access read_ns = 10 ns, the window's length, at those two corners; the other 19
-  passed). With mb_phlr beside the latches the same corners read 2.42 and 2.25 ns (below).
+mb_latch, the RA and REN latch, makes its own enables from CLK and CLKD: phl = !(CLK | CLKD) and
+phlb = !phl, one and two gates after CLK, with no wire across the macro between (findings R3 and H1).
+Its input is a clocked inverter D -> m (pull-up through pfets on D and phlb, pull-down through nfets on
+phl and D, two fingers each), its feedback a clocked inverter Q -> m on the same enables, and an
+inverter m -> Q drives the decoder or the word-line gates. CLK and CLKD run through the cell on tracks
+of their own, so the five abutted latches share them and the router reaches each line once.
 
 ## Floorplan
 
@@ -36,7 +35,7 @@ left corner is at the origin (the module's docstring has the whole of it):
 - word-line drivers in two columns of eight pairs beside the array, 1.4 um away (nwell.2a), their word
   lines bridged on met1: WWL at the left, RWL at the right (mirrored in X);
 - above the array, pitch-matched to its columns: mb_rbl, mb_rdlat (mirrored in Y), the read decoder,
-  mb_clkd with mb_rdctl, and the five latches with mb_phlr;
+  mb_clkd with mb_rdctl, and the five latches, abutted;
 - below: a 0.5 um channel, two strips of mb_wrdrv (even and odd columns), three strips of mb_dff and
   the write decoder;
 - strips abut in Y and share rails; every met1 rail runs out to two met3 supply spines a side (VDD
@@ -48,11 +47,10 @@ left corner is at the origin (the module's docstring has the whole of it):
 
 ## Sign-off figures (signoff/rf16x16.toml)
 
-`signoff run CONFIG --only drc,lvs,pex -v -j 3` (CONFIG: a scratch configuration with the cells
-mb_wwldrv2, mb_phlr and mb_rf16x16 of signoff/rf16x16.toml; the working tree of this issue before its
-commit, the layout as committed): drc, lvs and pex pass for all three. mb_rf16x16: 3,452 devices and
-45 ports match; 3,401 fF of wiring extracted; area 14,110 um2 (119.7 x 117.88 um), the stretch row
-macro_area's figure.
+`signoff run signoff/rf16x16.toml -j 6` on the working tree of the latch mend before its commit: drc,
+lvs and pex pass for every cell. mb_rf16x16: 3,458 devices and 45 ports match; 3,445 fF of wiring
+extracted; area 14,330 um2 (119.7 x 119.72 um), the stretch row macro_area's figure. mb_latch is 10.37
+x 7.71 um.
 
 The own checks (`make check`, motif_bank/checks) run on mb_rf16x16's GDS in every `make`, `make test`
 and CI run: the ring check finds both rings closed in tap and met1, contacted beside every edge and
@@ -67,13 +65,13 @@ the gaps beside the array, the routing channel, fillers).
 
 | Part | um2 | share |
 |---|---|---|
-| array (its boundary, 71.4 x 39.28) | 2,804.6 | 19.9 % |
-| write port (flip-flops, decoder, WWL drivers, write drivers) | 2,941.0 | 20.8 % |
-| read port (latches and mb_phlr, decoder, RWL drivers, mb_rdctl, mb_rbl, mb_rdlat) | 2,172.8 | 15.4 % |
+| array (its boundary, 71.4 x 39.28) | 2,804.6 | 19.6 % |
+| write port (flip-flops, decoder, WWL drivers, write drivers) | 2,941.0 | 20.5 % |
+| read port (latches, decoder, RWL drivers, mb_rdctl, mb_rbl, mb_rdlat) | 2,351.0 | 16.4 % |
 | clock (mb_clkd) | 47.9 | 0.3 % |
-| guard rings (p+ and n-well) | 2,188.6 | 15.5 % |
-| inside the ring, outside the cells (spines, gaps, channel) | 3,955.3 | 28.0 % |
-| macro | 14,110.2 | 100 % |
+| guard rings (p+ and n-well, 4.8 um a side) | 2,206.3 | 15.4 % |
+| inside the ring, outside the cells (spines, gaps, channel) | 3,979.7 | 27.8 % |
+| macro | 14,330.5 | 100 % |
 
 signoff prints 2,821.0 um2 for mb_array16x16 on its own: its drawn extent, which reaches 0.2 um past
 the boundary at the edge contacts.
