@@ -282,10 +282,9 @@ costs too much, low for area or a listed miss.
      - medium
      - open: the row select settles after CLK at both corners measured; the compact floorplan's
        predecoders (issues 18, 19)
-     - benches/char/read_path.py on the access runs of doc/access.md: RA to row select 1.659 ns at
-       ss_1v62_m20, 0.659 ns after CLK; access draw at ss_1v62_m20, seed 2512: mean + 6 sigma
-       3.0046 ns over the 11 samples that read every word, the twelfth reads a wrong word (H1)
-       (doc/access.md)
+     - benches/char/read_path.py on the access runs of doc/access.md: RA to row select 1.650 ns at
+       ss_1v62_m20, 0.650 ns after CLK; access draw at ss_1v62_m20, seed 3102: 40 samples read
+       right, mean + 6 sigma 3.0292 ns (doc/access.md)
    * - H1
      - RA and REN latches open past the 0.3 ns hold
      - high

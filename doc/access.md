@@ -225,24 +225,26 @@ figure that access_post prints for the same run, to the last digit.
 
 ## Mismatch draw on the extraction
 
-At ss_1v62_m20, the corner of the slowest read, on the decks of this change (inputs through vdd/2 at
-the limits): `signoff sim signoff/rf16x16.toml access --corner ss_1v62_m20 --samples 12 --seed 2512
--j 2`, beside other runs on 8 cores; 12 min 24 s wall, 1,363 s user (/usr/bin/time -v, the nominal
-run included).
+At ss_1v62_m20, the corner of the slowest read, 40 samples as architecture section 3 asks of a change
+to the read path: `signoff sim signoff/rf16x16.toml access --corner ss_1v62_m20 --samples 40 --seed
+3102 -j 2` on the working tree of the latch mend before its commit, beside the workload's draw on four
+other workers; 40 min 6 s wall, 4,614 s user (time of the whole command, the nominal run and
+extraction included).
 
-| Samples | read_ns mean | sigma | greatest | mean + 6 sigma |
-|---|---|---|---|---|
-| the 11 that read every word | 2.5943 ns | 0.0684 ns | 2.7729 ns (25120006) | 3.0046 ns |
-| all 12 | 3.2115 ns | 2.1388 ns | 10 ns (25120007) | 16.04 ns |
+| Figure | Nominal | Mean of 40 | Sigma | Greatest | Mean + 6 sigma |
+|---|---|---|---|---|---|
+| read_ns | 2.5017 ns | 2.6303 ns | 0.0665 ns | 2.8073 ns (31020001) | 3.0292 ns |
+| read_after_read_ns | 2.5017 ns | 2.6151 ns | 0.0696 ns | 2.8073 ns (31020001) | 3.0330 ns |
+| read_after_idle_ns | 2.4687 ns | 2.5495 ns | 0.0670 ns | 2.7310 ns (31020036) | 2.9514 ns |
+| energy_pj | 2.302 pJ | 2.3052 pJ | 0.0178 pJ | 2.3391 pJ (31020018) | |
 
-Sample 25120007 reads a wrong word: at the read after a read RD0, RD10 and RD13 never fall and six
-other bits end the high phase at 0 V where the word holds a 1, and the idle cycle then holds 3411 in
-place of 5A3C, so read_ns is the window's length, 10 ns. RD shows a word that is not the addressed
-row's, as in the cycle bench's draw at this corner, where 3 of 24 samples read wrong words: the RA and REN
-latches close too late for the 0.3 ns hold under mismatch there (doc/cycle.md, Mismatch draws;
-design review, H1). Without that sample, mean + 6 sigma is 3.0046 ns, 5 ps over the 3 ns of
-read_access; the 12-sample draw on the deck before K3 gave 2.98 ns (design review, K12), and the
-nominal read moved from 2.4229 to 2.4984 ns. energy_pj ranged from 2.190 to 2.551 pJ.
+Every sample read every word right: access_post noted nothing. Mean + 6 sigma of read_ns is 3.0292 ns,
+29 ps over read_access's 3 ns; the draw is characterisation and gates nothing (architecture, section
+3). A read of the largest of 16 bits is slower under mismatch than at the nominal corner, so the mean
+lies 0.13 ns above the nominal read. The 12-sample draw of seed 2512 on the layout before the mend
+gave mean + 6 sigma 3.0046 ns over the 11 samples that read every word; its twelfth, 25120007, read a
+wrong word, as the RA and REN latches then let RA's next value through at the hold (design review,
+H1).
 
 The earlier draw, at tt on the deck before K3:
 `signoff sim CONFIG access --samples 200 --seed 1010 -j 6` (the same scratch configuration, committed

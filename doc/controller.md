@@ -144,6 +144,9 @@ to 1,180 s a run. One run peaks at 3.07 GB (/usr/bin/time). On the layout before
 same deck gave 24 wrong words at ss_1v62_85 (a scratch run with signoff's header): the read port's
 input latches took RA and REN's next values at the hold.
 
-A mismatch draw of the bench has not been run: at about 1,000 CPU-s a sample, 200 samples cost some
-55 CPU-h. The fault swapped_address_lines is caught by the pattern bench at tt (doc/pattern.md), as
+A mismatch draw at ss_1v62_85, the corner where the workload lost words before the latch mend:
+`signoff sim signoff/rf16x16.toml workload --corner ss_1v62_85 --samples 24 --seed 3101 -j 4` on the
+mend's working tree before its commit, beside the cycle bench's and the access bench's draws; 133 min
+51 s wall, 29,321 s user (time of the whole command, the nominal run and extraction included). None
+was void; every sample gave errors = 0 and rd_checks = 74. The fault swapped_address_lines is caught by the pattern bench at tt (doc/pattern.md), as
 architecture section 8 budgets it; the workload on the patched macro has not been run.
