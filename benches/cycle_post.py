@@ -28,6 +28,7 @@ EDGE_SLACK_NS = 0.5          # a CLK crossing must lie this close to its nominal
 PIN_SLACK_NS = 0.02          # and a rising one at the pin this close to its edge, the inputs' time base: the
                              # deck sets edge 0, and the buffer's delay moves with the macro's state by up
                              # to 12 ps from edge to edge (sf_1v98_m20)
+RISE_SEARCH_NS = 2.0         # where a rising CLK's 10 and 90 % points are looked for, about its vdd/2 crossing
 EARLY_SAMPLE_NS = 3.0        # the two sample points of a read (architecture, section 2)
 LATE_SAMPLE_NS = 0.1
 SEARCH_NS = (-0.5, 3.0)      # where a margin's crossings are looked for, about its CLK edge
@@ -106,10 +107,10 @@ def clk_rise(waves, rises, vdd):
     """The greatest 10 to 90 % rise time of CLK at the pin over the sequence's edges (ns)."""
     worst = 0.0
     for at in rises:
-        lo = crossing(waves["time"], waves["clk"], 0.1 * vdd, "rise", at - EDGE_SLACK_NS, at + EDGE_SLACK_NS)
-        hi = crossing(waves["time"], waves["clk"], 0.9 * vdd, "rise", at - EDGE_SLACK_NS, at + EDGE_SLACK_NS)
+        lo = crossing(waves["time"], waves["clk"], 0.1 * vdd, "rise", at - RISE_SEARCH_NS, at + RISE_SEARCH_NS)
+        hi = crossing(waves["time"], waves["clk"], 0.9 * vdd, "rise", at - RISE_SEARCH_NS, at + RISE_SEARCH_NS)
         if lo is None or hi is None:
-            raise CurveError(f"CLK does not rise from 10 to 90 % of vdd within {EDGE_SLACK_NS} ns of {at:.3f} ns")
+            raise CurveError(f"CLK does not rise from 10 to 90 % of vdd within {RISE_SEARCH_NS} ns of {at:.3f} ns")
         worst = max(worst, hi - lo)
     return worst
 

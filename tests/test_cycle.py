@@ -508,6 +508,9 @@ def test_clk_rise_by_hand_and_the_greatest_in_both_orders(tmp_path):
     assert fig["clk_rise_ns"] == pytest.approx(0.4, abs=1e-6)
     fig, _ = figs(tmp_path, clk_ramp={2: 0.4, 6: 0.5})
     assert fig["clk_rise_ns"] == pytest.approx(0.4, abs=1e-6)
+    # a slow edge, its 10 % point 0.6 ns before its crossing: 1.2 ns from 10 to 90 %
+    fig, _ = figs(tmp_path, clk_ramp={3: 1.5})
+    assert fig["clk_rise_ns"] == pytest.approx(1.2, abs=1e-6)
 
 
 def test_clk_rise_without_its_90_percent_fails(tmp_path):

@@ -63,7 +63,10 @@ def waves(clk_shift=None, clk_ramp=None, clk_top=None, re_start=None, reb_start=
     for k, (e, f) in enumerate(zip(edges, plan.FALLS)):
         half = (clk_ramp or {}).get(k, 0.25) / 2
         top = (clk_top or {}).get(k, 1.0)
-        clk += [(e - half, 0.0), (e - half + 2 * half * top, top * VDD)]
+        # points along the ramp every 0.05 ns, as a simulator writes them, so that a crossing search over a
+        # window narrower than the ramp still finds the points it needs
+        steps = max(1, int(round(2 * half * top / 0.05)))
+        clk += [(e - half + 2 * half * top * n / steps, top * VDD * n / steps) for n in range(steps + 1)]
         if f + 0.125 <= plan.STOP:
             clk += [(f - 0.125, top * VDD), (f + 0.125, 0.0)]
     cols["v(clk)"] = clk + [(plan.STOP, clk[-1][1])]

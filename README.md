@@ -44,7 +44,8 @@ rtl/rf_model.v and the workload's harness are tested in Icarus, and the bench wo
 against the extracted macro at the three corners of workload_errors, CLK through the same buffer and
 the controller's outputs at the pins 0.3 ns after CLK, the contract's hold (doc/controller.md). The
 hand-over views are not built yet; signoff/pending lists them, so `make` ends with SIGNOFF OPEN, not
-PASS.
+PASS. doc/rf16x16.md states the ports and their timing: the interface, the CLK pin's capacitance and the
+largest CLK transition the benches hold at every corner.
 
 ## Commands
 

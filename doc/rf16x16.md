@@ -6,6 +6,56 @@ subcircuit) and motif_bank/cells/rf16x16_layout.py (the layout, one GDS). Its te
 tests/test_rf16x16.py; the router that joins its cells is motif_bank/primitives/router.py
 (tests/test_router.py).
 
+## Ports and timing
+
+Ports in the order of architecture section 3; every input is sampled at CLK's rising edge.
+
+| Port | Direction | What |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V, 1.62 to 1.98 V |
+| CLK | in | the clock: period 10 ns or longer, 50 % duty, any longer high or low phase |
+| WEN, WA[3:0], WD[15:0] | in | write enable, address, data: word WA takes WD in the cycle |
+| REN, RA[3:0] | in | read enable, address: RD shows word RA from read access after the edge |
+| RD[15:0] | out | read data, held until rd_hold after the next edge; held through a cycle with REN low |
+
+The interface, the same in every bench (set-up and hold counted between vdd/2 crossings):
+
+| Figure | Value |
+|---|---|
+| set-up of every input to CLK rising | 1.0 ns |
+| hold of every input after CLK rising | 0.3 ns |
+| input transitions, 10 to 90 % | 0.2 ns |
+| load on each RD bit | 20 fF |
+| read access, CLK to the last RD bit | 2.5017 ns at ss_1v62_m20, the worst of 21 corners (limit 3 ns; doc/access.md) |
+| rd_hold, the next edge to the first RD bit leaving its word | 0.4432 ns at ff_1v98_m20, the least (doc/cycle.md) |
+| CLK pin capacitance, rising / falling edge | 205 / 188 fF at tt, 199 / 183 fF at ss_1v62_m20 |
+| CLK transition at the pin, 10 to 90 % | 1.0 ns at most |
+
+The pin capacitance is the charge that an ideal CLK source delivers from the start of its 0.25 ns ramp
+until 0.5 ns after its end, with every input held low, over vdd: `python3 benches/char/clk_pin.py RUN
+OUT` on signoff's access runs at tt and ss_1v62_m20 of the latch mend (8551325), 113 and 115 CPU-s. Of
+the 205 fF at tt, 108 fF is the extracted wiring of the CLK net; its 92 gates, 26.2 um of nfet and
+36.7 um of pfet at L = 0.15 um, make about 80 fF of gate area at 8.3 fF/um2 and some 30 fF of overlap:
+218 fF by hand, 6 % over the simulated figure. The latch mend added 20 fF (the same script on the
+extraction of 67da7ce: 184 and 171 fF at tt).
+
+At a CLK transition of 1.0 ns from 10 to 90 % at the pin, an ideal ramp, the cycle bench gives
+errors = 0 and the access bench read_ns at most 2.5730 ns, both at all 21 corners (`signoff sim
+CONFIG cycle` and `access`, CONFIG a scratch configuration of the two benches' decks with only CLK's
+source changed, on 8551325's layout; 5,724 and 2,644 s user). The kit's clock buffers into this pin at
+ss_1v62_m20, the corner of the slowest edges (the cycle deck with the buffer changed, `signoff sim`
+with signoff's extraction of the buffer):
+
+| Buffer | CLK transition at the pin, ss_1v62_m20 | cycle errors there |
+|---|---|---|
+| sky130_fd_sc_hd__clkbuf_16 | 0.356 ns (the signoff benches' source) | 0 |
+| sky130_fd_sc_hd__clkbuf_8 | 0.670 ns | 0 |
+| sky130_fd_sc_hd__clkbuf_4 | 1.249 ns | 40 bits: writes lost (the deck's clock 33 ps off its edges) |
+
+So sky130_fd_sc_hd__clkbuf_8 or a stronger buffer next to the pin keeps CLK within 1.0 ns at every
+corner. At tt sky130_fd_sc_hd__clkbuf_4 gives 0.825 ns and errors = 0. A slower edge than 1.0 ns was
+not run at every corner; at 1.25 ns (clkbuf_4) the write flip-flops lose data at ss_1v62_m20.
+
 ## What it holds
 
 | Part | Cells |
